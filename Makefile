@@ -2,8 +2,9 @@
 
 BENCH ?= link
 CORNER ?= tt
+RUN = build/signoff/giliso.sim.link/spec/link/tt/link.txt
 
-.PHONY: check ac sim cases
+.PHONY: check ac sim tables stimulus cases link-plot
 
 # run the measurement tests
 check:
@@ -16,6 +17,19 @@ ac:
 # run one bench at one corner
 sim:
 	signoff sim signoff/giliso.toml $(BENCH) --corner $(CORNER)
+
+# run the pattern at tt and plot in, carrier, detector and out
+link-plot:
+	signoff sim signoff/giliso.toml link --corner tt
+	python3 -m giliso.plot $(RUN) doc/link_tt.png
+
+# write the gm/ID and inverter delay tables
+tables:
+	python3 -m giliso.tables tables
+
+# write the data and seed stimulus of the pattern benches
+stimulus:
+	python3 -m giliso.stimulus benches
 
 # write the measurement test inputs
 cases:

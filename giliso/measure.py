@@ -1,5 +1,7 @@
 """Waveform measurements for the giliso benches: edges, delays, pulse widths, errors."""
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -95,21 +97,218 @@ def carrier_frequency(time, signal):
     return (len(t_rise) - 1) / (t_rise[-1] - t_rise[0])
 
 
-def main(argv):
-    """Print the link figures of a wrdata file holding in, out and the carrier at the RX input."""
-    if len(argv) != 4:
-        raise SystemExit("usage: python3 -m giliso.measure link FILE VDD_LS VDD_HS")
-    _, path, vdd_ls, vdd_hs = argv
-    waves = load(path, ["in", "out", "carrier"])
-    level_in, level_out = float(vdd_ls) / 2, float(vdd_hs) / 2
-    print(f"reading {path}", file=sys.stderr)
-    tplh, tphl = delays(waves["time"], waves["in"], waves["out"], level_in, level_out)
+def envelope(time, signal, window_s):
+    """Running peak of |signal| over the window_s that ends at each sample."""
+    magnitude = np.abs(signal)
+    start = np.searchsorted(time, time - window_s)
+    peak = np.empty_like(magnitude)
+    for index in range(len(time)):
+        peak[index] = magnitude[start[index]:index + 1].max()
+    return peak
+
+
+def toggles(time, data_out, level_out, t_from, t_to):
+    """Output edges between two instants."""
+    t_out, _ = crossings(time, data_out, level_out)
+    return int(np.count_nonzero((t_out >= t_from) & (t_out <= t_to)))
+
+
+def slew_window(time, slew):
+    """Start and end of a ground slew: first departure from zero and first arrival at its end."""
+    final = slew[-1]
+    if abs(final) < 1.0:
+        raise MeasureError("the slew source never moves")
+    start = time[np.nonzero(np.abs(slew) > 1e-3 * abs(final))[0][0]]
+    end = time[np.nonzero(np.abs(slew) >= 0.999 * abs(final))[0][0]]
+    return start, end
+
+
+def ready_time(time, data_in, data_out, level_in, level_out, max_delay_s):
+    """Instant of the first output edge from which the output follows every input edge.
+
+    Following means: each input edge is matched by an output edge of the same sense within
+    max_delay_s, and no other output edge occurs. Raises if the output never follows.
+    """
+    t_in, d_in = crossings(time, data_in, level_in)
+    t_out, d_out = crossings(time, data_out, level_out)
+    matched = []
+    for edge, sense in zip(t_in, d_in):
+        hit = np.nonzero((t_out > edge) & (t_out < edge + max_delay_s) & (d_out == sense))[0]
+        matched.append(hit[0] if len(hit) else -1)
+    for first in range(len(t_in)):
+        tail = matched[first:]
+        if min(tail) < 0 or len(tail) < 2:
+            continue
+        if len(t_out) - tail[0] == len(tail) and np.all(np.diff(tail) == 1):
+            return float(t_out[tail[0]])
+    raise MeasureError("the output never follows the input to the end of the run")
+
+
+def carrier_at_rise(time, carrier, data_out, level_out, lag_s, window_s):
+    """Carrier envelope lag_s before the output's first rise, and that rise's time."""
+    t_out, d_out = crossings(time, data_out, level_out)
+    rises = t_out[d_out > 0]
+    if len(rises) == 0:
+        raise MeasureError("the output never rises")
+    peak = envelope(time, carrier, window_s)
+    return float(np.interp(rises[0] - lag_s, time, peak)), float(rises[0])
+
+
+def false_detects(time, data_out, level_out, carrier_on_s, carrier_off_s, release_s):
+    """Rises before the carrier starts, plus one for an output high release_s after it stops."""
+    t_out, d_out = crossings(time, data_out, level_out)
+    early = int(np.count_nonzero((d_out > 0) & (t_out < carrier_on_s)))
+    stuck = int(np.interp(carrier_off_s + release_s, time, data_out) > level_out)
+    return early + stuck + int(data_out[0] > level_out)
+
+
+def mean_power(time, supplies):
+    """Mean of the summed supply powers (volts, drawn amps pairs), by the trapezoid rule."""
+    total = np.zeros_like(time)
+    for volts, amps in supplies:
+        total += volts * amps
+    return float(np.trapezoid(total, time) / (time[-1] - time[0]))
+
+
+def run_file(bench):
+    """The waveform file of a bench's run, from SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder) / f"{bench}.txt"
+
+
+def supply(name):
+    """A supply voltage of the run's corner, from the environment."""
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{name} missing or not a number") from error
+
+
+LINK_COLUMNS = ["in", "out", "carrier", "env", "ref"]
+
+
+def link_figures(path, vdd_ls, vdd_hs):
+    """Errors, delays, pulse-width distortion and the carrier of a pattern run."""
+    waves = load(path, LINK_COLUMNS)
+    figures = timing_figures(waves, vdd_ls, vdd_hs)
+    t_in, d_in = crossings(waves["time"], waves["in"], vdd_ls / 2)
+    first_rise = t_in[d_in > 0][0]
+    burst = clip(waves["time"], waves["carrier"], first_rise + 20e-9, first_rise + 60e-9)
+    figures["carrier_ghz"] = carrier_frequency(*burst) / 1e9
+    figures["carrier_mv"] = float(np.abs(burst[1]).max()) * 1e3
+    return figures
+
+
+def timing_figures(waves, vdd_ls, vdd_hs):
+    """Errors, worst delays and pulse-width distortion of in against out."""
+    time, level_in, level_out = waves["time"], vdd_ls / 2, vdd_hs / 2
+    tplh, tphl = delays(time, waves["in"], waves["out"], level_in, level_out)
     worst = max(tplh.max(initial=0), tphl.max(initial=0))
-    print(f"errors = {bit_errors(waves['time'], waves['in'], waves['out'], level_in, level_out, 100e-9, worst)}")
-    print(f"delay_ns = {worst * 1e9:.3f}")
-    print(f"pwd_ns = {pwd(waves['time'], waves['in'], waves['out'], level_in, level_out) * 1e9:.3f}")
-    print(f"carrier_ghz = {carrier_frequency(waves['time'], waves['carrier']) / 1e9:.4f}")
+    return {
+        "errors": bit_errors(time, waves["in"], waves["out"], level_in, level_out, 100e-9, worst),
+        "delay_ns": worst * 1e9,
+        "tplh_ns": tplh.max(initial=0) * 1e9,
+        "tphl_ns": tphl.max(initial=0) * 1e9,
+        "pwd_ns": pwd(time, waves["in"], waves["out"], level_in, level_out) * 1e9,
+    }
+
+
+def clip(time, signal, t_from, t_to):
+    """The part of a waveform between two instants."""
+    window = (time >= t_from) & (time <= t_to)
+    return time[window], signal[window]
+
+
+def cmti_figures(path, vdd_ls, vdd_hs):
+    """Output edges from the start of the slew until 100 ns after its end."""
+    waves = load(path, ["in", "out", "slew"])
+    time, level_in, level_out = waves["time"], vdd_ls / 2, vdd_hs / 2
+    start, end = slew_window(time, waves["slew"])
+    data_high = np.interp(start, time, waves["in"]) > level_in
+    out_high = np.interp(start, time, waves["out"]) > level_out
+    if data_high != out_high:
+        raise MeasureError("the output does not carry the held data before the slew")
+    return {"toggles": toggles(time, waves["out"], level_out, start, end + 100e-9)}
+
+
+def powerup_figures(path, vdd_ls, vdd_hs):
+    """Ready instant, early highs of both runs, and both bias currents 1 us after the ramps."""
+    waves = load(path, ["in", "out", "bias_ls", "bias_hs"])
+    held = load(path.with_name("powerup_low.txt"), ["in", "out"])
+    time, level_in, level_out = waves["time"], vdd_ls / 2, vdd_hs / 2
+    ready = ready_time(time, waves["in"], waves["out"], level_in, level_out, 25e-9)
+    t_out, d_out = crossings(held["time"], held["out"], level_out)
+    held_highs = int(np.count_nonzero(d_out > 0)) + int(held["out"][0] > level_out)
+    return {
+        "ready_us": ready * 1e6,
+        "early_highs": early_highs(time, waves["out"], level_out, ready) + held_highs,
+        "bias_ls_ua": float(np.interp(2e-6, time, waves["bias_ls"])) * 1e6,
+        "bias_hs_ua": float(np.interp(2e-6, time, waves["bias_hs"])) * 1e6,
+    }
+
+
+SENS_ON_S = 0.2e-6
+SENS_OFF_S = 1.0e-6
+SENS_LAG_S = 5e-9
+
+
+def sens_figures(path, vdd_ls, vdd_hs):
+    """Detected carrier, false detections and env - ref at zero carrier of one sample."""
+    waves = load(path, ["carrier", "out", "env", "ref"])
+    time, level_out = waves["time"], vdd_hs / 2
+    carrier, _ = carrier_at_rise(time, waves["carrier"], waves["out"], level_out,
+                                 SENS_LAG_S, 1 / 2.8e9)
+    idle = (time > 0.1e-6) & (time < SENS_ON_S)
+    return {
+        "carrier_mv": carrier * 1e3,
+        "false_detects": false_detects(time, waves["out"], level_out, SENS_ON_S, SENS_OFF_S, 50e-9),
+        "env_ref_mv": float(np.mean(waves["env"][idle] - waves["ref"][idle])) * 1e3,
+    }
+
+
+def power_figures(path, vdd_ls, vdd_hs):
+    """Both sides' mean supply power, printed only if the pattern crossed and both biases run."""
+    waves = load(path, ["in", "out", "i_ls", "i_hs", "bias_ls", "bias_hs"])
+    time, level_in = waves["time"], vdd_ls / 2
+    if timing_figures(waves, vdd_ls, vdd_hs)["errors"]:
+        raise MeasureError("the pattern did not cross, so the power is not that of a working link")
+    for side in ("bias_ls", "bias_hs"):
+        if waves[side].min() < 1e-6:
+            raise MeasureError(f"{side} under 1 uA, so a bias is stuck in its zero state")
+    t_in, d_in = crossings(time, waves["in"], level_in)
+    rises = t_in[d_in > 0]
+    start, stop = rises[0], rises[-1]
+    window = (time >= start) & (time <= stop)
+    supplies = [(vdd_ls, waves["i_ls"][window]), (vdd_hs, waves["i_hs"][window])]
+    return {"total_mw": mean_power(time[window], supplies) * 1e3}
+
+
+BENCHES = {
+    "link": link_figures,
+    "cmti": cmti_figures,
+    "powerup": powerup_figures,
+    "sens": sens_figures,
+    "power": power_figures,
+}
+
+
+def main(argv):
+    """Print the figures of one bench's run as name = number."""
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m giliso.measure {{{','.join(BENCHES)}}}")
+    bench = argv[0]
+    path = run_file(bench)
+    print(f"reading {path}", file=sys.stderr)
+    figures = BENCHES[bench](path, supply("SIGNOFF_VDD"), supply("SIGNOFF_VDD_HS"))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

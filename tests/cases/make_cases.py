@@ -44,6 +44,49 @@ def main():
     write("carrier.txt", fine, np.zeros_like(fine), np.zeros_like(fine),
           0.3 * np.sin(2 * np.pi * 2.8e9 * fine + 0.4))
 
+    # rising edges 4 ns late, falling 7 ns late: the worst delay is now a falling one
+    late_fall = edges_in + np.array([4e-9, 7e-9, 4e-9, 7e-9])
+    write("late_fall.txt", time, data_in, square(time, late_fall, 1.8), carrier)
+
+    # data held high, a 20 ns slew from 300 ns, one glitch inside the window, one after it
+    slew = np.clip((time - 300e-9) / 20e-9, 0, 1) * 1000.0
+    held = np.full_like(time, 1.8)
+    glitched = held - square(time, [330e-9, 335e-9, 460e-9, 465e-9], 1.8)
+    write("cmti_glitch.txt", time, held, glitched, slew)
+    write("cmti_dead.txt", time, held, np.zeros_like(time), slew)
+
+    # 1 MHz PWM during power-up: a false pulse at 0.3 us, following from 1.0 us with 10 ns delay
+    slow = np.arange(0, 3e-6, 1e-9)
+    pwm_edges = np.arange(0, 3e-6, 0.5e-6) + 0.1e-6
+    pwm = square(slow, pwm_edges, 1.8)
+    follow = pwm_edges[pwm_edges >= 1.0e-6] + 10e-9
+    output = square(slow, np.concatenate([[0.3e-6, 0.35e-6], follow]), 1.8)
+    bias = np.clip(slow / 1e-6, 0, 1) * 20e-6
+    write("powerup.txt", slow, pwm, output, bias, 0.5 * bias)
+    write("powerup_low.txt", slow, np.zeros_like(slow), square(slow, [1.5e-6, 1.6e-6], 1.8))
+
+    # 280 MHz carrier ramped 0 to 40 mV from 0.2 to 1.0 us; out rises 5 ns after 15 mV
+    ramp_time = np.arange(0, 1.2e-6, 0.25e-9)
+    level = np.clip((ramp_time - 0.2e-6) / 0.8e-6, 0, 1) * 40e-3 * (ramp_time < 1.0e-6)
+    carrier_ramp = level * np.sin(2 * np.pi * 280e6 * ramp_time)
+    trip = 0.2e-6 + 15e-3 / 40e-3 * 0.8e-6 + 5e-9
+    detected = square(ramp_time, [trip, 1.0e-6 + 20e-9], 1.8)
+    stuck = square(ramp_time, [trip], 1.8)
+    env = 0.5 + 0.002 + level
+    write("sens_ramp.txt", ramp_time, carrier_ramp, detected, env, np.full_like(env, 0.5))
+    write("sens_stuck.txt", ramp_time, carrier_ramp, stuck, env, np.full_like(env, 0.5))
+
+    # 10 Mb/s 1010 pattern carried with 5 ns delay; 1 mA low side, 2 mA high side
+    power_time = np.arange(0, 1.5e-6, 0.5e-9)
+    power_edges = np.arange(200e-9, 1400e-9, 100e-9)
+    ones = np.ones_like(power_time)
+    power_in = square(power_time, power_edges, 1.8)
+    power_out = square(power_time, power_edges + 5e-9, 1.8)
+    write("power.txt", power_time, power_in, power_out, 1e-3 * ones, 2e-3 * ones,
+          20e-6 * ones, 20e-6 * ones)
+    write("power_dead_bias.txt", power_time, power_in, power_out, 1e-3 * ones, 2e-3 * ones,
+          20e-6 * ones, 1e-9 * ones)
+
     (HERE / "garbled.txt").write_text("1.0e-9 0.0 1.0e-9\nnot a number here\n")
 
 

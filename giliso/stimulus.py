@@ -1,0 +1,106 @@
+"""Data patterns and start-up seeds for the chain benches."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+SEED_KELVIN = 300.0
+CARRIER_HZ = 2.8e9
+PRIMARY_F = 0.89e-12
+SECONDARY_F = 0.74e-12
+KICK_S = 10e-12
+KEY_LAG_S = 0.5e-9
+BIT_S = 100e-9
+EDGE_S = 1e-9
+IDLE_S = 200e-9
+RANDOM_SEED = 2026
+
+
+def prbs15():
+    """One period of the 4-stage LFSR x^4 + x^3 + 1, started from all ones."""
+    state = [1, 1, 1, 1]
+    bits = []
+    for _ in range(15):
+        bits.append(state[-1])
+        state = [state[3] ^ state[2]] + state[:3]
+    return bits
+
+
+def edges(bits, start_s=IDLE_S, bit_s=BIT_S):
+    """Start times of the data edges (each 1 ns long) and their senses, from an idle low."""
+    times, senses = [], []
+    level = 0
+    for index, bit in enumerate(bits + [0]):
+        if bit != level:
+            times.append(start_s + index * bit_s)
+            senses.append(1 if bit else -1)
+            level = bit
+    return np.array(times), np.array(senses)
+
+
+def data_pwl(times, senses):
+    """PWL points of the data source in units of {vdd}, with 1 ns linear edges."""
+    points = ["0 0"]
+    for time, sense in zip(times, senses):
+        before, after = ("0", "{vdd}") if sense > 0 else ("{vdd}", "0")
+        points.append(f"{time:.4e} {before} {time + EDGE_S:.4e} {after}")
+    return " ".join(points)
+
+
+def seed_pwl(times, charges):
+    """PWL current pulses of KICK_S carrying the given charges, each scaled by {seed_scale}."""
+    points = ["0 0"]
+    for time, charge in zip(times, charges):
+        current = charge / KICK_S
+        points.append(f"{time:.5e} 0 {time + 1e-12:.5e} {{seed_scale*{current:.4e}}} "
+                      f"{time + KICK_S:.5e} {{seed_scale*{current:.4e}}} {time + KICK_S + 1e-12:.5e} 0")
+    return " ".join(points)
+
+
+def seeds(rise_times, generator):
+    """Kick times and charges for both tanks: two quadratures a quarter period apart a burst.
+
+    Each kick is a Gaussian charge of sigma sqrt(kT*C) on its tank, at the key edge (the data
+    edge's middle plus the buffer's lag) and a quarter carrier period later.
+    """
+    quarter = 0.25 / CARRIER_HZ
+    key_edges = rise_times + EDGE_S / 2 + KEY_LAG_S
+    kick_times = np.sort(np.concatenate([key_edges, key_edges + quarter]))
+    sigma_p = np.sqrt(BOLTZMANN * SEED_KELVIN * PRIMARY_F)
+    sigma_s = np.sqrt(BOLTZMANN * SEED_KELVIN * SECONDARY_F)
+    primary = generator.normal(0.0, sigma_p, len(kick_times))
+    secondary = generator.normal(0.0, sigma_s, len(kick_times))
+    return kick_times, primary, secondary
+
+
+def include_text(name, bits):
+    """The SPICE lines of one bench's data source and seed sources."""
+    generator = np.random.default_rng(RANDOM_SEED)
+    times, senses = edges(bits)
+    kick_times, primary, secondary = seeds(times[senses > 0], generator)
+    lines = [
+        f"* {name} stimulus, written by giliso/stimulus.py (numpy seed {RANDOM_SEED}); do not edit",
+        f"Vdata drive 0 pwl({data_pwl(times, senses)})",
+        f"Iseedp ln lp pwl({seed_pwl(kick_times, primary)})",
+        f"Iseeds sn sp pwl({seed_pwl(kick_times, secondary)})",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+PATTERNS = {
+    "link": prbs15,
+    "power": lambda: [1, 0] * 6,
+}
+
+
+def main(folder):
+    """Write one stimulus include a bench into folder."""
+    for name, pattern in PATTERNS.items():
+        path = Path(folder) / f"{name}_stimulus.inc"
+        path.write_text(include_text(name, pattern()))
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "benches")
