@@ -1,0 +1,82 @@
+* rx_pre gain and input tank
+.param vdd_hs=1.8
+
+* supplies
+Vdd vdd 0 {vdd}
+Vddhs vddhs 0 {vdd_hs}
+
+* bias stand-ins
+Inb vddhs nb 20u
+XMnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vb replica of the first stage at its current density, lifted by 20 uA in 13 kohm of poly
+Ivb vddhs vb 20u
+XMvb vb vb vbs 0 sky130_fd_pr__nfet_01v8_lvt W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XRvb vbs 0 0 sky130_fd_pr__res_high_po w=1 l=40
+
+* drive sp/sn differentially
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac -0.5
+Xgain sp sn ap an vb nb vddhs 0 rx_pre
+Cap ap 0 50f
+Can an 0 50f
+
+* feed the pair with 0.89 pF across lp/ln
+Ctank lp ln 0.89p
+Xpair lp ln vdd tsp tsn 0 resonator_pair
+Xtank tsp tsn tap tan vb nb vddhs 0 rx_pre
+Ctap tap 0 50f
+Ctan tan 0 50f
+Iin ln lp dc 0 ac 1
+
+* drive a third copy single-ended for noise, sn held at ground as by the centre tap
+Vnoise np 0 dc 0 ac 1
+Xnoise np 0 nap nan vb nb vddhs 0 rx_pre
+Cnap nap 0 50f
+Cnan nan 0 50f
+
+.include channel/resonator_pair.sp
+
+.control
+set num_threads=1
+
+* log the operating point
+op
+print v(vb) v(xgain.t1) v(xgain.o1p) v(xgain.t2) v(xgain.t3) v(ap)
+
+* gain from sp/sn to ap/an
+ac lin 3 2.6g 3.0g
+let gain = db(v(ap) - v(an))
+let gain_db_2g6 = gain[0]
+let gain_db_2g8 = gain[1]
+let gain_db_3g0 = gain[2]
+print gain_db_2g6 gain_db_2g8 gain_db_3g0
+
+* find both modes at lp/ln
+ac lin 2201 2.2g 4.4g
+let z = mag(v(lp) - v(ln))
+meas ac f_lower max_at z from=2.2g to=3.3g
+meas ac z_lower_ohm max z from=2.2g to=3.3g
+meas ac f_upper max_at z from=3.4g to=4.4g
+meas ac z_upper_ohm max z from=3.4g to=4.4g
+let f_lower_ghz = f_lower / 1e9
+let f_upper_ghz = f_upper / 1e9
+print f_lower_ghz f_upper_ghz
+
+* find the load poles
+ac dec 40 10meg 40g
+let gain = db(v(ap) - v(an))
+meas ac gain_db_lf find gain at=100meg
+let gain_3db = gain_db_lf - 3
+meas ac f_3db when gain=gain_3db fall=1
+let f_3db_ghz = f_3db / 1e9
+print f_3db_ghz
+
+* find the input-referred noise of the preamplifier alone over the carrier band
+noise v(nap, nan) Vnoise lin 41 2.6g 3.0g
+let noise_uv_rms = inoise_total * 1e6
+print noise_uv_rms
+setplot previous
+let noise_nv_rthz = inoise_spectrum[20] * 1e9
+print noise_nv_rthz
+.endc
+.end
