@@ -24,8 +24,8 @@ Vslew slew 0 pwl(0 0 {slew_t0*1u} 0 {slew_t0*1u+ramp_ns*1n} {1000*dir})
 
 .control
 set num_threads=1
-tran 5p 0.36u 0 10p
-linearize 20p
+tran 20p 0.36u 0 10p
+linearize
 wrdata cmti.txt v(in) v(out) v(slew)
 .endc
 .end

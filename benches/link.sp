@@ -15,8 +15,8 @@ Vgnd vss_hs 0 0
 
 .control
 set num_threads=1
-tran 5p 1.8u 0 10p
-linearize 10p
+tran 10p 1.8u 0 10p
+linearize
 let carrier = v(sp) - v(sn)
 wrdata link.txt v(in) v(out) carrier v(xdut.xrx.xcore.env) v(xdut.xrx.xcore.ref)
 .endc

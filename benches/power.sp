@@ -15,8 +15,8 @@ Vgnd vss_hs 0 0
 
 .control
 set num_threads=1
-tran 5p 1.5u 0 10p
-linearize 10p
+tran 10p 1.5u 0 10p
+linearize
 let i_ls = -i(Vls) - i(Vmonls)
 let i_hs = -i(Vhs) - i(Vmonhs)
 wrdata power.txt v(in) v(out) i_ls i_hs i(Vmonls) i(Vmonhs)

@@ -23,13 +23,13 @@ Iseeds sn sp pwl(0 0 1.0515u 0 1.05151u {seed_scale*-1.5e-6} 1.0516u {seed_scale
 
 .control
 set num_threads=1
-tran 10p 3u 0 20p
-linearize 0.1n
+tran 0.1n 3u 0 20p
+linearize
 wrdata powerup.txt v(in) v(out) i(Vmonls) i(Vmonhs)
 alterparam held=1
 reset
-tran 10p 3u 0 20p
-linearize 0.1n
+tran 0.1n 3u 0 20p
+linearize
 wrdata powerup_low.txt v(in) v(out)
 .endc
 .end

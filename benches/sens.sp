@@ -1,5 +1,5 @@
 * sens: smallest detected carrier at the receiver input
-.param drive_ua=200 skew_pct=0 slew_v=0 slew_t0=10 slew_ns=20
+.param drive_ua=130 skew_pct=0 slew_v=0 slew_t0=10 slew_ns=20
 
 * supply the high side on its own ground, the primary's tap from the low side
 Vls vdd_ls 0 {vdd}
@@ -29,8 +29,8 @@ Xrx sp sn out nb_hs vdd_hs vss_hs rx
 
 .control
 set num_threads=1
-tran 5p 1.1u 0 10p
-linearize 10p
+tran 10p 1.1u 0 10p
+linearize
 let carrier = v(sp) - v(sn)
 wrdata sens.txt carrier v(out) v(xrx.xcore.env) v(xrx.xcore.ref)
 .endc
