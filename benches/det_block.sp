@@ -13,8 +13,8 @@ Vrdy rdy 0 pulse(0 {vdd_hs} 30n 0.2n 0.2n 1u 2u)
 * The source is driven 1.23 times harder because the 1 kohm loads and the
 * detector's input capacitance lose about a fifth of it at 2.8 GHz.
 .param drive=1.23
-Vamp amp 0 pwl(0 0 2.5n 0 2.51n 0.4 25n 0.4 25.01n 0 60n 0 60.01n 0.4 80n 0.4 80.01n 0
-+ 90n 0 190n 0.3 290n 0 300n 0)
+Vamp amp 0 pwl(0 0 2.5n 0 2.51n 0.4 25n 0.4 25.01n 0 160n 0 160.01n 0.4 180n 0.4 180.01n 0
++ 190n 0 290n 0.3 390n 0 400n 0)
 
 * drive ap and an through the preamplifier's 1 kohm loads
 Bp sp 0 V=1.3+drive*v(amp)/2*sin(2*pi*2.8e9*time)
@@ -39,14 +39,14 @@ Cout out 0 20f
 
 .control
 set num_threads=1
-tran 5p 300n 0 10p
+tran 5p 400n 0 10p
 
 * zero-carrier offset and supply current
 let spread = v(env)-v(ref)
 let apan = v(ap)-v(an)
-meas tran dzero avg spread from=50n to=60n
-meas tran envzero avg v(env) from=50n to=60n
-meas tran isupply avg i(Vsupply) from=50n to=60n
+meas tran dzero avg spread from=150n to=160n
+meas tran envzero avg v(env) from=150n to=160n
+meas tran isupply avg i(Vsupply) from=150n to=160n
 let env_ref_mv = dzero*1e3
 let env_v = envzero
 let supply_ua = -isupply*1e6
@@ -55,24 +55,24 @@ echo "env_v = $&env_v"
 echo "supply_ua = $&supply_ua"
 
 * scale the source ramp to the carrier peak at ap-an
-meas tran burstpk max apan from=75n to=80n
+meas tran burstpk max apan from=175n to=180n
 let scale = burstpk/0.4
 let burst_mv = burstpk*1e3
 echo "burst_mv = $&burst_mv"
 
 * attack and release through the whole block
-meas tran supply avg v(vdd) from=50n to=60n
+meas tran supply avg v(vdd) from=150n to=160n
 let half = supply/2
-meas tran trise when v(out)=$&half rise=1 from=60n to=80n
-meas tran tfall when v(out)=$&half fall=1 from=80n to=90n
-let attack_ns = (trise-60n)*1e9
-let release_ns = (tfall-80n)*1e9
+meas tran trise when v(out)=$&half rise=1 from=160n to=180n
+meas tran tfall when v(out)=$&half fall=1 from=180n to=190n
+let attack_ns = (trise-160n)*1e9
+let release_ns = (tfall-180n)*1e9
 echo "attack_ns = $&attack_ns"
 echo "release_ns = $&release_ns"
 
 * trip points on the slow ramps
-meas tran tup when v(out)=$&half rise=1 from=90n to=190n
-meas tran tdown when v(out)=$&half fall=1 from=190n to=300n
+meas tran tup when v(out)=$&half rise=1 from=190n to=290n
+meas tran tdown when v(out)=$&half fall=1 from=290n to=400n
 meas tran ampup find v(amp) at=tup
 meas tran ampdown find v(amp) at=tdown
 let trip_rise_mv = ampup*scale*1e3
@@ -81,7 +81,7 @@ echo "trip_rise_mv = $&trip_rise_mv"
 echo "trip_fall_mv = $&trip_fall_mv"
 
 * count rises and highs without carrier, and check the hold while rdy is low
-meas tran outmax_idle max v(out) from=30n to=60n
+meas tran outmax_idle max v(out) from=30n to=160n
 meas tran outmax_held max v(out) from=2.5n to=29n
 let held_low = outmax_held lt half
 echo "held_low = $&held_low"
@@ -92,7 +92,7 @@ let count = length(high)
 let now = high[1,count-1]
 let before = high[0,count-2]
 let stamp = time[1,count-1]
-let window = (stamp gt 30n) and (stamp lt 60n)
+let window = (stamp gt 30n) and (stamp lt 160n)
 let edges = now*(1-before)*window
 let false_rises = mean(edges)*length(edges)
 echo "false_rises = $&false_rises"

@@ -4,8 +4,4 @@
 Xbias vdd vss nb rdy ls_bias
 Xkey in rdy key vdd vss tx_key
 Xosc lp ln key nb vdd vss tx_osc
-
-* estimated wire loads
-Ckey key vss 5f
-Cnb nb vss 10f
 .ends tx
