@@ -1,6 +1,6 @@
 * cmti: ground slew between the sides with the data held
 .param data=1 dir=1 ramp_ns=20 skew_pct=0 seed_scale=1
-.param slew_v={1000*dir} slew_t0=0.2 slew_ns={ramp_ns}
+.param slew_v={1000*dir} slew_t0=0.1 slew_ns={ramp_ns}
 
 * supply each side on its own ground
 Vls vdd_ls 0 {vdd}
@@ -8,6 +8,7 @@ Vhs vdd_hs vss_hs {vdd_hs}
 Vgnd vss_hs 0 0
 
 * step the data to its held level and seed the burst
+* The seeds are the link stimulus's first two draws.
 Vdata drive 0 pwl(0 0 20n 0 21n {data*vdd})
 Iseedp ln lp pwl(0 0 21.5n 0 21.501n {seed_scale*-4.8e-6} 21.51n {seed_scale*-4.8e-6} 21.511n 0
 + 21.589n 0 21.59n {seed_scale*1.5e-6} 21.599n {seed_scale*1.5e-6} 21.6n 0)
@@ -24,7 +25,7 @@ Vslew slew 0 pwl(0 0 {slew_t0*1u} 0 {slew_t0*1u+ramp_ns*1n} {1000*dir})
 
 .control
 set num_threads=1
-tran 20p 0.36u 0 10p
+tran 20p 0.24u 0 10p
 linearize
 wrdata cmti.txt v(in) v(out) v(slew)
 .endc
