@@ -46,12 +46,12 @@ XMzp zb pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.
 * hold rdy back until the comparator has settled
 * rdy rises as soon as the bias loop runs, a few ns before this tail and the detector's
 * followers carry their current, while z still reads a carrier. A 1 uA charge of
-* 100 fF delays the gate by about 80 ns at tt; rdy falling clears it at once.
+* 25 fF delays the gate by about 20 ns at tt; rdy falling clears it at once.
 XMrn rdyb rdy vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMrp rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMclear rdyc rdyb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcharge rdyc pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCdelay rdyc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCdelay rdyc vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XMsn settledb rdyc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsp settledb rdyc vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMtn settled settledb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

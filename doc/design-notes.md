@@ -1,0 +1,106 @@
+# Design notes
+
+## Equal tanks let the upper mode win across dies
+
+With both tanks at 0.83 pF, a low-side die at -10 % capacitance and a high-side die at +10 % give
+the two coupled modes nearly the same impedance at lp/ln (289 and 288 ohm at 2.76 and 3.67 GHz).
+The upper mode stores less energy for the same voltage, so it would start first. The cause is
+that the mode margin came only from the coupling, which a die-to-die detuning cancels. The fix is
+to tune the primary below the secondary (0.89 pF and 0.74 pF totals), which keeps the lower mode
+ahead by 381 to 215 ohm at the worst opposite corners. Shown by `make ac` on the pair with ideal
+tank capacitances.
+
+## The preamplifier had no headroom at the slow corners
+
+The first preamplifier used regular-threshold input pairs, 1.4 kohm loads and a `vb` made of two
+stacked diodes. At ss the second stage's tail sat in triode (18 to 35 mV across it) and the gain
+at 2.8 GHz fell to 13.6 dB at ss_hot. The cause was a 0.7 V load drop plus a gate-source voltage
+near 0.9 V in DC-coupled stages, with `vb` at 1.59 to 1.72 V. The fix is lvt input pairs, 820 ohm
+loads (0.43 V drop) and a `vb` taken from a replica of the first stage: an lvt diode at the pair's
+current density over 13 kohm of poly, 1.09 V at tt and 1.06 V at ss_cold. The gain is now 25.0 to
+30.2 dB at 2.8 GHz over the four corners. Shown by `pre_ac` at each corner and `bias_block` at
+ss_cold (the branch carries 13.1 uA, the full bias current there).
+
+## The oscillator's tail mirror pulled nb at every key edge
+
+With the 2 mA tail mirrored straight from `nb`, the tail drain's 0.8 V step at each key edge and
+the carrier's ripple kicked `nb` through the tail's gate-drain capacitance. The tail carried 3.8 mA
+in the first 5 ns of a burst. The fix is a local re-mirror into a 100 uA diode, which settles in
+about 1.5 ns and keeps the kick off `nb`. Shown by `rf_block` at tt (oscillator power 2.19 mW
+before, 1.90 mW after, same sizes).
+
+## Start-up at ss_hot was too slow
+
+A 60 um cross-coupled pair at 1.8 mA took 5.6 ns to reach the full carrier at ss_hot (growth time
+constant 0.82 ns). The pair is now 80 um at 2 mA, which gives 3.9 ns. Shown by `rf_block` at ss_hot.
+
+## The quench switch seeded the tank
+
+A single multi-finger pfet across lp/ln has unequal drain and source junctions, so every key edge
+put a differential charge of the order of kT/C into the tank. The switch is now two halves facing
+opposite ways. Its width (2 x 12 um, about 135 ohm) is a compromise, because a wider switch clamps
+the primary so hard that the secondary rings on alone. Shown by `rf_block` at tt with
+`--at seed_scale=0` and at ss_hot (decay 1.04 to 1.51 ns over the corners).
+
+## A zero seed still starts the oscillator
+
+The control run without a seed should not start within a bit. It starts about 8 ns after the key
+edge, because the solver's own asymmetry at the key edge grows like any other seed (a residue of
+1e-16 V grows to a full carrier in about 36 growth time constants). Tighter tolerances in
+`rf_block` (reltol 1e-5, vntol 1e-9) only move the start from 4.0 to 5.7 ns. The control run is
+kept as a listed miss in `doc/review.md`. The meaningful check that remains is that a zero seed
+starts several growth time constants later than the kT/C seed.
+
+## The comparator's input pair had no headroom at L = 1 um
+
+The kit's pfet threshold is about 1.03 V at L = 1 um, so with env at 0.48 V the tail had 0.14 V
+left at 1.8 V and none at 1.62 V. The input pair is now L = 0.15 um (0.63 V source-gate at tt,
+0.86 V at ss_cold). Shown by the operating point of `det_block` at ss_cold.
+
+## The comparator output stuck high at ff_cold
+
+The inverter after the second stage trips near half the supply, which the second stage's output
+does not reach at 1.98 V. The inverter is now a current-source-loaded nfet at the mirror's own
+density, and the offset and hysteresis currents use L = 1 um like the tail, so their ratio holds
+over corners. Shown by `det_block` at ff_cold (167 and 77 mV trips after the fix).
+
+## The detector's gates held a pumped shift after a burst
+
+A burst pumps a DC shift onto the follower gates through the nonlinear gate capacitance, and 48
+kohm bias resistors held it, so env sat 4 mV below ref for 10 ns after each burst. The replica
+gate is now fed from the resistive midpoint of the two gates (19 kohm each), so ref follows the
+same shift. Shown by `det_block` at tt (about 1 mV left).
+
+## The bias loop did not run below 1.7 V with regular pfets
+
+The pmos diode of the constant-gm loop needed 1.24 V, so the loop carried only 15 uA at 1.8 V. The
+mirror is now lvt. Shown by a DC supply sweep of `cgm_core` at tt.
+
+## rdy rose with the supply, before the loop ran
+
+Sensing `nb` alone let subthreshold current pass for a running loop from 0.3 V of supply. The
+sense now sits in series with a supply threshold (an lvt pmos over a poly sink, so the threshold
+does not depend on the loop current), and a 50 fF capacitor holds the start node at the supply
+during the ramp. Shown by `bias_block` at tt and ss_hot (rdy at 0.85 and 0.96 us).
+
+## The output pulsed high as the high side's rdy rose
+
+During the power-up ramp `out` went high for 2 ns at 0.907 us, in both the toggling run and the run
+with data held low. `rdy` rises as soon as the bias loop runs, a few nanoseconds before the
+comparator's tail and the detector's followers carry their current, and at that instant the
+comparator's unbiased second stage reads as a carrier. The comparator now delays `rdy` by a 1 uA
+charge of 25 fF (about 20 ns at tt) before its output gate, and clears the delay at once when
+`rdy` falls. Shown by `powerup` at tt: two early highs before, none after.
+
+A first delay of 80 ns (100 fF) was too long. At ss_hot the high side's `rdy` comes at 1.03 us,
+so the gate opened 52 ns into the data pulse that starts at 1.05 us, and the output rose late,
+which counts as an early high. With 20 ns the output follows that pulse at tt, ss_hot and
+ss_cold (`powerup`, ready at 1.054 to 1.057 us, no early high).
+
+## The six-transistor Schmitt input was too slow
+
+The first input buffer, a six-transistor Schmitt trigger, took 0.35 and 0.41 ns from the pin to
+`key` at tt against a 0.5 ns budget with little margin at ss. It is now an inverter with a weak
+keeper, which gives 0.07 V of hysteresis at tt and 0.3 V at ss_cold. The keeper's nfet is L = 1 um
+so that the falling trip stays near mid-supply at ss_cold. Shown by `bias_block` (0.29 and 0.25 ns
+at tt, 0.42 and 0.46 ns at ss_cold).
