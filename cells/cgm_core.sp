@@ -16,7 +16,8 @@ XMp1 n1 gates vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=2 ad=4.64 as=9.28 
 XMp2 diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * nb reference diode
-* W 4 L 1, the density every consumer of nb mirrors
+* W 4 L 1, the density every consumer of nb mirrors (gm/ID 9.5 at 5 uA/um,
+* tables/gmid_nfet_01v8_tt.csv)
 XMp3 nb gates vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -9,6 +9,7 @@ XMbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd
 * The kit's pmos threshold climbs to about 1 V at L 1 um. L 0.15 um keeps the
 * tail in saturation with env at 0.5 V down to 1.62 V and -40 C.
 * 22 um2 each for 1.8 mV of offset, in weak inversion for gm
+* (gm/ID 15 at 0.28 uA/um, tables/gmid_pfet_01v8_tt.csv)
 XMt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMi1 y1 env tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
 XMi2 y2 ref tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06

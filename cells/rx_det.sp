@@ -32,7 +32,8 @@ XRlevel level vss vss sky130_fd_pr__res_high_po w=1 l=75
 XCb vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * envelope followers, 20 uA each at zero carrier
-* W/L 46 keeps them near weak inversion, where the rectified shift is largest.
+* W/L 46 keeps them near weak inversion, where the rectified shift is largest
+* (gm/ID 19 at 1.25 uA/um, tables/gmid_nfet_01v8_tt.csv).
 * The 40 uA sink sets the release slope against the comparator's input capacitance.
 XM1 vdd gp env vss sky130_fd_pr__nfet_01v8 W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM2 vdd gn env vss sky130_fd_pr__nfet_01v8 W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16

@@ -21,6 +21,7 @@ Xbiasn vb g1n vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * stage 1
 * lvt pairs at 0.5 mA a side leave the tails 0.3 V at ss with the stages DC-coupled
+* 31 uA/um gives gm/ID 10.5 and fT 71 GHz (tables/gmid_nfet_01v8_lvt_tt.csv)
 XM1p o1n g1p t1 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XM1n o1p g1n t1 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMt1 t1 nb vss vss sky130_fd_pr__nfet_01v8 W=200 L=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38

@@ -2,7 +2,8 @@
 .subckt tx_osc lp ln key nb vdd vss
 
 * cross-coupled pair
-* W 80 um gives gm/ID 12.6 at 1 mA a side, -6.1 mS across lp/ln against 2.3 mS of tank loss
+* W 80 um gives gm/ID 12.6 at 1 mA a side (13.4 at 0.9 V in tables/gmid_nfet_01v8_tt.csv),
+* -6.1 mS across lp/ln against 2.3 mS of tank loss
 XM1 lp ln tail vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XM2 ln lp tail vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
