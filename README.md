@@ -1,8 +1,9 @@
 # giliso
 
 giliso is the signal channel of an isolated half-bridge gate driver on SKY130. The low side keys a
-2.8 GHz LC oscillator whose tank is the primary of a magnetically coupled resonator pair, and the
-high side amplifies, detects the envelope and squares it up into the high-side output.
+2.8 GHz cross-coupled LC oscillator whose tank is the primary of a magnetically coupled resonator
+pair. The high side amplifies the carrier, detects its envelope and squares it up into the
+high-side output, so a high input turns the carrier on and the output follows within nanoseconds.
 
 ```
  in -50R-> tx_key -key-> tx_osc =lp/ln= resonator_pair =sp/sn=> rx_pre -ap/an-> rx_det -env/ref-> rx_cmp -> out
@@ -10,35 +11,66 @@ high side amplifies, detects the envelope and squares it up into the high-side o
           ls_bias ---------+                                    hs_bias -------------+-----------------+
 ```
 
-## State
+Every block is a hand-written SKY130 subcircuit in `cells/`, and the levels above it are in
+`top/` (`tx`, `rx_core`, `rx`, `giliso`). The pair is a lumped model in `channel/`, since the kit
+has no inductor model. The chain benches in `benches/` place the whole channel, so the whole
+circuit from the data pin to the output is transistors.
 
-The resonator pair model (`channel/resonator_pair.sp`), its mode check (`make ac`), the link
-measurements (`giliso/measure.py`) with their tests, and the sign-off configuration are in place.
-No cell, level or bench of the chain is built yet, so no row of the specification is measured.
-Every row and part still open stands in `signoff/pending` with its reason.
-
-| figure | value | run |
+| block | what it is | current at tt, 1.8 V |
 |---|---|---|
-| lower (carrier) mode, nominal tanks | 2.801 GHz, 438 ohm at lp/ln | `make ac`, pair with tank stand-ins |
-| upper mode, nominal tanks | 3.742 GHz, 147 ohm at lp/ln | `make ac`, pair with tank stand-ins |
-| worst impedance ratio, dies at opposite capacitance corners | 381 / 215 ohm | `make ac`, pair with tank stand-ins |
+| `ls_bias`, `hs_bias` | constant-gm loop (`cgm_core`) with a start-up that conducts at DC, `rdy` once the loop runs; `hs_bias` adds `vb`, a replica of the preamplifier's first stage | 71 and 88 uA |
+| `tx_key` | input inverter with a keeper for hysteresis, `key` = in AND rdy | a few uA at 10 Mb/s |
+| `tx_osc` | cross-coupled nfet pair, 2 mA tail switched by `key`, pfet quench across the tank while `key` is low | 2.0 mA keyed, 0.12 mA always |
+| `rx_pre` | tuning MIM, AC coupling, three lvt differential stages with poly loads | 3.1 mA |
+| `rx_det` | AC-coupled source-follower max detector (`env`) and its replica fed from the gates' midpoint (`ref`) | 121 uA |
+| `rx_cmp` | Schmitt comparator with designed trip currents, output held low until `rdy` has settled | 206 uA |
 
-These figures come from the lumped pair with ideal tank capacitances standing in for the cells,
-not from a schematic or an extracted layout.
+## Results
+
+The table comes from the full sign-off run named below it, on the schematic (no layout is
+extracted yet). Delay, pulse-width distortion and sensitivity are specified on the extracted
+receiver core and must be shown again once the core is drawn.
+
+RESULTS
+
+The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`,
+schematic):
+
+| figure | value | bench |
+|---|---|---|
+| carrier at the RX input | 2.804 GHz, 411 mV differential peak | `link` |
+| preamplifier gain at 2.6, 2.8 and 3.0 GHz | 26.8, 26.4 and 26.0 dB | `pre_ac` |
+| pair's modes at lp/ln with the real cells | 2.799 GHz at 434 ohm, 3.740 GHz at 146 ohm | `pre_ac` |
+| comparator trips at ap/an, rising and falling | 191 and 85 mV differential peak | `det_block` |
+| key delay, rising and falling | 0.29 and 0.25 ns | `bias_block` |
+| bias loop gain and current | 0.596 at 19.9 uA | `bias_ls` |
+
+![link run at tt](doc/link_tt.png)
+
+The plot shows the start of the pattern at tt on the schematic (`make link-plot`).
 
 ## Commands
 
-Set up and run the pair's mode check:
+Set up and run the pattern through the whole channel at tt, which writes `doc/link_tt.png`:
 
-    python3 -m pip install numpy scipy matplotlib pytest && make ac
+    python3 -m pip install numpy scipy matplotlib pytest && make link-plot
 
 Run the tests:
 
     make check
+
+Other jobs: `make sim BENCH=cmti CORNER=ff_cold` runs one bench at one corner, `make tables`
+writes the gm/ID and inverter delay tables in `tables/`, `make stimulus` writes the pattern and
+seed stimulus of the chain benches, `make cases` writes the measurement test inputs, and `make ac`
+prints the pair's modes with ideal tank stand-ins.
 
 ## Sign-off
 
 The project needs the `signoff` command (`signoff run signoff/giliso.toml`). Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 `bash .ci/run` installs what it uses, runs `make check` and `signoff run` on every configuration
-in `signoff/`.
+in `signoff/`, and prints the wall time of every bench.
+
+Everything still open stands in `signoff/pending` with its reason, which CI prints. The review
+findings and the runs that show them are in `doc/review.md`, and each design failure met on the
+way is in `doc/design-notes.md`.
