@@ -31,7 +31,29 @@ The table comes from the full sign-off run named below it, on the schematic (no 
 extracted yet). Delay, pulse-width distortion and sensitivity are specified on the extracted
 receiver core and must be shown again once the core is drawn.
 
-RESULTS
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| `link_tt`, `link`: bit errors of the 15-bit pattern at 10 Mb/s | 0 | 0 | every corner | met |
+| `delay`: largest tPLH or tPHL | 25 ns | 7.24 ns (4.45 to 7.24) | ss_cold | met on the schematic |
+| `pwd`: pulse-width distortion | 6 ns | 2.38 ns (1.66 to 2.38) | ss_cold | met on the schematic |
+| `cmti`: output edges, 1 kV in 20 ns | 0 | 4 | ff_cold, data low, 105/95 split | missed (open) |
+| `powerup_low`: output rises before it follows | 0 | 0 | every corner | met |
+| `powerup_ready`: from the ramps' start until it follows | 2 us | 1.057 us | ss_hot | met |
+| `bias_ls_start`, `bias_hs_start`: bias current after the ramps | at least 1 uA | 14.1 uA (14.1 to 22.5) | ss_cold | met |
+| `bias_ls_loop`: peak return ratio | 0.8 | 0.596 | tt | met |
+| `bias_hs_loop`: peak return ratio | 0.8 | not run | | open (tool) |
+| `sensitivity`: detected carrier, mean + 3 sigma of 10 samples | 30 mV | 13.7 mV (4.1 to 13.7) | ss_hot | met on the schematic |
+| `no_false_detect`: false or stuck outputs | 0 | 0 | all 40 samples | met |
+| `power`: both sides, 10 Mb/s, 50 % data | 12 mW | 8.45 mW | tt | met |
+| `ber`, `duty`, `model_delay` | | not run | | open (no model yet) |
+| stretch `delay_stretch` | 15 ns | 5.29 ns | tt | met on the schematic |
+| stretch `cmti_stretch`: 1 kV in 10 ns | 0 | 4 | tt, ss_cold, ff_cold | missed |
+
+Run: `bash .ci/run` on a fresh clone of commit 32111e0, `signoff run
+signoff/giliso.toml`, 12 of 17 rows passed, `SIGNOFF OPEN`, 9 minutes and 70 core-minutes on 8
+cores. The `bias_hs` bench stops in signoff, which asks for `{vdd}` in a deck that runs from
+`{vdd_hs}`. The same loop at `{vdd}` (`bias_ls`) gives 0.571 to 0.596, and `signoff sim
+signoff/giliso.toml bias_hs --corner tt` prints 0.596.
 
 The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`,
 schematic):
