@@ -10,9 +10,10 @@ RUN = build/signoff/giliso.sim.link/spec/link/tt/link.txt
 check:
 	python3 -m pytest -q tests
 
-# print the pair's two modes for nominal and opposite-corner tanks
+# print the pair's modes with tank stand-ins, then the preamplifier's gain and the modes with the cells
 ac:
 	cd channel && ngspice -b pair_modes.sp | grep -E '^(case|f_)'
+	signoff sim signoff/giliso.toml pre_ac --corner $(CORNER)
 
 # run one bench at one corner
 sim:

@@ -84,7 +84,8 @@ Run the tests:
 Other jobs: `make sim BENCH=cmti CORNER=ff_cold` runs one bench at one corner, `make tables`
 writes the gm/ID and inverter delay tables in `tables/`, `make stimulus` writes the pattern and
 seed stimulus of the chain benches, `make cases` writes the measurement test inputs, and `make ac`
-prints the pair's modes with ideal tank stand-ins.
+prints the pair's modes with ideal tank stand-ins, then the preamplifier's gain and the modes
+with the cells (`pre_ac`).
 
 ## Sign-off
 
