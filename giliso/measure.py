@@ -144,18 +144,23 @@ def ready_time(time, data_in, data_out, level_in, level_out, max_delay_s):
     raise MeasureError("the output never follows the input to the end of the run")
 
 
-def carrier_at_rise(time, carrier, data_out, level_out, lag_s, window_s):
-    """Carrier envelope lag_s before the output's first rise, and that rise's time."""
+def carrier_at_rise(time, carrier, data_out, level_out, after_s, lag_s, window_s):
+    """Carrier envelope lag_s before the output's first rise after after_s, and that rise's time.
+
+    Rises before after_s (the carrier's start) are false detections, counted elsewhere, and
+    would otherwise read as a detected carrier of almost nothing.
+    """
     t_out, d_out = crossings(time, data_out, level_out)
-    rises = t_out[d_out > 0]
+    rises = t_out[(d_out > 0) & (t_out > after_s)]
     if len(rises) == 0:
-        raise MeasureError("the output never rises")
+        raise MeasureError("the output never rises while the carrier is on")
     peak = envelope(time, carrier, window_s)
     return float(np.interp(rises[0] - lag_s, time, peak)), float(rises[0])
 
 
 def false_detects(time, data_out, level_out, carrier_on_s, carrier_off_s, release_s):
-    """Rises before the carrier starts, plus one for an output high release_s after it stops."""
+    """Rises before the carrier starts, plus one each for an output high at the start and
+    release_s after the carrier stops."""
     t_out, d_out = crossings(time, data_out, level_out)
     early = int(np.count_nonzero((d_out > 0) & (t_out < carrier_on_s)))
     stuck = int(np.interp(carrier_off_s + release_s, time, data_out) > level_out)
@@ -258,7 +263,7 @@ def sens_figures(path, vdd_ls, vdd_hs):
     """Detected carrier, false detections and env - ref at zero carrier of one sample."""
     waves = load(path, ["carrier", "out", "env", "ref"])
     time, level_out = waves["time"], vdd_hs / 2
-    carrier, _ = carrier_at_rise(time, waves["carrier"], waves["out"], level_out,
+    carrier, _ = carrier_at_rise(time, waves["carrier"], waves["out"], level_out, SENS_ON_S,
                                  SENS_LAG_S, 1 / 2.8e9)
     idle = (time > 0.1e-6) & (time < SENS_ON_S)
     return {

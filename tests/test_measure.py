@@ -98,8 +98,8 @@ def test_powerup_without_its_held_low_run_fails(tmp_path):
 
 def test_sens_carrier_at_the_trip():
     w = measure.load(CASES / "sens_ramp.txt", ["carrier", "out", "env", "ref"])
-    carrier, rise = measure.carrier_at_rise(w["time"], w["carrier"], w["out"], 0.9, 5e-9,
-                                            1 / 280e6)
+    carrier, rise = measure.carrier_at_rise(w["time"], w["carrier"], w["out"], 0.9, 0.2e-6,
+                                            5e-9, 1 / 280e6)
     assert carrier == pytest.approx(15e-3, abs=0.5e-3)
     assert rise == pytest.approx(0.505e-6, abs=1e-9)
     assert measure.false_detects(w["time"], w["out"], 0.9, 0.2e-6, 1.0e-6, 50e-9) == 0
@@ -134,3 +134,11 @@ def test_main_needs_its_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(measure.MeasureError):
         measure.main(["link"])
+
+
+def test_sens_false_rise_is_not_a_detected_carrier():
+    w = measure.load(CASES / "sens_false_first.txt", ["carrier", "out", "env", "ref"])
+    carrier, _ = measure.carrier_at_rise(w["time"], w["carrier"], w["out"], 0.9, 0.2e-6, 5e-9,
+                                         1 / 280e6)
+    assert carrier == pytest.approx(15e-3, abs=0.5e-3)
+    assert measure.false_detects(w["time"], w["out"], 0.9, 0.2e-6, 1.0e-6, 50e-9) == 1

@@ -74,6 +74,8 @@ def main():
     stuck = square(ramp_time, [trip], 1.8)
     env = 0.5 + 0.002 + level
     write("sens_ramp.txt", ramp_time, carrier_ramp, detected, env, np.full_like(env, 0.5))
+    false_first = square(ramp_time, [0.1e-6, 0.11e-6, trip, 1.0e-6 + 20e-9], 1.8)
+    write("sens_false_first.txt", ramp_time, carrier_ramp, false_first, env, np.full_like(env, 0.5))
     write("sens_stuck.txt", ramp_time, carrier_ramp, stuck, env, np.full_like(env, 0.5))
 
     # 10 Mb/s 1010 pattern carried with 5 ns delay; 1 mA low side, 2 mA high side
