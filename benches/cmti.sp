@@ -8,12 +8,8 @@ Vhs vdd_hs vss_hs {vdd_hs}
 Vgnd vss_hs 0 0
 
 * step the data to its held level and seed the burst
-* The seeds are the link stimulus's first two draws.
 Vdata drive 0 pwl(0 0 20n 0 21n {data*vdd})
-Iseedp ln lp pwl(0 0 21.5n 0 21.501n {seed_scale*-4.8e-6} 21.51n {seed_scale*-4.8e-6} 21.511n 0
-+ 21.589n 0 21.59n {seed_scale*1.5e-6} 21.599n {seed_scale*1.5e-6} 21.6n 0)
-Iseeds sn sp pwl(0 0 21.5n 0 21.501n {seed_scale*-1.5e-6} 21.51n {seed_scale*-1.5e-6} 21.511n 0
-+ 21.589n 0 21.59n {seed_scale*-1.3e-6} 21.599n {seed_scale*-1.3e-6} 21.6n 0)
+.include benches/cmti_stimulus.inc
 
 * copy the slew for the measurement
 Vslew slew 0 pwl(0 0 {slew_t0*1u} 0 {slew_t0*1u+ramp_ns*1n} {1000*dir})

@@ -10,11 +10,8 @@ Vgnd vss_hs 0 0
 Vpwm pwm 0 pulse(0 {1-held} 50n 1n 1n 499n 1u)
 Bdata drive 0 v = v(vdd_ls) * v(pwm)
 
-* seed the bursts that start after the ramps
-Iseedp ln lp pwl(0 0 1.0515u 0 1.05151u {seed_scale*-4.8e-6} 1.0516u {seed_scale*-4.8e-6} 1.05161u 0
-+ 2.0515u 0 2.05151u {seed_scale*1.5e-6} 2.0516u {seed_scale*1.5e-6} 2.05161u 0)
-Iseeds sn sp pwl(0 0 1.0515u 0 1.05151u {seed_scale*-1.5e-6} 1.0516u {seed_scale*-1.5e-6} 1.05161u 0
-+ 2.0515u 0 2.05151u {seed_scale*-1.3e-6} 2.0516u {seed_scale*-1.3e-6} 2.05161u 0)
+* seed every burst
+.include benches/powerup_stimulus.inc
 
 .include benches/channel.inc
 

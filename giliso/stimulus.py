@@ -74,18 +74,25 @@ def seeds(rise_times, generator):
     return kick_times, primary, secondary
 
 
-def include_text(name, bits):
-    """The SPICE lines of one bench's data source and seed sources."""
+def seed_lines(rise_times):
+    """The two seed sources for bursts whose data edges start at rise_times."""
     generator = np.random.default_rng(RANDOM_SEED)
-    times, senses = edges(bits)
-    kick_times, primary, secondary = seeds(times[senses > 0], generator)
-    lines = [
-        f"* {name} stimulus, written by giliso/stimulus.py (numpy seed {RANDOM_SEED}); do not edit",
-        f"Vdata drive 0 pwl({data_pwl(times, senses)})",
+    kick_times, primary, secondary = seeds(np.asarray(rise_times), generator)
+    return [
         f"Iseedp ln lp pwl({seed_pwl(kick_times, primary)})",
         f"Iseeds sn sp pwl({seed_pwl(kick_times, secondary)})",
     ]
-    return "\n".join(lines) + "\n"
+
+
+def include_text(name, bits=None, rise_times=None):
+    """The SPICE lines of one bench's data source (given bits) and seed sources."""
+    lines = [f"* {name} stimulus, written by giliso/stimulus.py (numpy seed {RANDOM_SEED}); "
+             "do not edit"]
+    if bits is not None:
+        times, senses = edges(bits)
+        lines.append(f"Vdata drive 0 pwl({data_pwl(times, senses)})")
+        rise_times = times[senses > 0]
+    return "\n".join(lines + seed_lines(rise_times)) + "\n"
 
 
 PATTERNS = {
@@ -93,12 +100,20 @@ PATTERNS = {
     "power": lambda: [1, 0] * 6,
 }
 
+# data edges of the benches that make their own data: the held step, the PWM rises
+SEED_TIMES = {
+    "cmti": [20e-9],
+    "powerup": [50e-9, 1.05e-6, 2.05e-6],
+}
+
 
 def main(folder):
     """Write one stimulus include a bench into folder."""
-    for name, pattern in PATTERNS.items():
+    texts = {name: include_text(name, bits=pattern()) for name, pattern in PATTERNS.items()}
+    texts.update({name: include_text(name, rise_times=times) for name, times in SEED_TIMES.items()})
+    for name, text in texts.items():
         path = Path(folder) / f"{name}_stimulus.inc"
-        path.write_text(include_text(name, pattern()))
+        path.write_text(text)
         print(f"wrote {path}")
 
 

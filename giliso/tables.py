@@ -91,7 +91,7 @@ wrdata table.txt gm id gds cgg
 
 
 def inverter_delays():
-    """Mean propagation delay of a 1/2 um inverter driving 1, 2, 4 and 8 copies of itself."""
+    """Falling and rising delays of a 1/2 um inverter driving 1, 2, 4 and 8 copies of itself."""
     rows = []
     for fanout in FANOUTS:
         loads = "\n".join(
