@@ -14,7 +14,7 @@ Vrdy rdy 0 pulse(0 {vdd_hs} 30n 0.2n 0.2n 1u 2u)
 * detector's input capacitance lose about a fifth of it at 2.8 GHz.
 .param drive=1.23
 Vamp amp 0 pwl(0 0 2.5n 0 2.51n 0.4 25n 0.4 25.01n 0 160n 0 160.01n 0.4 180n 0.4 180.01n 0
-+ 190n 0 290n 0.3 390n 0 400n 0)
++ 190n 0 290n 0.5 390n 0 400n 0)
 
 * drive ap and an through the preamplifier's 1 kohm loads
 Bp sp 0 V=1.3+drive*v(amp)/2*sin(2*pi*2.8e9*time)

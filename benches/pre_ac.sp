@@ -41,7 +41,7 @@ set num_threads=1
 
 * log the operating point
 op
-print v(vb) v(xgain.t1) v(xgain.o1p) v(xgain.t2) v(xgain.t3) v(ap)
+print v(vb) v(xgain.s1p) v(xgain.o1p) v(xgain.s2p) v(xgain.s3p) v(ap)
 
 * gain from sp/sn to ap/an
 ac lin 3 2.6g 3.0g
@@ -62,14 +62,20 @@ let f_lower_ghz = f_lower / 1e9
 let f_upper_ghz = f_upper / 1e9
 print f_lower_ghz f_upper_ghz
 
-* find the load poles
+* find the band edges and the rejection under the band
 ac dec 40 10meg 40g
 let gain = db(v(ap) - v(an))
-meas ac gain_db_lf find gain at=100meg
-let gain_3db = gain_db_lf - 3
-meas ac f_3db when gain=gain_3db fall=1
-let f_3db_ghz = f_3db / 1e9
-print f_3db_ghz
+meas ac gain_db_300m find gain at=300meg
+meas ac gain_db_carrier find gain at=2.8g
+meas ac gain_db_peak max gain
+meas ac gain_db_3g8 find gain at=3.8g
+let reject_db = gain_db_carrier - gain_db_300m
+let gain_3db = gain_db_peak - 3
+meas ac f_low when gain=gain_3db rise=1
+meas ac f_high when gain=gain_3db fall=last
+let f_low_ghz = f_low / 1e9
+let f_high_ghz = f_high / 1e9
+print reject_db f_low_ghz f_high_ghz
 
 * find the input-referred noise of the preamplifier alone over the carrier band
 noise v(nap, nan) Vnoise lin 41 2.6g 3.0g

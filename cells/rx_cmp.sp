@@ -19,8 +19,10 @@ XMi2 y2 ref tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=12 ad=20.88 as=24.
 * so env - ref trips at (Io + Ih)/gm rising and (Io - Ih)/gm falling. Both scale
 * with the tail, and the trips at ap/an go as the square root of each current.
 * Keep L at 1 um, as in the tail, so that both currents track the tail over corners.
-* offset current Io into the env side, about 8 uA
-XMo y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=3.3 L=1 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+* offset current Io into the env side, about 19 uA
+* Io - Ih sets the falling trip well clear of the 2.3 mV sigma of env - ref, so no
+* sample holds out high after a burst.
+XMo y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=1 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 * hysteresis current Ih, about 3.5 uA, steered to the side the output holds
 XMh hyst pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMh1 y1 out hyst vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,6 +46,18 @@ XMd z da vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 
 XMzn zb z vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMzp zb pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
+* filter pulses shorter than about 3 ns
+* A ground slew rings the pair's upper mode for a nanosecond or two at each corner of
+* the ramp, which the detector passes like a short burst. Equal 10 uA currents charge
+* and discharge 35 fF through half the supply, so both edges are delayed alike.
+XMfcp fcp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfp filt zb fcp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfn filt zb fcn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfcn fcn nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCfilt filt vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMgn det filt vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgp det filt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * hold rdy back until the comparator has settled
 * rdy rises as soon as the bias loop runs, a few ns before this tail and the detector's
 * followers carry their current, while z still reads a carrier. A 1 uA charge of
@@ -59,9 +73,9 @@ XMtn settled settledb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as
 XMtp settled settledb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate with the settled rdy
-XMn1 nd zb nx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn1 nd det nx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn2 nx settled vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp1 nd zb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp1 nd det vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp2 nd settled vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drive the output

@@ -104,3 +104,32 @@ The first input buffer, a six-transistor Schmitt trigger, took 0.35 and 0.41 ns 
 keeper, which gives 0.07 V of hysteresis at tt and 0.3 V at ss_cold. The keeper's nfet is L = 1 um
 so that the falling trip stays near mid-supply at ss_cold. Shown by `bias_block` (0.29 and 0.25 ns
 at tt, 0.42 and 0.46 ns at ss_cold).
+
+## Ground slews rang the receiver into false outputs
+
+At ff_cold with the barrier split 105/95 and data low, a 1 kV ramp in 20 ns gave two output pulses
+of 1.3 and 1.8 ns. A copy of `cmti` that also saves sp/sn and ap/an showed two paths. The split
+current puts a 1.65 mV differential step on the secondary for the whole ramp, and the DC-coupled
+preamplifier passed it as a 37 mV step at ap/an. Each corner of the ramp also rings the pair's
+upper mode at 3.8 GHz, 19 mV peak at the input for about 1 ns, which the preamplifier amplifies
+almost like the carrier. With the 10 ns ramp and no split, the common mode at sp/sn rang at 10 to
+16 GHz with 0.73 V peak and reached `env`, while the replica reference follows only a fifth of a
+fast common mode.
+
+The preamplifier's stages are now capacitively degenerated, with one tail a side and two
+anti-parallel 8 um MIMs between the sources. The gain below the band is gone (23 to 36 dB less at
+300 MHz than at 2.8 GHz over the corners, `pre_ac`) at a cost of 2.5 dB at the carrier. That alone
+cleared the 20 ns ramp at ff_cold (0 edges in the four data-low cases). The 10 ns ramp still gave
+1.7 ns pulses at ff_cold, so `rx_cmp` now filters out pulses shorter than about 3 ns with equal
+10 uA currents into 35 fF, which delays both edges alike. `cmti` and `cmti_stretch` then gave no
+edge at any corner, and `link` gave 6.5 to 14.2 ns delay (ss_cold worst, was 7.2 ns) with 0.4 to
+2.8 ns PWD.
+
+## The release trip had no margin under mismatch
+
+With 10 samples at tt, `det_block` put the falling trip at 37 to 120 mV at ap/an (sigma 24.8 mV,
+mean - 3 sigma 9 mV), because the offset current Io of 8 uA set the falling trip (Io - Ih)/gm
+at about three sigma of env - ref. Io is now 19 uA. With 10 samples the falling trip's mean -
+3 sigma is 99 mV at ss_cold, the corner with the most preamplifier gain, and the rising trip's
+mean + 3 sigma is 348 mV at ss_hot, the corner with the least (`det_block`, the ramp raised to
+0.5 V so that every sample trips).
