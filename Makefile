@@ -4,7 +4,7 @@ BENCH ?= link
 CORNER ?= tt
 RUN = build/signoff/giliso.sim.link/spec/link/tt/link.txt
 
-.PHONY: check ac sim tables stimulus cases link-plot
+.PHONY: check ac sim tables stimulus cases link-plot layout layout-plot
 
 # run the measurement tests
 check:
@@ -35,3 +35,11 @@ stimulus:
 # write the measurement test inputs
 cases:
 	python3 tests/cases/make_cases.py
+
+# draw the receiver core into build/gds/rx_core.gds
+layout:
+	python3 layout/rx_core.py build/gds/rx_core.gds
+
+# draw the core and write its picture for the README
+layout-plot: layout
+	python3 layout/plot.py build/gds/rx_core.gds doc/rx_core_layout.png

@@ -43,13 +43,12 @@ set num_threads=1
 op
 print v(vb) v(xgain.s1p) v(xgain.o1p) v(xgain.s2p) v(xgain.s3p) v(ap)
 
-* gain from sp/sn to ap/an
-ac lin 3 2.6g 3.0g
+* gain from sp/sn to ap/an over the carrier's band, 2.5 to 3.1 GHz
+ac lin 7 2.5g 3.1g
 let gain = db(v(ap) - v(an))
-let gain_db_2g6 = gain[0]
-let gain_db_2g8 = gain[1]
-let gain_db_3g0 = gain[2]
-print gain_db_2g6 gain_db_2g8 gain_db_3g0
+let gain_db_min = vecmin(gain)
+let gain_db_2g8 = gain[3]
+print gain_db_min gain_db_2g8
 
 * find both modes at lp/ln
 ac lin 2201 2.2g 4.4g

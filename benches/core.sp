@@ -1,0 +1,37 @@
+* core: smallest carrier at sp/sn that sets the core's output high
+.param drive_ua=210 skew_pct=0 slew_v=0 slew_t0=10 slew_ns=20
+
+* supply the high side and the primary's tap
+Vdd vdd 0 {vdd}
+
+* ramp a 2.8 GHz carrier up from 0.2 us to 0.7 us, then stop it
+Vramp ramp 0 pwl(0 0 0.2u 0 0.7u 1 0.7001u 0)
+Bdrive ln lp i = {drive_ua*1u} * v(ramp) * sin(2 * pi * 2.8e9 * time)
+
+* stand in for the oscillator's tank
+XCtank lp ln sky130_fd_pr__cap_mim_m3_1 W=21.1 L=21.1
+
+* place the pair, the bias and the core
+.include top/rx_core.sp
+.include top/rx.sp
+.include channel/resonator_pair.sp
+Xpair lp ln vdd sp sn 0 resonator_pair skew_pct={skew_pct} slew_v={slew_v}
++ slew_t0={slew_t0} slew_ns={slew_ns}
+Xrx sp sn out nb vdd 0 rx
+
+* load the output with the next stage
+XMloadn load out 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMloadp load out vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwire out 0 20f
+
+.option method=trap chgtol=1e-16
+.save v(sp) v(sn) v(out)
+
+.control
+set num_threads=1
+tran 10p 0.8u 0 10p
+linearize
+let carrier = v(sp) - v(sn)
+wrdata core.txt carrier v(out)
+.endc
+.end

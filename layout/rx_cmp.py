@@ -1,0 +1,573 @@
+# Schmitt comparator leaf
+
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import devices as dv
+
+ROOT = Path(__file__).resolve().parents[1]
+PORTS = ["env", "ref", "rdy", "out", "nb", "vdd", "vss"]
+
+LINE = 0.32     # met2 line over a device's bars or gate pads
+TRACK = 0.4     # met3 track
+RING = 0.74     # tap ring width beyond its inner box, halo included
+WELL_GAP = 1.27 # n-well to an n-well on another net
+PIN = 0.6
+
+# differential tracks, mirrored about the axis
+GATE_IN = 7.0   # env and ref into the pair
+PAD_LINE = 13.275
+Y1_TRACK = 16.0
+CROSS_TRACK = 16.9
+STAGE2_GATE = 7.275
+FEEDBACK = 3.1  # out above the axis, nd below
+BIAS_SIDE = 4.225
+VSS_BUS = -10.5
+VDD_BUS = 10.5
+TAIL_TRACK = 18.2
+TAIL2_TRACK = 15.3
+
+# logic rows: pfets above the channel, nfets below it
+LOGIC_P = 1.0
+LOGIC_N = -0.48
+CHANNEL = (0.9, 0.1, -0.7)
+LOWER_CHANNEL = (-13.4, -14.2)
+
+
+def grid(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+class Leaf:
+    """Shapes in um about a horizontal axis at y = 0, moved at the end so the corner sits at the origin."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def put(self, device, x, y, flip=False, mirror=False):
+        """Place a device with its box's lower-left corner at (x, y), mirrored left to right or flipped top to bottom."""
+        bx0, by0, bx1, by1 = device.box
+        ox = grid(x + bx1 if mirror else x - bx0)
+        oy = grid(y + by1 if flip else y - by0)
+        self.cell.add(gdstk.Reference(device.cell, (ox, oy), rotation=math.pi if mirror else 0,
+                                      x_reflection=mirror != flip))
+        pins = {}
+        for name, pin in device.pins.items():
+            xs = sorted((ox - pin.x0, ox - pin.x1) if mirror else (ox + pin.x0, ox + pin.x1))
+            ys = sorted((oy - pin.y0, oy - pin.y1) if flip else (oy + pin.y0, oy + pin.y1))
+            pins[name] = dv.Pin(pin.layer, grid(xs[0]), grid(ys[0]), grid(xs[1]), grid(ys[1]))
+        return pins
+
+    def ring(self, kind, x0, y0, x1, y1):
+        """A tap ring around the inner box (x0, y0)-(x1, y1)."""
+        ring = dv.tap_ring(kind, grid(x1 - x0), grid(y1 - y0))
+        return self.put(ring, x0 - RING, y0 - RING)["tap"]
+
+    def rect(self, layer, x0, y0, x1, y1, both=False):
+        xs = sorted((grid(x0), grid(x1)))
+        ys = sorted((grid(y0), grid(y1)))
+        dv.rect(self.cell, layer, xs[0], ys[0], xs[1], ys[1])
+        if both:
+            dv.rect(self.cell, layer, xs[0], -ys[1], xs[1], -ys[0])
+
+    def via(self, bottom, top, x, y, size=0.5, both=False):
+        """A via stack centred on (x, y)."""
+        stack = dv.via(bottom, top, size, size)
+        for sign in ((1, -1) if both else (1,)):
+            stack.place(self.cell, grid(x - size / 2), grid(sign * y - size / 2))
+
+    def hline(self, layer, x0, x1, y, width, both=False):
+        self.rect(layer, x0, y - width / 2, x1, y + width / 2, both)
+
+    def vline(self, layer, x, y0, y1, width, both=False):
+        self.rect(layer, x - width / 2, y0, x + width / 2, y1, both)
+
+    def contact(self, x, y, both=False):
+        """A met1 to met2 via on a device bar or pad."""
+        self.via("met1", "met2", x, y, LINE, both)
+
+    def shift(self, dx, dy):
+        for polygon in self.cell.polygons:
+            polygon.translate(dx, dy)
+        for reference in self.cell.references:
+            reference.origin = (grid(reference.origin[0] + dx), grid(reference.origin[1] + dy))
+
+
+def middle(pin):
+    return pin.center[1]
+
+
+def centre(pin):
+    return pin.center[0]
+
+
+def draw():
+    leaf = Leaf("rx_cmp")
+
+    # make the devices
+    half = dv.mosfet("pfet_01v8", 72, 0.15, 6)
+    dummy = dv.mosfet("pfet_01v8", 12, 0.15, 1)
+    tail = dv.mosfet("pfet_01v8", 32, 1, 8)
+    load = dv.resistor(1, 31)
+    offset = dv.mosfet("pfet_01v8", 7.5, 1, 1)
+    hyst = dv.mosfet("pfet_01v8", 1.4, 1, 1)
+    small_p = dv.mosfet("pfet_01v8", 1, 0.15, 1)
+    small_n = dv.mosfet("nfet_01v8", 1, 0.15, 1)
+    pair2 = dv.mosfet("pfet_01v8", 24, 0.15, 4)
+    mirror = dv.mosfet("nfet_01v8", 8, 0.5, 2)
+    reference_p = dv.mosfet("pfet_01v8", 8, 1, 2)
+    bias_n = dv.mosfet("nfet_01v8", 4, 1, 1)
+    square_n = dv.mosfet("nfet_01v8", 4, 0.5, 1)
+    source_p = dv.mosfet("pfet_01v8", 4, 1, 1)
+    source_n = dv.mosfet("nfet_01v8", 2, 1, 1)
+    gate_p = dv.mosfet("pfet_01v8", 2, 0.15, 1)
+    drive_p = dv.mosfet("pfet_01v8", 4, 0.15, 1)
+    drive_n = dv.mosfet("nfet_01v8", 2, 0.15, 1)
+    inv_p = dv.mosfet("pfet_01v8", 0.84, 0.15, 1)
+    inv_n = dv.mosfet("nfet_01v8", 0.42, 0.15, 1)
+    charge = dv.mosfet("pfet_01v8", 0.42, 1, 1)
+    filter_cap = dv.mim(4, 4)
+    delay_cap = dv.mim(3.5, 3.5)
+
+    # set the columns from left to right
+    qx = RING
+    quad_width = 2 * dummy.width + 2 * half.width
+    row = half.height
+    x_ref, x_y1, x_y2, x_env = (qx + quad_width + RING + 0.46 + 0.75 * n for n in range(4))
+    rx = x_env + 0.65 + RING
+    x4 = rx + 2 * load.width + 2 * RING
+    x5 = x4 + offset.width + 2 * RING + WELL_GAP
+    x6 = x5 + pair2.width + 2 * RING
+    x_pbias = x6 + mirror.width + RING + 0.47
+    x_nb = x_pbias + 0.7
+    x7 = x_nb + 0.41 + RING
+
+    # ring the input pair in a well of its own, tied to tail
+    leaf.ring("n", qx, -row, qx + quad_width, row)
+    xa = qx + dummy.width
+    xb = xa + half.width
+    xd = xb + half.width
+
+    # place the pair as a cross quad, A over B on the left and B over A on the right
+    a_top = leaf.put(half, xa, 0)
+    b_top = leaf.put(half, xb, 0, mirror=True)
+    leaf.put(half, xa, -row, flip=True)
+    leaf.put(half, xb, -row, flip=True, mirror=True)
+
+    # end each row with dummies tied to the well
+    for x, mirrored in ((qx, False), (xd, True)):
+        for flip in (False, True):
+            pins = leaf.put(dummy, x, -row if flip else 0, flip=flip, mirror=mirrored)
+            g, d = pins["g"], pins["d"]
+            if flip:
+                leaf.rect("met1", min(g.x0, d.x0), -row - 0.4, max(g.x1, d.x1), g.y1)
+            else:
+                leaf.rect("met1", min(g.x0, d.x0), g.y0, max(g.x1, d.x1), row + 0.4)
+
+    # join the sources on the axis to the well ring
+    leaf.rect("met1", qx - 0.5, -0.7, qx + quad_width + 0.5, 0.7)
+
+    # take each drain out to its own track, y1 above and y2 below
+    x_left, x_right = centre(a_top["d"]), centre(b_top["d"])
+    for x, y in ((x_left, Y1_TRACK), (x_right, CROSS_TRACK)):
+        leaf.contact(x, middle(a_top["d"]), both=True)
+        leaf.vline("met2", x, middle(a_top["d"]), y, LINE, both=True)
+        leaf.via("met2", "met3", x, y, both=True)
+
+    # cross y1 down and y2 up right of the quad
+    # Both crossing tracks run as far as x_y2, so y1 and y2 carry the same wire.
+    leaf.hline("met3", x_right, x_y2, CROSS_TRACK, TRACK, both=True)
+    leaf.vline("met2", x_y1, -CROSS_TRACK, Y1_TRACK, LINE)
+    leaf.via("met2", "met3", x_y1, -CROSS_TRACK)
+    leaf.via("met2", "met3", x_y1, Y1_TRACK)
+    leaf.vline("met2", x_y2, -Y1_TRACK, CROSS_TRACK, LINE)
+    leaf.via("met2", "met3", x_y2, CROSS_TRACK)
+    leaf.via("met2", "met3", x_y2, -Y1_TRACK)
+
+    # bring env and ref in and down to the left gate pads
+    x_pad = centre(a_top["g"])
+    leaf.contact(x_pad, PAD_LINE, both=True)
+    leaf.vline("met2", x_pad, GATE_IN, PAD_LINE, LINE, both=True)
+    leaf.via("met2", "met3", x_pad, GATE_IN, both=True)
+    leaf.via("met2", "met3", PIN / 2, GATE_IN, both=True)
+    leaf.rect("met2", 0, GATE_IN - PIN / 2, PIN, GATE_IN + PIN / 2, both=True)
+    leaf.hline("met3", PIN / 2, x_env + 0.25, GATE_IN, TRACK, both=True)
+
+    # cross env down and ref up to the right gate pads
+    # The ref lines run on to x_env as well, so env and ref carry the same wire.
+    x_far = centre(b_top["g"])
+    leaf.vline("met2", x_env, -PAD_LINE, GATE_IN, LINE)
+    leaf.via("met2", "met3", x_env, GATE_IN)
+    leaf.via("met2", "met3", x_env, -PAD_LINE)
+    leaf.vline("met2", x_ref, -GATE_IN, PAD_LINE, LINE)
+    leaf.via("met2", "met3", x_ref, -GATE_IN)
+    leaf.via("met2", "met3", x_ref, PAD_LINE)
+    leaf.hline("met3", x_far, x_env + 0.25, PAD_LINE, TRACK, both=True)
+    leaf.via("met1", "met3", x_far, PAD_LINE, both=True)
+
+    # ring the loads with substrate taps, Rl1 above and Rl2 flipped below
+    span = load.height / 2
+    leaf.ring("p", rx, -span, rx + 2 * load.width, span)
+    rl1 = leaf.put(load, rx, -span)
+    rl2 = leaf.put(load, rx + load.width, -span, flip=True)
+    leaf.rect("met1", rl1["r0"].x0, -span - 0.3, rl1["r0"].x1, rl1["r0"].y0 + 0.1)
+    leaf.rect("met1", rl2["r0"].x0, rl2["r0"].y1 - 0.1, rl2["r0"].x1, span + 0.3)
+    leaf.via("met1", "met3", centre(rl1["r1"]), Y1_TRACK)
+    leaf.via("met1", "met3", centre(rl2["r1"]), -Y1_TRACK)
+
+    # stack Mo and Mh1 above the axis, Mh2 and Mh below, in a vdd well
+    mh1 = leaf.put(small_p, x4, 0)
+    leaf.put(small_p, x4, -small_p.height, flip=True)
+    mo = leaf.put(offset, x4, small_p.height, flip=True)
+    mh = leaf.put(hyst, x4, -small_p.height - hyst.height)
+    hyst_top = small_p.height + offset.height
+    hyst_bottom = -small_p.height - hyst.height
+    leaf.ring("n", x4, hyst_bottom, x4 + offset.width, hyst_top)
+    leaf.rect("met1", mo["s"].x0, mo["s"].y0, mo["s"].x1, hyst_top + 0.3)
+    leaf.rect("met1", mh["s"].x0, hyst_bottom - 0.3, mh["s"].x1, mh["s"].y1)
+
+    # run y1 and y2 on to the Mh1 and Mh2 drains, Mo's drain beside Mh1's
+    x_c4 = centre(mh1["d"])
+    leaf.rect("met1", mh1["d"].x0, mh1["d"].y0, mh1["d"].x1, mo["d"].y1)
+    leaf.hline("met3", x_left, x_c4, Y1_TRACK, TRACK, both=True)
+    leaf.via("met2", "met3", x_c4, Y1_TRACK, both=True)
+    leaf.vline("met2", x_c4, middle(mh1["d"]), Y1_TRACK, LINE, both=True)
+    leaf.contact(x_c4, middle(mh1["d"]), both=True)
+
+    # join the Mh1 and Mh2 sources on the axis and take Mh's drain up to them
+    x_hyst = x4 + 2.2
+    leaf.rect("met1", mh1["s"].x0, -0.7, x_hyst + 0.4, 0.7)
+    leaf.contact(x_hyst, middle(mh["d"]))
+    leaf.contact(x_hyst, 0)
+    leaf.vline("met2", x_hyst, middle(mh["d"]), 0, LINE)
+
+    # bring out to Mh1's gate and nd to Mh2's
+    x_gate = centre(mh1["g"])
+    leaf.contact(x_gate, middle(mh1["g"]), both=True)
+    leaf.vline("met2", x_gate, middle(mh1["g"]), FEEDBACK, LINE, both=True)
+    leaf.via("met2", "met3", x_gate, FEEDBACK, both=True)
+
+    # place the second stage pair in a tail2 well, Ma above and Mb flipped below
+    ma = leaf.put(pair2, x5, 0)
+    leaf.put(pair2, x5, -pair2.height, flip=True)
+    leaf.ring("n", x5, -pair2.height, x5 + pair2.width, pair2.height)
+    leaf.rect("met1", x5 - 0.5, -0.7, x5 + pair2.width + 0.5, 0.7)
+    leaf.via("met1", "met3", centre(ma["g"]), STAGE2_GATE, both=True)
+    leaf.hline("met3", x_c4, centre(ma["g"]), STAGE2_GATE, TRACK, both=True)
+    leaf.via("met2", "met3", x_c4, STAGE2_GATE, both=True)
+
+    # place the nmos mirror, Mc above and Md flipped below, sources on the axis
+    mc = leaf.put(mirror, x6, 0)
+    leaf.put(mirror, x6, -mirror.height, flip=True)
+    leaf.ring("p", x6, -mirror.height, x6 + mirror.width, mirror.height)
+    leaf.rect("met1", x6 - 0.5, -0.7, x6 + mirror.width + 0.5, 0.7)
+    g, d = mc["g"], mc["d"]
+    leaf.rect("met1", g.x1 - 0.2, middle(g), d.x0 + 0.3, middle(d) + 0.05)
+    leaf.contact(centre(g), middle(g), both=True)
+    leaf.vline("met2", centre(g), -middle(g), middle(g), LINE)
+
+    # join da and z from the pair's drains to the mirror's
+    x_da = ma["d"].x1 - 0.5
+    x_z = x6 + 2.4
+    y_da = middle(ma["d"])
+    leaf.contact(x_da, y_da, both=True)
+    leaf.hline("met2", x_da, x_z, y_da, LINE, both=True)
+    leaf.contact(x_z, middle(mc["d"]), both=True)
+    leaf.vline("met2", x_z, middle(mc["d"]), y_da, LINE)
+    leaf.vline("met2", x_z, -y_da, -middle(mc["d"]), LINE)
+
+    # set the logic rings: tier A on the axis with the tails above it, tier B below, the MIMs at the right
+    tier_a = [(reference_p, square_n, False), (source_p, source_n, False), (small_p, small_n, False),
+              (gate_p, small_n, False), (small_p, small_n, False), (small_p, small_n, True),
+              (drive_p, drive_n, False)]
+    tier_b = [(reference_p, bias_n), (inv_p, inv_n), (charge, small_n), (inv_p, inv_n), (gate_p, small_n)]
+    a_end = x7 + sum(max(p.width, n.width) for p, n, _ in tier_a)
+    logic_width = a_end - x7 + filter_cap.width
+    tall = reference_p.height
+    row_a = min(LOGIC_N - filter_cap.height, LOGIC_N - tall)
+    row_b = row_a - tall
+    ring_b_top = row_b - 2 * RING
+    ring_b_bottom = ring_b_top - tall
+    upper_row = LOGIC_P + tall
+    leaf.ring("n", x7, LOGIC_P, x7 + logic_width, upper_row + tail.height)
+    leaf.rect("met1", x7 - 0.5, upper_row - 0.7, x7 + logic_width + 0.5, upper_row + 0.7)
+    leaf.ring("p", x7, row_b, x7 + logic_width, LOGIC_N)
+    leaf.ring("n", x7, ring_b_bottom, x7 + logic_width, ring_b_top)
+    leaf.rect("met1", x7 - 0.5, row_a - 0.7, x7 + logic_width + 0.5, row_a + 0.7)
+
+    # place tier A: pfets flipped over nfets, drains and gates facing the channel
+    upper, lower = [], []
+    x = x7
+    for p_dev, n_dev, mirrored in tier_a:
+        upper.append(leaf.put(p_dev, x, LOGIC_P, flip=True, mirror=mirrored))
+        lower.append(leaf.put(n_dev, x, LOGIC_N - n_dev.height, mirror=mirrored))
+        x += max(p_dev.width, n_dev.width)
+    mzp, mfcp, mfp, mgp, mp1, mp2, mop = upper
+    mzn, mfcn, mfn, mgn, mn1, mn2, mon = lower
+    for pins in (mzp, mfcp, mgp, mp1, mp2, mop):
+        leaf.rect("met1", pins["s"].x0, pins["s"].y0, pins["s"].x1, upper_row)
+    for pins in (mzn, mfcn, mgn, mn2, mon):
+        leaf.rect("met1", pins["s"].x0, row_a, pins["s"].x1, pins["s"].y1)
+
+    # place the tail sources Mt and Mt2 over tier A, sources on the shared vdd strip
+    mt = leaf.put(tail, x7, upper_row)
+    mt2 = leaf.put(tail, x7 + tail.width, upper_row)
+
+    # run tail to the input pair's well ring and tail2 to the second stage's
+    # The tail line runs along the top edge, clear of every y1 and y2 wire, so that it couples to both alike.
+    x_riser = mt["d"].x0 + 0.5
+    x_drop = qx + quad_width - 0.25
+    leaf.contact(x_riser, middle(mt["d"]))
+    leaf.vline("met2", x_riser, middle(mt["d"]), TAIL_TRACK, LINE)
+    leaf.via("met2", "met3", x_riser, TAIL_TRACK)
+    leaf.hline("met3", x_drop, x_riser, TAIL_TRACK, TRACK)
+    leaf.via("met2", "met3", x_drop, TAIL_TRACK)
+    leaf.vline("met2", x_drop, row + 0.27, TAIL_TRACK, LINE)
+    leaf.contact(x_drop, row + 0.27)
+    x_riser = mt2["d"].x0 + 0.5
+    x_drop = x5 + 1.2
+    leaf.contact(x_riser, middle(mt2["d"]))
+    leaf.vline("met2", x_riser, middle(mt2["d"]), TAIL2_TRACK, LINE)
+    leaf.via("met2", "met3", x_riser, TAIL2_TRACK)
+    leaf.hline("met3", x_drop, x_riser, TAIL2_TRACK, TRACK)
+    leaf.via("met2", "met3", x_drop, TAIL2_TRACK)
+    leaf.vline("met2", x_drop, pair2.height + 0.27, TAIL2_TRACK, LINE)
+    leaf.contact(x_drop, pair2.height + 0.27)
+
+    # place tier B: nfets flipped in the p ring's lower row, pfets under them
+    upper, lower = [], []
+    x = x7
+    for p_dev, n_dev in tier_b:
+        lower.append(leaf.put(n_dev, x, row_b, flip=True))
+        upper.append(leaf.put(p_dev, x, ring_b_top - p_dev.height))
+        x += max(p_dev.width, n_dev.width)
+    mbp, mrp, mcharge, msp, mtp = upper
+    mbn, mrn, mclear, msn, mtn = lower
+    for pins in upper:
+        leaf.rect("met1", pins["s"].x0, ring_b_bottom - 0.3, pins["s"].x1, pins["s"].y1)
+    for pins in lower:
+        leaf.rect("met1", pins["s"].x0, pins["s"].y0, pins["s"].x1, row_a)
+
+    def drains(p_pins, n_pins, x=None):
+        """A met2 line joining a pfet's and an nfet's drain bars; returns its x."""
+        if x is None:
+            x = (max(p_pins["d"].x0, n_pins["d"].x0) + min(p_pins["d"].x1, n_pins["d"].x1)) / 2
+        x = grid(x)
+        leaf.contact(x, middle(p_pins["d"]))
+        leaf.contact(x, middle(n_pins["d"]))
+        leaf.vline("met2", x, middle(n_pins["d"]), middle(p_pins["d"]), LINE)
+        return x
+
+    def gates(p_pins, n_pins):
+        """A met2 line joining a pfet's and an nfet's gate pads; returns its x."""
+        x = centre(p_pins["g"])
+        leaf.contact(x, middle(p_pins["g"]))
+        leaf.contact(x, middle(n_pins["g"]))
+        leaf.vline("met2", x, middle(n_pins["g"]), middle(p_pins["g"]), LINE)
+        return x
+
+    def track(y, x0, x1):
+        """A met3 track at y between two met2 lines, with a via on each."""
+        leaf.via("met2", "met3", x0, y)
+        leaf.via("met2", "met3", x1, y)
+        leaf.hline("met3", x0, x1, y, TRACK)
+
+    # square up z into zb
+    x_zb = drains(mzp, mzn)
+    y = middle(mzn["g"])
+    leaf.vline("met2", x_z, -middle(mc["d"]), y, LINE)
+    leaf.via("met2", "met3", x_z, y)
+    leaf.via("met1", "met3", centre(mzn["g"]), y)
+    leaf.hline("met3", x_z, centre(mzn["g"]), y, TRACK)
+
+    # filter zb through the current-starved inverter into filt
+    x_f = gates(mfp, mfn)
+    track(CHANNEL[1], x_zb, x_f)
+    x_jog = mfcp["d"].x1 - 0.315
+    for source, sink in ((mfcp, mfp), (mfcn, mfn)):
+        y = middle(sink["s"])
+        leaf.contact(x_jog, middle(source["d"]))
+        leaf.vline("met2", x_jog, middle(source["d"]), y, LINE)
+        leaf.hline("met2", x_jog, centre(sink["s"]), y, LINE)
+        leaf.contact(centre(sink["s"]), y)
+    x_filt = drains(mfp, mfn)
+
+    # invert filt into det
+    x_g = gates(mgp, mgn)
+    x_det = drains(mgp, mgn)
+    track(CHANNEL[0], x_filt, x_g)
+
+    # gate det with settled into nd
+    x_n1 = gates(mp1, mn1)
+    track(CHANNEL[1], x_det, x_n1)
+    x_nd = drains(mp1, mn1)
+    leaf.rect("met1", mp1["d"].x0, mp1["d"].y0, mp2["d"].x1, mp1["d"].y1)
+    x_settled = centre(mp2["g"])
+    leaf.contact(x_settled, middle(mp2["g"]))
+    leaf.contact(x_settled, middle(mn2["g"]))
+    leaf.vline("met2", x_settled, LOWER_CHANNEL[0], middle(mp2["g"]), LINE)
+    x_nx = centre(mn2["d"])
+    leaf.contact(x_nx, middle(mn2["d"]))
+    leaf.vline("met2", x_nx, middle(mn1["s"]), middle(mn2["d"]), LINE)
+    leaf.hline("met2", centre(mn1["s"]), x_nx, middle(mn1["s"]), LINE)
+    leaf.contact(centre(mn1["s"]), middle(mn1["s"]))
+
+    # drive out from nd
+    x_o = centre(mop["g"])
+    leaf.contact(x_o, middle(mop["g"]))
+    leaf.contact(x_o, middle(mon["g"]))
+    leaf.vline("met2", x_o, -FEEDBACK, middle(mop["g"]), LINE)
+    track(CHANNEL[2], x_nd, x_o)
+    x_out = drains(mop, mon)
+    leaf.vline("met2", x_out, middle(mop["d"]), FEEDBACK, LINE)
+    leaf.via("met2", "met3", x_out, FEEDBACK)
+    leaf.via("met2", "met3", x_o, -FEEDBACK)
+
+    # feed out and nd back to the hysteresis pair
+    right = x7 + logic_width + RING
+    x_edge = right - RING - 0.6
+    leaf.hline("met3", x_gate, x_edge, FEEDBACK, TRACK)
+    leaf.hline("met3", x_gate, x_o, -FEEDBACK, TRACK)
+    leaf.via("met2", "met3", x_edge, FEEDBACK)
+    leaf.hline("met2", x_edge, right, FEEDBACK, PIN)
+
+    # hang Cfilt on filt, its bottom plate on the p ring's middle strip
+    # Both top plates are reached on met4 from vias outside the MIM boxes, because no other met3 may run inside them.
+    cf = leaf.put(filter_cap, a_end, LOGIC_N - filter_cap.height)
+    x_top = centre(cf["c0"])
+    leaf.hline("met3", x_filt, x_top, CHANNEL[0], TRACK)
+    leaf.via("met3", "met4", x_top, CHANNEL[0])
+    leaf.vline("met4", x_top, middle(cf["c0"]), CHANNEL[0], 0.6)
+    y_ear = cf["c1"].y0 + 0.6
+    leaf.via("met1", "met3", centre(cf["c1"]), y_ear)
+    leaf.vline("met1", centre(cf["c1"]), row_a, y_ear, 0.5)
+
+    # connect Mbp as a diode on Mbn and bring nb up to Mbn and Mfcn
+    g, d = mbp["g"], mbp["d"]
+    leaf.rect("met1", g.x1 - 0.2, middle(g), d.x0 + 0.3, middle(d))
+    x_bias = drains(mbp, mbn)
+    bottom = ring_b_bottom - RING
+    leaf.vline("met2", x_nb, bottom, CHANNEL[2], LINE)
+    leaf.via("met2", "met3", x_nb, CHANNEL[2])
+    leaf.hline("met3", x_nb, centre(mfcn["g"]), CHANNEL[2], TRACK)
+    leaf.via("met2", "met3", centre(mfcn["g"]), CHANNEL[2])
+    leaf.vline("met2", centre(mfcn["g"]), middle(mfcn["g"]), CHANNEL[2], LINE)
+    leaf.contact(centre(mfcn["g"]), middle(mfcn["g"]))
+    leaf.via("met2", "met3", x_nb, middle(mbn["g"]))
+    leaf.hline("met3", x_nb, centre(mbn["g"]), middle(mbn["g"]), TRACK)
+    leaf.via("met1", "met3", centre(mbn["g"]), middle(mbn["g"]))
+
+    # run pbias down the channel to every pmos source gate
+    leaf.vline("met2", x_pbias, LOWER_CHANNEL[1], middle(mt["g"]), LINE)
+    for y in (middle(mt["g"]), BIAS_SIDE, -BIAS_SIDE, middle(mzp["g"]), LOWER_CHANNEL[1]):
+        leaf.via("met2", "met3", x_pbias, y)
+    leaf.hline("met3", x_pbias, centre(mt2["g"]), middle(mt["g"]), TRACK)
+    for pins in (mt, mt2):
+        leaf.via("met1", "met3", centre(pins["g"]), middle(pins["g"]))
+    leaf.hline("met3", centre(mo["g"]), x_pbias, BIAS_SIDE, TRACK, both=True)
+    leaf.via("met1", "met3", centre(mo["g"]), BIAS_SIDE, both=True)
+    leaf.hline("met3", x_pbias, centre(mfcp["g"]), middle(mzp["g"]), TRACK)
+    for pins in (mzp, mfcp):
+        leaf.via("met1", "met3", centre(pins["g"]), middle(pins["g"]))
+    leaf.hline("met3", x_pbias, centre(mcharge["g"]), LOWER_CHANNEL[1], TRACK)
+    leaf.via("met2", "met3", x_bias, LOWER_CHANNEL[1])
+    leaf.via("met2", "met3", centre(mcharge["g"]), LOWER_CHANNEL[1])
+    leaf.vline("met2", centre(mcharge["g"]), middle(mcharge["g"]), LOWER_CHANNEL[1], LINE)
+    leaf.contact(centre(mcharge["g"]), middle(mcharge["g"]))
+
+    # invert rdy into rdyb, which clears rdyc while Mcharge charges it
+    x_rdy = gates(mrp, mrn)
+    leaf.vline("met2", x_rdy, bottom, middle(mrp["g"]), LINE)
+    x_rdyb = drains(mrp, mrn)
+    x_clear = centre(mclear["g"])
+    leaf.contact(x_clear, middle(mclear["g"]))
+    leaf.vline("met2", x_clear, LOWER_CHANNEL[0], middle(mclear["g"]), LINE)
+    track(LOWER_CHANNEL[0], x_rdyb, x_clear)
+    x_rdyc = drains(mcharge, mclear)
+
+    # square rdyc into settledb and settled
+    x_s = gates(msp, msn)
+    track(LOWER_CHANNEL[0], x_rdyc, x_s)
+    x_settledb = drains(msp, msn)
+    x_t = gates(mtp, mtn)
+    track(LOWER_CHANNEL[0], x_settledb, x_t)
+    x_done = drains(mtp, mtn)
+    track(LOWER_CHANNEL[0], x_done, x_settled)
+
+    # hang Cdelay on rdyc
+    cd = leaf.put(delay_cap, x7 + logic_width - delay_cap.width, row_b)
+    x_top = centre(cd["c0"])
+    leaf.via("met2", "met3", x_rdyc, LOWER_CHANNEL[1])
+    leaf.hline("met3", x_rdyc, x_top, LOWER_CHANNEL[1], TRACK)
+    leaf.via("met3", "met4", x_top, LOWER_CHANNEL[1])
+    leaf.vline("met4", x_top, LOWER_CHANNEL[1], middle(cd["c0"]), 0.6)
+    y_ear = cd["c1"].y1 - 0.6
+    leaf.via("met1", "met3", centre(cd["c1"]), y_ear)
+    leaf.vline("met1", centre(cd["c1"]), y_ear, row_a, 0.5)
+
+    # tie the vss rings together and to the pin under the loads
+    x_ring = rx + 2 * load.width + 0.27
+    leaf.via("met1", "met3", x_ring, VSS_BUS)
+    x_drop = x6 + mirror.width - 0.1
+    y_drop = -mirror.height - 0.27
+    leaf.contact(x_drop, y_drop)
+    leaf.vline("met2", x_drop, VSS_BUS, y_drop, LINE)
+    leaf.via("met2", "met3", x_drop, VSS_BUS)
+    leaf.via("met1", "met3", x7 - 0.27, VSS_BUS)
+    leaf.hline("met3", x_ring, x7 - 0.27, VSS_BUS, TRACK)
+    x_vss = rx + load.width
+    leaf.contact(x_vss, -span - 0.27)
+    leaf.vline("met2", x_vss, bottom, -span - 0.27, 0.5)
+
+    # tie the vdd wells together and to the pin above the hysteresis ring
+    x_side = x4 + offset.width + 0.27
+    leaf.via("met1", "met3", x_side, VDD_BUS)
+    leaf.via("met1", "met3", x7 - 0.27, VDD_BUS)
+    leaf.hline("met3", x_side, x7 - 0.27, VDD_BUS, TRACK)
+    x_side = x7 + logic_width + 0.27
+    for y in (LOGIC_P + 3.5, ring_b_top - 3.5):
+        leaf.via("met1", "met3", x_side, y)
+    leaf.vline("met3", x_side, ring_b_top - 3.5, LOGIC_P + 3.5, TRACK)
+    top = span + 0.54
+    x_vdd = x4 + 2.6
+    leaf.contact(x_vdd, hyst_top + 0.27)
+    leaf.vline("met2", x_vdd, hyst_top + 0.27, top, 0.5)
+
+    # put the ports on met2 at the edges
+    pins = {
+        "env": dv.Pin("met2", 0, GATE_IN - PIN / 2, PIN, GATE_IN + PIN / 2),
+        "ref": dv.Pin("met2", 0, -GATE_IN - PIN / 2, PIN, -GATE_IN + PIN / 2),
+        "out": dv.Pin("met2", right - PIN, FEEDBACK - PIN / 2, right, FEEDBACK + PIN / 2),
+        "rdy": dv.Pin("met2", x_rdy - 0.25, bottom, x_rdy + 0.25, bottom + PIN),
+        "nb": dv.Pin("met2", x_nb - 0.25, bottom, x_nb + 0.25, bottom + PIN),
+        "vdd": dv.Pin("met2", x_vdd - 0.25, top - PIN, x_vdd + 0.25, top),
+        "vss": dv.Pin("met2", x_vss - 0.25, bottom, x_vss + 0.25, bottom + PIN),
+    }
+    for name in ("rdy", "nb"):
+        pin = pins[name]
+        leaf.rect("met2", pin.x0, pin.y0, pin.x1, pin.y1)
+
+    # move the lower left corner to the origin
+    leaf.shift(0, -bottom)
+    moved = {}
+    for name, pin in pins.items():
+        moved[name] = dv.Pin(pin.layer, *(grid(value) for value in (pin.x0, pin.y0 - bottom, pin.x1, pin.y1 - bottom)))
+    return leaf.cell, moved
+
+
+if __name__ == "__main__":
+    cell, pins = draw()
+    for name in PORTS:
+        dv.label(cell, name, pins[name])
+    path = ROOT / "build" / "gds" / "rx_cmp.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    dv.write_gds(cell, str(path))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"wrote {path.relative_to(ROOT)}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    for name in PORTS:
+        pin = pins[name]
+        print(f"  {name:4s} {pin.layer} ({pin.x0:.3f}, {pin.y0:.3f}) - ({pin.x1:.3f}, {pin.y1:.3f})")
