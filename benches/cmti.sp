@@ -16,7 +16,8 @@ Vslew slew 0 pwl(0 0 {slew_t0*1u} 0 {slew_t0*1u+ramp_ns*1n} {1000*dir})
 
 .include benches/channel.inc
 
-.option method=trap chgtol=1e-16
+* KLU is kept to transients, since it breaks .noise
+.option method=trap chgtol=1e-16 klu
 .save v(in) v(out) v(slew)
 
 .control

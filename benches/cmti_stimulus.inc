@@ -1,3 +1,5 @@
 * cmti stimulus, written by giliso/stimulus.py (numpy seed 2026); do not edit
-Iseedp ln lp pwl(0 0 2.10000e-08 0 2.10010e-08 {seed_scale*-4.8155e-06} 2.10100e-08 {seed_scale*-4.8155e-06} 2.10110e-08 0 2.10893e-08 0 2.10903e-08 {seed_scale*1.4606e-06} 2.10993e-08 {seed_scale*1.4606e-06} 2.11003e-08 0)
-Iseeds sn sp pwl(0 0 2.10000e-08 0 2.10010e-08 {seed_scale*-1.0499e-05} 2.10100e-08 {seed_scale*-1.0499e-05} 2.10110e-08 0 2.10893e-08 0 2.10903e-08 {seed_scale*7.7274e-06} 2.10993e-08 {seed_scale*7.7274e-06} 2.11003e-08 0)
+Vseed_primary seed_primary 0 pwl(0 0 21000p 0 21001p -4.8167e-06 21010p -4.8167e-06 21011p 0 21089p 0 21090p 1.4610e-06 21099p 1.4610e-06 21100p 0)
+Vseed_secondary seed_secondary 0 pwl(0 0 21000p 0 21001p -1.0501e-05 21010p -1.0501e-05 21011p 0 21089p 0 21090p 7.7293e-06 21099p 7.7293e-06 21100p 0)
+Bseed_primary ln lp i = v(seed_primary) * {seed_scale} * sqrt((temper + 273.15) / 300.15)
+Bseed_secondary sn sp i = v(seed_secondary) * {seed_scale} * sqrt((temper + 273.15) / 300.15)

@@ -1,4 +1,4 @@
-* link: 15-bit pattern through the channel
+* link: PRBS4 pattern through the channel
 .param seed_scale=1 skew_pct=0 slew_v=0 slew_t0=10 slew_ns=20
 
 * supply each side on its own ground
@@ -10,12 +10,19 @@ Vgnd vss_hs 0 0
 .include benches/link_stimulus.inc
 .include benches/channel.inc
 
-.option method=trap chgtol=1e-16
+* KLU is kept to transients, since it breaks .noise
+.option method=trap chgtol=1e-16 klu
 .save v(in) v(out) v(sp) v(sn) v(xdut.xrx.xcore.env) v(xdut.xrx.xcore.ref)
+.save v(seed_primary) @bseed_primary[i]
 
 .control
 set num_threads=1
-tran 10p 1.8u 0 10p
+tran 10p 1.7u 0 10p
+
+* report the seed's scale against its 300.15 K draw, before linearize smears the kicks
+let seed_gain = vecmax(abs(@bseed_primary[i])) / vecmax(abs(v(seed_primary)))
+echo "seed_gain = $&seed_gain"
+
 linearize
 let carrier = v(sp) - v(sn)
 wrdata link.txt v(in) v(out) carrier v(xdut.xrx.xcore.env) v(xdut.xrx.xcore.ref)

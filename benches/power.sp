@@ -10,7 +10,8 @@ Vgnd vss_hs 0 0
 .include benches/power_stimulus.inc
 .include benches/channel.inc
 
-.option method=trap chgtol=1e-16
+* KLU is kept to transients, since it breaks .noise
+.option method=trap chgtol=1e-16 klu
 .save v(in) v(out) i(Vls) i(Vhs) i(Vmonls) i(Vmonhs)
 
 .control

@@ -1,3 +1,5 @@
 * powerup stimulus, written by giliso/stimulus.py (numpy seed 2026); do not edit
-Iseedp ln lp pwl(0 0 5.10000e-08 0 5.10010e-08 {seed_scale*-4.8155e-06} 5.10100e-08 {seed_scale*-4.8155e-06} 5.10110e-08 0 5.10893e-08 0 5.10903e-08 {seed_scale*1.4606e-06} 5.10993e-08 {seed_scale*1.4606e-06} 5.11003e-08 0 1.05100e-06 0 1.05100e-06 {seed_scale*-1.1514e-05} 1.05101e-06 {seed_scale*-1.1514e-05} 1.05101e-06 0 1.05109e-06 0 1.05109e-06 {seed_scale*8.4745e-06} 1.05110e-06 {seed_scale*8.4745e-06} 1.05110e-06 0 2.05100e-06 0 2.05100e-06 {seed_scale*3.8754e-06} 2.05101e-06 {seed_scale*3.8754e-06} 2.05101e-06 0 2.05109e-06 0 2.05109e-06 {seed_scale*-1.7732e-06} 2.05110e-06 {seed_scale*-1.7732e-06} 2.05110e-06 0)
-Iseeds sn sp pwl(0 0 5.10000e-08 0 5.10010e-08 {seed_scale*-1.7270e-06} 5.10100e-08 {seed_scale*-1.7270e-06} 5.10110e-08 0 5.10893e-08 0 5.10903e-08 {seed_scale*1.6821e-06} 5.10993e-08 {seed_scale*1.6821e-06} 5.11003e-08 0 1.05100e-06 0 1.05100e-06 {seed_scale*-1.4818e-06} 1.05101e-06 {seed_scale*-1.4818e-06} 1.05101e-06 0 1.05109e-06 0 1.05109e-06 {seed_scale*-1.2507e-06} 1.05110e-06 {seed_scale*-1.2507e-06} 1.05110e-06 0 2.05100e-06 0 2.05100e-06 {seed_scale*3.9865e-06} 2.05101e-06 {seed_scale*3.9865e-06} 2.05101e-06 0 2.05109e-06 0 2.05109e-06 {seed_scale*2.8496e-06} 2.05110e-06 {seed_scale*2.8496e-06} 2.05110e-06 0)
+Vseed_primary seed_primary 0 pwl(0 0 51000p 0 51001p -4.8167e-06 51010p -4.8167e-06 51011p 0 51089p 0 51090p 1.4610e-06 51099p 1.4610e-06 51100p 0 1051000p 0 1051001p -1.1516e-05 1051010p -1.1516e-05 1051011p 0 1051089p 0 1051090p 8.4766e-06 1051099p 8.4766e-06 1051100p 0 2051000p 0 2051001p 3.8764e-06 2051010p 3.8764e-06 2051011p 0 2051089p 0 2051090p -1.7736e-06 2051099p -1.7736e-06 2051100p 0)
+Vseed_secondary seed_secondary 0 pwl(0 0 51000p 0 51001p -1.7275e-06 51010p -1.7275e-06 51011p 0 51089p 0 51090p 1.6825e-06 51099p 1.6825e-06 51100p 0 1051000p 0 1051001p -1.4822e-06 1051010p -1.4822e-06 1051011p 0 1051089p 0 1051090p -1.2510e-06 1051099p -1.2510e-06 1051100p 0 2051000p 0 2051001p 3.9875e-06 2051010p 3.9875e-06 2051011p 0 2051089p 0 2051090p 2.8503e-06 2051099p 2.8503e-06 2051100p 0)
+Bseed_primary ln lp i = v(seed_primary) * {seed_scale} * sqrt((temper + 273.15) / 300.15)
+Bseed_secondary sn sp i = v(seed_secondary) * {seed_scale} * sqrt((temper + 273.15) / 300.15)

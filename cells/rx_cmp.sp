@@ -10,19 +10,19 @@ XMbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd
 * tail in saturation with env at 0.5 V down to 1.62 V and -40 C.
 * 22 um2 each for 1.8 mV of offset, in weak inversion for gm
 * (gm/ID 15 at 0.28 uA/um, tables/gmid_pfet_01v8_tt.csv)
-XMt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMi1 y1 env tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
-XMi2 y2 ref tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
+XMt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMi1 y1 env tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32
+XMi2 y2 ref tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32
 
 * trip points
 * The pair flips where its differential current balances the two currents below,
 * so env - ref trips at (Io + Ih)/gm rising and (Io - Ih)/gm falling. Both scale
 * with the tail, and the trips at ap/an go as the square root of each current.
 * Keep L at 1 um, as in the tail, so that both currents track the tail over corners.
-* offset current Io into the env side, about 19 uA
+* offset current Io into the env side, about 13 uA
 * Io - Ih sets the falling trip well clear of the 2.3 mV sigma of env - ref, so no
 * sample holds out high after a burst.
-XMo y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=1 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XMo y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=1 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 * hysteresis current Ih, about 3.5 uA, steered to the side the output holds
 XMh hyst pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMh1 y1 out hyst vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,7 +33,7 @@ XRl1 y1 vss vss sky130_fd_pr__res_high_po w=1 l=31
 XRl2 y2 vss vss sky130_fd_pr__res_high_po w=1 l=31
 
 * second stage, 80 uA
-XMt2 tail2 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMt2 tail2 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMa da y1 tail2 tail2 sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=24.58 ps=36.87
 XMb z y2 tail2 tail2 sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=24.58 ps=36.87
 XMc da da vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -38,22 +38,33 @@ def crossings(time, signal, level):
     return times, directions
 
 
+def edge_delays(time, data_in, data_out, level_in, level_out):
+    """Input edges, their senses, and the delay to the first output edge of the same sense.
+
+    The delay is nan for an input edge with no such output edge before the next input edge.
+    """
+    t_in, d_in = crossings(time, data_in, level_in)
+    t_out, d_out = crossings(time, data_out, level_out)
+    lags = np.full(len(t_in), np.nan)
+    for index, (edge, sense) in enumerate(zip(t_in, d_in)):
+        end = t_in[index + 1] if index + 1 < len(t_in) else np.inf
+        match = np.nonzero((t_out > edge) & (t_out < end) & (d_out == sense))[0]
+        if len(match):
+            lags[index] = t_out[match[0]] - edge
+    return t_in, d_in, lags
+
+
 def delays(time, data_in, data_out, level_in, level_out):
     """Pair each input edge with the first output edge of the same sense that follows it.
 
     Returns (tplh, tphl) as arrays of seconds. An input edge with no matching output edge
     before the next input edge raises, since the pattern was not carried.
     """
-    t_in, d_in = crossings(time, data_in, level_in)
-    t_out, d_out = crossings(time, data_out, level_out)
-    tplh, tphl = [], []
-    for index, (edge, sense) in enumerate(zip(t_in, d_in)):
-        end = t_in[index + 1] if index + 1 < len(t_in) else np.inf
-        match = np.nonzero((t_out > edge) & (t_out < end) & (d_out == sense))[0]
-        if len(match) == 0:
-            raise MeasureError(f"no output edge follows the input edge at {edge * 1e9:.2f} ns")
-        (tplh if sense > 0 else tphl).append(t_out[match[0]] - edge)
-    return np.array(tplh), np.array(tphl)
+    t_in, d_in, lags = edge_delays(time, data_in, data_out, level_in, level_out)
+    lost = t_in[np.isnan(lags)]
+    if len(lost):
+        raise MeasureError(f"no output edge follows the input edge at {lost[0] * 1e9:.2f} ns")
+    return lags[d_in > 0], lags[d_in < 0]
 
 
 def pulse_widths(time, signal, level):
@@ -72,10 +83,19 @@ def pwd(time, data_in, data_out, level_in, level_out):
 
 
 def bit_errors(time, data_in, data_out, level_in, level_out, bit_s, delay_s):
-    """Bits sampled wrongly at mid-bit after delay_s, plus extra output edges."""
+    """Bits sampled wrongly at mid-bit after delay_s, plus extra output edges.
+
+    The bit grid is anchored at the first input edge, so an idle of any length before the
+    pattern keeps every sample clear of the edges. The grid runs back over the idle too.
+    """
     t_in, _ = crossings(time, data_in, level_in)
     t_out, _ = crossings(time, data_out, level_out)
-    samples_in = np.arange(time[0] + bit_s / 2, time[-1] - delay_s, bit_s)
+    if len(t_in) == 0:
+        raise MeasureError("the input never crosses its mid-level, so there is no bit grid")
+    first = t_in[0] + bit_s / 2
+    earliest = int(np.ceil((time[0] - first) / bit_s))
+    latest = int(np.floor((time[-1] - delay_s - first) / bit_s))
+    samples_in = first + np.arange(earliest, latest + 1) * bit_s
     wrong = np.interp(samples_in, time, data_in) > level_in
     wrong ^= np.interp(samples_in + delay_s, time, data_out) > level_out
     return int(np.count_nonzero(wrong)) + max(0, len(t_out) - len(t_in))
@@ -144,18 +164,31 @@ def ready_time(time, data_in, data_out, level_in, level_out, max_delay_s):
     raise MeasureError("the output never follows the input to the end of the run")
 
 
+def carrier_at_edge(time, carrier, data_out, level_out, after_s, lag_s, window_s, sense):
+    """Carrier envelope lag_s before the output's first edge of one sense after after_s, and
+    that edge's time."""
+    t_out, d_out = crossings(time, data_out, level_out)
+    found = t_out[(d_out == sense) & (t_out > after_s)]
+    if len(found) == 0:
+        word = "rises" if sense > 0 else "falls"
+        raise MeasureError(f"the output never {word} after {after_s * 1e6:.3f} us")
+    peak = envelope(time, carrier, window_s)
+    return float(np.interp(found[0] - lag_s, time, peak)), float(found[0])
+
+
 def carrier_at_rise(time, carrier, data_out, level_out, after_s, lag_s, window_s):
     """Carrier envelope lag_s before the output's first rise after after_s, and that rise's time.
 
     Rises before after_s (the carrier's start) are false detections, counted elsewhere, and
     would otherwise read as a detected carrier of almost nothing.
     """
-    t_out, d_out = crossings(time, data_out, level_out)
-    rises = t_out[(d_out > 0) & (t_out > after_s)]
-    if len(rises) == 0:
-        raise MeasureError("the output never rises while the carrier is on")
-    peak = envelope(time, carrier, window_s)
-    return float(np.interp(rises[0] - lag_s, time, peak)), float(rises[0])
+    return carrier_at_edge(time, carrier, data_out, level_out, after_s, lag_s, window_s, 1)
+
+
+def carrier_at_fall(time, carrier, data_out, level_out, after_s, lag_s, window_s):
+    """Carrier envelope lag_s before the output's first fall after after_s (the detecting
+    rise), and that fall's time."""
+    return carrier_at_edge(time, carrier, data_out, level_out, after_s, lag_s, window_s, -1)
 
 
 def false_detects(time, data_out, level_out, carrier_on_s, carrier_off_s, release_s):
@@ -192,32 +225,41 @@ def supply(name):
 
 
 LINK_COLUMNS = ["in", "out", "carrier", "env", "ref"]
+BIT_S = 100e-9
 
 
 def link_figures(path, vdd_ls, vdd_hs):
-    """Errors, delays, pulse-width distortion and the carrier of a pattern run."""
+    """Errors, the carrier, then delays and pulse-width distortion of a pattern run."""
     waves = load(path, LINK_COLUMNS)
-    figures = timing_figures(waves, vdd_ls, vdd_hs)
+    yield "errors", pattern_errors(waves, vdd_ls, vdd_hs)
+
     t_in, d_in = crossings(waves["time"], waves["in"], vdd_ls / 2)
+    if not np.any(d_in > 0):
+        raise MeasureError("the input never rises, so no burst is sent")
     first_rise = t_in[d_in > 0][0]
     burst = clip(waves["time"], waves["carrier"], first_rise + 20e-9, first_rise + 60e-9)
-    figures["carrier_ghz"] = carrier_frequency(*burst) / 1e9
-    figures["carrier_mv"] = float(np.abs(burst[1]).max()) * 1e3
-    return figures
+    yield "carrier_ghz", carrier_frequency(*burst) / 1e9
+    yield "carrier_mv", float(np.abs(burst[1]).max()) * 1e3
+
+    yield from timing_figures(waves, vdd_ls, vdd_hs)
+
+
+def pattern_errors(waves, vdd_ls, vdd_hs):
+    """Bit errors of in against out, sampled after the worst delay of the edges carried."""
+    time, level_in, level_out = waves["time"], vdd_ls / 2, vdd_hs / 2
+    _, _, lags = edge_delays(time, waves["in"], waves["out"], level_in, level_out)
+    worst = float(np.nanmax(lags)) if np.any(np.isfinite(lags)) else 0.0
+    return bit_errors(time, waves["in"], waves["out"], level_in, level_out, BIT_S, worst)
 
 
 def timing_figures(waves, vdd_ls, vdd_hs):
-    """Errors, worst delays and pulse-width distortion of in against out."""
+    """Worst delays and pulse-width distortion of in against out; a lost edge raises."""
     time, level_in, level_out = waves["time"], vdd_ls / 2, vdd_hs / 2
     tplh, tphl = delays(time, waves["in"], waves["out"], level_in, level_out)
-    worst = max(tplh.max(initial=0), tphl.max(initial=0))
-    return {
-        "errors": bit_errors(time, waves["in"], waves["out"], level_in, level_out, 100e-9, worst),
-        "delay_ns": worst * 1e9,
-        "tplh_ns": tplh.max(initial=0) * 1e9,
-        "tphl_ns": tphl.max(initial=0) * 1e9,
-        "pwd_ns": pwd(time, waves["in"], waves["out"], level_in, level_out) * 1e9,
-    }
+    yield "delay_ns", max(tplh.max(initial=0), tphl.max(initial=0)) * 1e9
+    yield "tplh_ns", tplh.max(initial=0) * 1e9
+    yield "tphl_ns", tphl.max(initial=0) * 1e9
+    yield "pwd_ns", pwd(time, waves["in"], waves["out"], level_in, level_out) * 1e9
 
 
 def clip(time, signal, t_from, t_to):
@@ -235,49 +277,82 @@ def cmti_figures(path, vdd_ls, vdd_hs):
     out_high = np.interp(start, time, waves["out"]) > level_out
     if data_high != out_high:
         raise MeasureError("the output does not carry the held data before the slew")
-    return {"toggles": toggles(time, waves["out"], level_out, start, end + 100e-9)}
+    yield "toggles", toggles(time, waves["out"], level_out, start, end + 100e-9)
+
+
+POWERUP_BIAS_S = 2e-6
 
 
 def powerup_figures(path, vdd_ls, vdd_hs):
-    """Ready instant, early highs of both runs, and both bias currents 1 us after the ramps."""
+    """Both bias currents 1 us after the ramps, the ready instant and the early highs."""
     waves = load(path, ["in", "out", "bias_ls", "bias_hs"])
-    held = load(path.with_name("powerup_low.txt"), ["in", "out"])
     time, level_in, level_out = waves["time"], vdd_ls / 2, vdd_hs / 2
+    yield "bias_ls_ua", float(np.interp(POWERUP_BIAS_S, time, waves["bias_ls"])) * 1e6
+    yield "bias_hs_ua", float(np.interp(POWERUP_BIAS_S, time, waves["bias_hs"])) * 1e6
+
     ready = ready_time(time, waves["in"], waves["out"], level_in, level_out, 25e-9)
-    t_out, d_out = crossings(held["time"], held["out"], level_out)
-    held_highs = int(np.count_nonzero(d_out > 0)) + int(held["out"][0] > level_out)
-    return {
-        "ready_us": ready * 1e6,
-        "early_highs": early_highs(time, waves["out"], level_out, ready) + held_highs,
-        "bias_ls_ua": float(np.interp(2e-6, time, waves["bias_ls"])) * 1e6,
-        "bias_hs_ua": float(np.interp(2e-6, time, waves["bias_hs"])) * 1e6,
-    }
+    yield "ready_us", ready * 1e6
+    yield "early_highs", early_highs(time, waves["out"], level_out, ready)
+
+
+def powerup_held_figures(path, vdd_ls, vdd_hs):
+    """Every output rise, plus one for an output high at the start, with the data held low.
+
+    A run whose data is not held low, or whose high-side bias never starts, proves nothing
+    and fails.
+    """
+    waves = load(path, ["in", "out", "bias_hs"])
+    time, level_in, level_out = waves["time"], vdd_ls / 2, vdd_hs / 2
+    if np.any(waves["in"] > level_in):
+        raise MeasureError("the data pin rises, so the data is not held low")
+    if waves["bias_hs"][-1] < 1e-6:
+        raise MeasureError("the high-side bias is under 1 uA at the end, so the side never woke")
+    yield "early_highs", early_highs(time, waves["out"], level_out, np.inf)
 
 
 SENS_ON_S = 0.2e-6
-SENS_OFF_S = 1.0e-6
+SENS_OFF_S = 1.2e-6
 SENS_LAG_S = 5e-9
+SENS_WINDOW_S = 1 / 2.8e9
 
 
 def sens_figures(path, vdd_ls, vdd_hs):
-    """Detected carrier, false detections and env - ref at zero carrier of one sample."""
+    """env - ref at zero carrier, false detections and both trips of one sample.
+
+    The release is read at the first fall after the detecting rise, so a sample whose output
+    never falls prints every other figure first and then fails.
+    """
     waves = load(path, ["carrier", "out", "env", "ref"])
     time, level_out = waves["time"], vdd_hs / 2
-    carrier, _ = carrier_at_rise(time, waves["carrier"], waves["out"], level_out, SENS_ON_S,
-                                 SENS_LAG_S, 1 / 2.8e9)
     idle = (time > 0.1e-6) & (time < SENS_ON_S)
-    return {
-        "carrier_mv": carrier * 1e3,
-        "false_detects": false_detects(time, waves["out"], level_out, SENS_ON_S, SENS_OFF_S, 50e-9),
-        "env_ref_mv": float(np.mean(waves["env"][idle] - waves["ref"][idle])) * 1e3,
-    }
+    if not np.any(idle):
+        raise MeasureError("the run has no idle before the carrier")
+    yield "env_ref_mv", float(np.mean(waves["env"][idle] - waves["ref"][idle])) * 1e3
+    yield "false_detects", false_detects(time, waves["out"], level_out, SENS_ON_S, SENS_OFF_S,
+                                         50e-9)
+    yield "peak_mv", float(envelope(time, waves["carrier"], SENS_WINDOW_S).max()) * 1e3
+
+    rise_mv, rise = carrier_at_rise(time, waves["carrier"], waves["out"], level_out, SENS_ON_S,
+                                    SENS_LAG_S, SENS_WINDOW_S)
+    yield "carrier_mv", rise_mv * 1e3
+    fall_mv, _ = carrier_at_fall(time, waves["carrier"], waves["out"], level_out, rise,
+                                 SENS_LAG_S, SENS_WINDOW_S)
+    yield "release_mv", fall_mv * 1e3
+
+
+def core_figures(path, vdd_ls, vdd_hs, window_s=SENS_WINDOW_S):
+    """Carrier at sp/sn at the core's first output rise; the core runs from the low side's vdd."""
+    waves = load(path, ["carrier", "out"])
+    rise_mv, _ = carrier_at_rise(waves["time"], waves["carrier"], waves["out"], vdd_ls / 2,
+                                 SENS_ON_S, SENS_LAG_S, window_s)
+    yield "carrier_mv", rise_mv * 1e3
 
 
 def power_figures(path, vdd_ls, vdd_hs):
     """Both sides' mean supply power, printed only if the pattern crossed and both biases run."""
     waves = load(path, ["in", "out", "i_ls", "i_hs", "bias_ls", "bias_hs"])
     time, level_in = waves["time"], vdd_ls / 2
-    if timing_figures(waves, vdd_ls, vdd_hs)["errors"]:
+    if pattern_errors(waves, vdd_ls, vdd_hs):
         raise MeasureError("the pattern did not cross, so the power is not that of a working link")
     for side in ("bias_ls", "bias_hs"):
         if waves[side].min() < 1e-6:
@@ -287,28 +362,29 @@ def power_figures(path, vdd_ls, vdd_hs):
     start, stop = rises[0], rises[-1]
     window = (time >= start) & (time <= stop)
     supplies = [(vdd_ls, waves["i_ls"][window]), (vdd_hs, waves["i_hs"][window])]
-    return {"total_mw": mean_power(time[window], supplies) * 1e3}
+    yield "total_mw", mean_power(time[window], supplies) * 1e3
 
 
 BENCHES = {
     "link": link_figures,
     "cmti": cmti_figures,
     "powerup": powerup_figures,
+    "powerup_held": powerup_held_figures,
     "sens": sens_figures,
+    "core": core_figures,
     "power": power_figures,
 }
 
 
 def main(argv):
-    """Print the figures of one bench's run as name = number."""
+    """Print the figures of one bench's run as name = number, each as soon as it is known."""
     if len(argv) != 1 or argv[0] not in BENCHES:
         raise SystemExit(f"usage: python3 -m giliso.measure {{{','.join(BENCHES)}}}")
     bench = argv[0]
     path = run_file(bench)
     print(f"reading {path}", file=sys.stderr)
-    figures = BENCHES[bench](path, supply("SIGNOFF_VDD"), supply("SIGNOFF_VDD_HS"))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name, value in BENCHES[bench](path, supply("SIGNOFF_VDD"), supply("SIGNOFF_VDD_HS")):
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
-SEED_KELVIN = 300.0
+SEED_KELVIN = 300.15
 CARRIER_HZ = 2.8e9
 PRIMARY_F = 0.89e-12
 SECONDARY_F = 0.74e-12
@@ -17,8 +17,8 @@ IDLE_S = 200e-9
 RANDOM_SEED = 2026
 
 
-def prbs15():
-    """One period of the 4-stage LFSR x^4 + x^3 + 1, started from all ones."""
+def prbs4():
+    """One period of the 4-stage LFSR x^4 + x^3 + 1 (PRBS4), started from all ones."""
     state = [1, 1, 1, 1]
     bits = []
     for _ in range(15):
@@ -49,20 +49,26 @@ def data_pwl(times, senses):
 
 
 def seed_pwl(times, charges):
-    """PWL current pulses of KICK_S carrying the given charges, each scaled by {seed_scale}."""
+    """PWL points of current pulses of KICK_S carrying the given charges, as volts for amps.
+
+    Times are written in picoseconds, since a 1 ps ramp vanishes in a 5-digit mantissa beyond
+    1 us and ngspice then reads points that do not increase.
+    """
+    width = round(KICK_S * 1e12)
     points = ["0 0"]
     for time, charge in zip(times, charges):
         current = charge / KICK_S
-        points.append(f"{time:.5e} 0 {time + 1e-12:.5e} {{seed_scale*{current:.4e}}} "
-                      f"{time + KICK_S:.5e} {{seed_scale*{current:.4e}}} {time + KICK_S + 1e-12:.5e} 0")
+        start = round(time * 1e12)
+        points.append(f"{start}p 0 {start + 1}p {current:.4e} "
+                      f"{start + width}p {current:.4e} {start + width + 1}p 0")
     return " ".join(points)
 
 
 def seeds(rise_times, generator):
     """Kick times and charges for both tanks: two quadratures a quarter period apart a burst.
 
-    Each kick is a Gaussian charge of sigma sqrt(kT*C) on its tank, at the key edge (the data
-    edge's middle plus the buffer's lag) and a quarter carrier period later.
+    Each kick is a Gaussian charge of sigma sqrt(kT*C) at SEED_KELVIN on its tank, at the key
+    edge (the data edge's middle plus the buffer's lag) and a quarter carrier period later.
     """
     quarter = 0.25 / CARRIER_HZ
     key_edges = rise_times + EDGE_S / 2 + KEY_LAG_S
@@ -75,12 +81,19 @@ def seeds(rise_times, generator):
 
 
 def seed_lines(rise_times):
-    """The two seed sources for bursts whose data edges start at rise_times."""
+    """The seed waveforms and the two sources that inject them, scaled to the run's temperature.
+
+    The kT/C charge goes as sqrt(T), and signoff sets only .temp, so each source reads the
+    circuit temperature (temper, in C) and scales the waveform drawn at SEED_KELVIN.
+    """
     generator = np.random.default_rng(RANDOM_SEED)
     kick_times, primary, secondary = seeds(np.asarray(rise_times), generator)
+    scale = f"{{seed_scale}} * sqrt((temper + 273.15) / {SEED_KELVIN})"
     return [
-        f"Iseedp ln lp pwl({seed_pwl(kick_times, primary)})",
-        f"Iseeds sn sp pwl({seed_pwl(kick_times, secondary)})",
+        f"Vseed_primary seed_primary 0 pwl({seed_pwl(kick_times, primary)})",
+        f"Vseed_secondary seed_secondary 0 pwl({seed_pwl(kick_times, secondary)})",
+        f"Bseed_primary ln lp i = v(seed_primary) * {scale}",
+        f"Bseed_secondary sn sp i = v(seed_secondary) * {scale}",
     ]
 
 
@@ -96,13 +109,14 @@ def include_text(name, bits=None, rise_times=None):
 
 
 PATTERNS = {
-    "link": prbs15,
+    "link": prbs4,
     "power": lambda: [1, 0] * 6,
 }
 
-# data edges of the benches that make their own data: the held step, the PWM rises
+# data edges of the benches that make their own data: the held steps, the PWM rises
 SEED_TIMES = {
     "cmti": [20e-9],
+    "carrier_mode": [20e-9],
     "powerup": [50e-9, 1.05e-6, 2.05e-6],
 }
 

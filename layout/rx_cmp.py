@@ -20,9 +20,7 @@ PIN = 0.6
 
 # differential tracks, mirrored about the axis
 GATE_IN = 7.0   # env and ref into the pair
-PAD_LINE = 13.275
 Y1_TRACK = 16.0
-CROSS_TRACK = 16.9
 STAGE2_GATE = 7.275
 FEEDBACK = 3.1  # out above the axis, nd below
 BIAS_SIDE = 4.225
@@ -109,11 +107,11 @@ def draw():
     leaf = Leaf("rx_cmp")
 
     # make the devices
-    half = dv.mosfet("pfet_01v8", 72, 0.15, 6)
-    dummy = dv.mosfet("pfet_01v8", 12, 0.15, 1)
-    tail = dv.mosfet("pfet_01v8", 32, 1, 8)
+    half = dv.mosfet("pfet_01v8", 72, 0.15, 3)
+    dummy = dv.mosfet("pfet_01v8", 24, 0.15, 1)
+    tail = dv.mosfet("pfet_01v8", 32, 1, 4)
     load = dv.resistor(1, 31)
-    offset = dv.mosfet("pfet_01v8", 7.5, 1, 1)
+    offset = dv.mosfet("pfet_01v8", 5.2, 1, 1)
     hyst = dv.mosfet("pfet_01v8", 1.4, 1, 1)
     small_p = dv.mosfet("pfet_01v8", 1, 0.15, 1)
     small_n = dv.mosfet("nfet_01v8", 1, 0.15, 1)
@@ -135,10 +133,9 @@ def draw():
 
     # set the columns from left to right
     qx = RING
-    quad_width = 2 * dummy.width + 2 * half.width
-    row = half.height
-    x_ref, x_y1, x_y2, x_env = (qx + quad_width + RING + 0.46 + 0.75 * n for n in range(4))
-    rx = x_env + 0.65 + RING
+    quad_width = 2 * dummy.width + 4 * half.width
+    row = half.height / 2
+    rx = qx + quad_width + 2 * RING
     x4 = rx + 2 * load.width + 2 * RING
     x5 = x4 + offset.width + 2 * RING + WELL_GAP
     x6 = x5 + pair2.width + 2 * RING
@@ -148,66 +145,47 @@ def draw():
 
     # ring the input pair in a well of its own, tied to tail
     leaf.ring("n", qx, -row, qx + quad_width, row)
-    xa = qx + dummy.width
-    xb = xa + half.width
-    xd = xb + half.width
 
-    # place the pair as a cross quad, A over B on the left and B over A on the right
-    a_top = leaf.put(half, xa, 0)
-    b_top = leaf.put(half, xb, 0, mirror=True)
-    leaf.put(half, xa, -row, flip=True)
-    leaf.put(half, xb, -row, flip=True, mirror=True)
+    # place the pair in one row as A B B A, the B halves flipped
+    # Flipping B puts the y1 drains and env gates above the axis and the y2 drains and ref
+    # gates below it, so the two sides are wired as mirror images without a crossing.
+    halves = []
+    x = qx + dummy.width
+    for flip, mirrored in ((False, False), (True, False), (True, True), (False, True)):
+        halves.append(leaf.put(half, x, -row, flip=flip, mirror=mirrored))
+        x += half.width
+    sides = list(zip(halves, (1, -1, -1, 1)))
 
-    # end each row with dummies tied to the well
-    for x, mirrored in ((qx, False), (xd, True)):
-        for flip in (False, True):
-            pins = leaf.put(dummy, x, -row if flip else 0, flip=flip, mirror=mirrored)
-            g, d = pins["g"], pins["d"]
-            if flip:
-                leaf.rect("met1", min(g.x0, d.x0), -row - 0.4, max(g.x1, d.x1), g.y1)
-            else:
-                leaf.rect("met1", min(g.x0, d.x0), g.y0, max(g.x1, d.x1), row + 0.4)
+    # tie each source bar to the ring on its own side
+    for pins, sign in sides:
+        s = pins["s"]
+        leaf.rect("met1", s.x0, middle(s), s.x1, -sign * (row + 0.4))
 
-    # join the sources on the axis to the well ring
-    leaf.rect("met1", qx - 0.5, -0.7, qx + quad_width + 0.5, 0.7)
+    # end the row with dummies tied to the well
+    for x, mirrored in ((qx, False), (qx + quad_width - dummy.width, True)):
+        pins = leaf.put(dummy, x, -row, mirror=mirrored)
+        g, d, s = pins["g"], pins["d"], pins["s"]
+        leaf.rect("met1", min(g.x0, d.x0), g.y0, max(g.x1, d.x1), row + 0.4)
+        leaf.rect("met1", s.x0, -row - 0.4, s.x1, middle(s))
 
-    # take each drain out to its own track, y1 above and y2 below
-    x_left, x_right = centre(a_top["d"]), centre(b_top["d"])
-    for x, y in ((x_left, Y1_TRACK), (x_right, CROSS_TRACK)):
-        leaf.contact(x, middle(a_top["d"]), both=True)
-        leaf.vline("met2", x, middle(a_top["d"]), y, LINE, both=True)
-        leaf.via("met2", "met3", x, y, both=True)
+    # take the A drains up to y1 and the B drains down to y2
+    for pins, sign in sides:
+        x = centre(pins["d"])
+        leaf.contact(x, middle(pins["d"]))
+        leaf.vline("met2", x, middle(pins["d"]), sign * Y1_TRACK, LINE)
+        leaf.via("met2", "met3", x, sign * Y1_TRACK)
 
-    # cross y1 down and y2 up right of the quad
-    # Both crossing tracks run as far as x_y2, so y1 and y2 carry the same wire.
-    leaf.hline("met3", x_right, x_y2, CROSS_TRACK, TRACK, both=True)
-    leaf.vline("met2", x_y1, -CROSS_TRACK, Y1_TRACK, LINE)
-    leaf.via("met2", "met3", x_y1, -CROSS_TRACK)
-    leaf.via("met2", "met3", x_y1, Y1_TRACK)
-    leaf.vline("met2", x_y2, -Y1_TRACK, CROSS_TRACK, LINE)
-    leaf.via("met2", "met3", x_y2, CROSS_TRACK)
-    leaf.via("met2", "met3", x_y2, -Y1_TRACK)
-
-    # bring env and ref in and down to the left gate pads
-    x_pad = centre(a_top["g"])
-    leaf.contact(x_pad, PAD_LINE, both=True)
-    leaf.vline("met2", x_pad, GATE_IN, PAD_LINE, LINE, both=True)
-    leaf.via("met2", "met3", x_pad, GATE_IN, both=True)
-    leaf.via("met2", "met3", PIN / 2, GATE_IN, both=True)
+    # bring env in to the A gates and ref to the B gates
+    # Both lines run on to the far A gate, so env and ref carry the same wire.
+    x_far = centre(halves[3]["g"])
     leaf.rect("met2", 0, GATE_IN - PIN / 2, PIN, GATE_IN + PIN / 2, both=True)
-    leaf.hline("met3", PIN / 2, x_env + 0.25, GATE_IN, TRACK, both=True)
-
-    # cross env down and ref up to the right gate pads
-    # The ref lines run on to x_env as well, so env and ref carry the same wire.
-    x_far = centre(b_top["g"])
-    leaf.vline("met2", x_env, -PAD_LINE, GATE_IN, LINE)
-    leaf.via("met2", "met3", x_env, GATE_IN)
-    leaf.via("met2", "met3", x_env, -PAD_LINE)
-    leaf.vline("met2", x_ref, -GATE_IN, PAD_LINE, LINE)
-    leaf.via("met2", "met3", x_ref, -GATE_IN)
-    leaf.via("met2", "met3", x_ref, PAD_LINE)
-    leaf.hline("met3", x_far, x_env + 0.25, PAD_LINE, TRACK, both=True)
-    leaf.via("met1", "met3", x_far, PAD_LINE, both=True)
+    leaf.via("met2", "met3", PIN / 2, GATE_IN, both=True)
+    leaf.hline("met3", PIN / 2, x_far + 0.25, GATE_IN, TRACK, both=True)
+    for pins, sign in sides:
+        x = centre(pins["g"])
+        leaf.contact(x, middle(pins["g"]))
+        leaf.vline("met2", x, sign * GATE_IN, middle(pins["g"]), LINE)
+        leaf.via("met2", "met3", x, sign * GATE_IN)
 
     # ring the loads with substrate taps, Rl1 above and Rl2 flipped below
     span = load.height / 2
@@ -233,6 +211,7 @@ def draw():
     # run y1 and y2 on to the Mh1 and Mh2 drains, Mo's drain beside Mh1's
     x_c4 = centre(mh1["d"])
     leaf.rect("met1", mh1["d"].x0, mh1["d"].y0, mh1["d"].x1, mo["d"].y1)
+    x_left = centre(halves[0]["d"])
     leaf.hline("met3", x_left, x_c4, Y1_TRACK, TRACK, both=True)
     leaf.via("met2", "met3", x_c4, Y1_TRACK, both=True)
     leaf.vline("met2", x_c4, middle(mh1["d"]), Y1_TRACK, LINE, both=True)

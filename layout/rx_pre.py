@@ -12,13 +12,13 @@ PORTS = ["sp", "sn", "ap", "an", "vb", "nb", "vdd", "vss"]
 # Each input device is two W=8 nf=2 halves, so a stage's pair reads dummy, A, B, B, A, dummy.
 HALF = ("nfet_01v8_lvt", 8, 0.15, 2)
 DUMMY = ("nfet_01v8_lvt", 4, 0.15, 1)
-TAIL = ("nfet_01v8", 100, 1, 10)
+TAIL = ("nfet_01v8", 100, 1, 5)
 
-CHANNEL = 0.9
+CHANNEL = 0.65
 COUPLE_Y = 2.6
 RING = 0.74
-EDGE = 18.5
-RAIL = -17.99
+TAP = 0.54
+SINK = 0.7
 PIN = 0.5
 SUPPLY = 2.0
 
@@ -88,7 +88,14 @@ def cross_pair(cell, cap, x, y):
     return upper, lower
 
 
-def stage(cell, sx, enter, capacitor):
+def stage_height():
+    """Half height of a stage's inner box, from the axis through the channel and a tail to the ring."""
+    half, tail = dv.mosfet(*HALF), dv.mosfet(*TAIL)
+    centre = half.pins["s"].y0 + 0.75 + HALF[1] / HALF[3] / 2
+    return max(centre, half.height - centre) + CHANNEL + tail.height - SINK
+
+
+def stage(cell, sx, enter, capacitor, rail):
     """One degenerated stage inside its own substrate ring, inner box from x = sx.
 
     The A halves (upper side) and B halves (lower side) sit on the axis in one row. The A drains,
@@ -96,10 +103,10 @@ def stage(cell, sx, enter, capacitor):
     mirrors the lower one. Gate lines on met3 start at x = enter.
     """
     half, dummy, tail = dv.mosfet(*HALF), dv.mosfet(*DUMMY), dv.mosfet(*TAIL)
-    width = tail.width
+    width = max(tail.width, 2 * dummy.width + 4 * half.width)
     centre = half.pins["s"].y0 + 0.75 + HALF[1] / HALF[3] / 2
     row_top = max(centre, half.height - centre)
-    height = row_top + CHANNEL + tail.height
+    height = stage_height()
 
     # ring the pair and both tails with substrate taps
     dv.tap_ring("p", width, 2 * height).place(cell, sx, -height)
@@ -115,11 +122,10 @@ def stage(cell, sx, enter, capacitor):
         x += device.width
     dl, a1, b2, b3, a4, dr = (pins for _, pins in units)
 
-    # place the tails with their drains toward the row
-    low = put(cell, tail, sx, -height)
-    high = put(cell, tail, sx, height - tail.height, flip=True)
-    box(cell, "met1", low["s"].x0, -height - 0.1, low["s"].x1, low["s"].y1)
-    box(cell, "met1", high["s"].x0, high["s"].y0, high["s"].x1, height + 0.1)
+    # Place the tails with their drains toward the row and sink them into the ring to save
+    # height. Their source bars then lie on its band, and their diffusion clears the tap by 0.375 um.
+    low = put(cell, tail, sx, -height - SINK)
+    high = put(cell, tail, sx, height + SINK - tail.height, flip=True)
 
     # tie each dummy's gate, drain and source to the ring beside it
     for pins, ring_band in ((dl, sx - 0.12), (dr, sx + width + 0.12)):
@@ -150,7 +156,11 @@ def stage(cell, sx, enter, capacitor):
     box(cell, "met3", enter, a1["g"].y0, end, a1["g"].y1)
     box(cell, "met3", enter, b2["g"].y0, end, b2["g"].y1)
 
-    # drop the sources onto the tail drains
+    # Drop the sources onto the tail drains. The tails are narrower than the row, so both drain
+    # bars run on to the last A source, which keeps the two source nets alike.
+    reach = a4["s"].x1
+    box(cell, "met1", high["d"].x0, high["d"].y0, reach, high["d"].y1)
+    box(cell, "met1", low["d"].x0, low["d"].y0, reach, low["d"].y1)
     for pins in (b2, b3):
         box(cell, "met1", pins["s"].x0, pins["s"].y0, pins["s"].x1, high["d"].y1)
     for pins in (a1, a4):
@@ -160,7 +170,7 @@ def stage(cell, sx, enter, capacitor):
     nb_x = high["g"].center[0] - 0.25
     for pins in (low, high):
         centred(cell, "met1", "met2", pins["g"])
-    box(cell, "met2", nb_x, RAIL, nb_x + 0.5, high["g"].y1)
+    box(cell, "met2", nb_x, rail, nb_x + 0.5, high["g"].y1)
 
     # lay the degeneration capacitors over the tails and bring the ears down to the tail drains
     mim_x = sx + width - capacitor.width
@@ -180,8 +190,13 @@ def draw():
     """Draw the preamplifier and return the cell and its port pins on met2."""
     cell = gdstk.Cell("rx_pre")
     pins = {}
-    tune, couple, degenerate = dv.mim(13.4, 13.4), dv.mim(10, 10), dv.mim(8, 8)
-    bias, load = dv.resistor(0.35, 100, 10), dv.resistor(1, 1.4)
+    tune, couple, degenerate = dv.mim(13.4, 13.4), dv.mim(10, 10), dv.mim(7.5, 7.5)
+    bias, load = dv.resistor(0.35, 100, 10), dv.resistor(1, 1.7)
+
+    # Run nb over the rings' lower band and end the pins at the rings' outer edge, so that the
+    # leaf is no taller than its rings.
+    border = stage_height() + TAP
+    rail = -stage_height() - TAP / 2 - PIN / 2
 
     # place the tuning halves at the input
     tune_x = 1.0
@@ -212,15 +227,15 @@ def draw():
     # and mirror its line upward, so that both gates see the same coupling to it.
     down = couple_x + couple.width - 0.75
     box(cell, "met2", vb.x0, -0.25, down + PIN, 0.25)
-    box(cell, "met2", down, -EDGE, down + PIN, COUPLE_Y + couple.height)
-    pins["vb"] = pin_at(down, -EDGE, down + PIN, -EDGE + PIN)
+    box(cell, "met2", down, -border, down + PIN, COUPLE_Y + couple.height)
+    pins["vb"] = pin_at(down, -border, down + PIN, -border + PIN)
 
     # draw three stages, each followed by its loads
     sx = couple_x + couple.width + RING
     enter = couple_p["c1"].x0
     stages, columns = [], []
     for number in range(3):
-        placed = stage(cell, sx, enter, degenerate)
+        placed = stage(cell, sx, enter, degenerate, rail)
         stages.append(placed)
         gap, track = placed["right"], placed["track"]
         gate_low, gate_high = placed["gate"]
@@ -243,7 +258,7 @@ def draw():
         column = round(supply.center[0] - 0.3, 3)
         columns.append(column)
         stack(cell, "met1", "met4", column, -1.2, 0.6, 2.4)
-        box(cell, "met4", column, -1.2, column + 0.6, EDGE)
+        box(cell, "met4", column, -1.2, column + 0.6, border)
         head = high_load["r1"]
         x, y = head.center[0] - 0.25, head.y0 + 0.05
         stack(cell, "met1", "met2", x, y)
@@ -276,24 +291,24 @@ def draw():
             box(cell, "met1", gap - RING + 0.02, -top - 0.52, edge + RING - 0.02, -top - 0.02)
 
     # run the supply along the top edge
-    box(cell, "met4", columns[0], EDGE - 1.0, columns[2] + 0.6, EDGE)
+    box(cell, "met4", columns[0], border - 1.0, columns[2] + 0.6, border)
     x = columns[1] - 0.7
-    stack(cell, "met2", "met4", x, EDGE - PIN, SUPPLY, PIN)
-    pins["vdd"] = pin_at(x, EDGE - PIN, x + SUPPLY, EDGE)
+    stack(cell, "met2", "met4", x, border - PIN, SUPPLY, PIN)
+    pins["vdd"] = pin_at(x, border - PIN, x + SUPPLY, border)
 
     # run the tail bias along the bottom edge
-    box(cell, "met3", stages[0]["nb"], RAIL, stages[2]["nb"] + 0.5, RAIL + 0.5)
+    box(cell, "met3", stages[0]["nb"], rail, stages[2]["nb"] + 0.5, rail + 0.5)
     for placed in stages:
-        stack(cell, "met2", "met3", placed["nb"], RAIL)
+        stack(cell, "met2", "met3", placed["nb"], rail)
     x = stages[0]["nb"]
-    box(cell, "met2", x, -EDGE, x + 0.5, RAIL)
-    pins["nb"] = pin_at(x, -EDGE, x + PIN, -EDGE + PIN)
+    box(cell, "met2", x, -border, x + 0.5, rail)
+    pins["nb"] = pin_at(x, -border, x + PIN, -border + PIN)
 
     # take the substrate ground down from the middle ring
     x = dv.snap(dv.nm(stages[1]["vss"] - SUPPLY / 2)) / 1000
-    box(cell, "met1", x, -EDGE, x + SUPPLY, -stages[1]["top"] - 0.1)
-    stack(cell, "met1", "met2", x, -EDGE, SUPPLY, PIN)
-    pins["vss"] = pin_at(x, -EDGE, x + SUPPLY, -EDGE + PIN)
+    box(cell, "met1", x, -border, x + SUPPLY, -stages[1]["top"] - 0.1)
+    stack(cell, "met1", "met2", x, -border, SUPPLY, PIN)
+    pins["vss"] = pin_at(x, -border, x + SUPPLY, -border + PIN)
 
     return cell, {name: pins[name] for name in PORTS}
 

@@ -6,10 +6,31 @@ import pytest
 from giliso import measure
 
 CASES = Path(__file__).parent / "cases"
+SENS_COLUMNS = ["carrier", "out", "env", "ref"]
 
 
 def waves(name):
     return measure.load(CASES / name, ["in", "out", "carrier"])
+
+
+def timing(name):
+    figures = dict(measure.timing_figures(waves(name), 1.8, 1.8))
+    figures["errors"] = measure.pattern_errors(waves(name), 1.8, 1.8)
+    return figures
+
+
+def run_main(monkeypatch, tmp_path, bench, case):
+    (tmp_path / f"{bench}.txt").write_text((CASES / case).read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VDD_HS", "1.8")
+    measure.main([bench])
+
+
+@pytest.fixture
+def slow_carrier(monkeypatch):
+    """Read the 280 MHz carrier of the sens cases over its own period."""
+    monkeypatch.setattr(measure, "SENS_WINDOW_S", 1 / 280e6)
 
 
 def test_known_delay():
@@ -55,13 +76,58 @@ def test_garbled_file_fails():
 
 def test_worst_delay_in_both_orders():
     for name in ("known_delay.txt", "late_fall.txt"):
-        figures = measure.timing_figures(waves(name), 1.8, 1.8)
-        assert figures["delay_ns"] == pytest.approx(7.0, abs=0.05)
-    rising_late = measure.timing_figures(waves("known_delay.txt"), 1.8, 1.8)
-    falling_late = measure.timing_figures(waves("late_fall.txt"), 1.8, 1.8)
+        assert timing(name)["delay_ns"] == pytest.approx(7.0, abs=0.05)
+    rising_late = timing("known_delay.txt")
+    falling_late = timing("late_fall.txt")
     assert rising_late["tplh_ns"] == pytest.approx(7.0, abs=0.05)
     assert falling_late["tphl_ns"] == pytest.approx(7.0, abs=0.05)
     assert falling_late["tplh_ns"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_pwd_sign_does_not_matter():
+    assert timing("known_delay.txt")["pwd_ns"] == pytest.approx(3.0, abs=0.05)
+    assert timing("late_fall.txt")["pwd_ns"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_worst_edge_and_pulse_first_or_last():
+    first = timing("uneven_first.txt")
+    last = timing("uneven_last.txt")
+    for figures in (first, last):
+        assert figures["tplh_ns"] == pytest.approx(8.0, abs=0.05)
+        assert figures["tphl_ns"] == pytest.approx(5.0, abs=0.05)
+        assert figures["delay_ns"] == pytest.approx(8.0, abs=0.05)
+        assert figures["pwd_ns"] == pytest.approx(5.0, abs=0.05)
+        assert figures["errors"] == 0
+
+
+def test_grid_follows_a_shifted_idle():
+    w = waves("shifted_idle.txt")
+    assert measure.bit_errors(w["time"], w["in"], w["out"], 0.9, 0.9, 100e-9, 7e-9) == 0
+    assert timing("shifted_idle.txt")["delay_ns"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_lost_pulse_counts_its_bit():
+    w = waves("lost_pulse.txt")
+    assert measure.pattern_errors(w, 1.8, 1.8) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.delays(w["time"], w["in"], w["out"], 0.9, 0.9)
+
+
+def test_lost_pulse_prints_errors_and_carrier_before_it_fails(monkeypatch, tmp_path, capsys):
+    with pytest.raises(measure.MeasureError):
+        run_main(monkeypatch, tmp_path, "link", "lost_pulse_link.txt")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["errors", "carrier_ghz", "carrier_mv"]
+    assert float(printed["errors"]) == 1
+    assert float(printed["carrier_ghz"]) == pytest.approx(2.8, rel=1e-3)
+    assert float(printed["carrier_mv"]) == pytest.approx(300, rel=0.01)
+
+
+def test_no_input_edge_has_no_grid():
+    w = waves("known_delay.txt")
+    flat = np.zeros_like(w["in"])
+    with pytest.raises(measure.MeasureError):
+        measure.bit_errors(w["time"], flat, w["out"], 0.9, 0.9, 100e-9, 7e-9)
 
 
 def test_envelope_of_known_sine():
@@ -73,61 +139,105 @@ def test_envelope_of_known_sine():
 
 
 def test_cmti_counts_only_the_window():
-    figures = measure.cmti_figures(CASES / "cmti_glitch.txt", 1.8, 1.8)
+    figures = dict(measure.cmti_figures(CASES / "cmti_glitch.txt", 1.8, 1.8))
     assert figures["toggles"] == 2
 
 
 def test_cmti_fails_when_the_data_is_not_carried():
     with pytest.raises(measure.MeasureError):
-        measure.cmti_figures(CASES / "cmti_dead.txt", 1.8, 1.8)
+        dict(measure.cmti_figures(CASES / "cmti_dead.txt", 1.8, 1.8))
 
 
 def test_powerup_ready_and_early_highs():
-    figures = measure.powerup_figures(CASES / "powerup.txt", 1.8, 1.8)
+    figures = dict(measure.powerup_figures(CASES / "powerup.txt", 1.8, 1.8))
     assert figures["ready_us"] == pytest.approx(1.11, abs=0.002)
-    assert figures["early_highs"] == 2
+    assert figures["early_highs"] == 1
     assert figures["bias_ls_ua"] == pytest.approx(20.0, rel=0.01)
     assert figures["bias_hs_ua"] == pytest.approx(10.0, rel=0.01)
 
 
-def test_powerup_without_its_held_low_run_fails(tmp_path):
-    (tmp_path / "powerup.txt").write_text((CASES / "powerup.txt").read_text())
-    with pytest.raises(measure.MeasureError):
-        measure.powerup_figures(tmp_path / "powerup.txt", 1.8, 1.8)
+def test_powerup_held_counts_every_high():
+    held = dict(measure.powerup_held_figures(CASES / "powerup_held.txt", 1.8, 1.8))
+    quiet = dict(measure.powerup_held_figures(CASES / "powerup_held_quiet.txt", 1.8, 1.8))
+    assert held["early_highs"] == 1
+    assert quiet["early_highs"] == 0
+
+
+def test_powerup_held_refuses_a_dead_side_or_toggling_data():
+    for name in ("powerup_held_dead.txt", "powerup_held_toggling.txt", "garbled.txt"):
+        with pytest.raises(measure.MeasureError):
+            dict(measure.powerup_held_figures(CASES / name, 1.8, 1.8))
 
 
 def test_sens_carrier_at_the_trip():
-    w = measure.load(CASES / "sens_ramp.txt", ["carrier", "out", "env", "ref"])
+    w = measure.load(CASES / "sens_ramp.txt", SENS_COLUMNS)
     carrier, rise = measure.carrier_at_rise(w["time"], w["carrier"], w["out"], 0.9, 0.2e-6,
                                             5e-9, 1 / 280e6)
     assert carrier == pytest.approx(15e-3, abs=0.5e-3)
-    assert rise == pytest.approx(0.505e-6, abs=1e-9)
-    assert measure.false_detects(w["time"], w["out"], 0.9, 0.2e-6, 1.0e-6, 50e-9) == 0
+    assert rise == pytest.approx(0.3925e-6, abs=1e-9)
+    assert measure.false_detects(w["time"], w["out"], 0.9, 0.2e-6, 1.2e-6, 50e-9) == 0
+
+
+def test_sens_both_trips(slow_carrier):
+    figures = dict(measure.sens_figures(CASES / "sens_ramp.txt", 1.8, 1.8))
+    assert figures["carrier_mv"] == pytest.approx(15.0, abs=0.5)
+    assert figures["release_mv"] == pytest.approx(6.0, abs=0.5)
+    assert figures["peak_mv"] == pytest.approx(40.0, abs=0.5)
+    assert figures["false_detects"] == 0
+
+
+def test_sens_release_is_read_at_the_fall_not_the_rise():
+    w = measure.load(CASES / "sens_ramp.txt", SENS_COLUMNS)
+    release, fall = measure.carrier_at_fall(w["time"], w["carrier"], w["out"], 0.9, 0.3925e-6,
+                                            5e-9, 1 / 280e6)
+    assert release == pytest.approx(6e-3, abs=0.5e-3)
+    assert fall == pytest.approx(1.13e-6, abs=1e-9)
 
 
 def test_sens_output_stuck_high_is_a_false_detect():
-    w = measure.load(CASES / "sens_stuck.txt", ["carrier", "out", "env", "ref"])
-    assert measure.false_detects(w["time"], w["out"], 0.9, 0.2e-6, 1.0e-6, 50e-9) == 1
+    w = measure.load(CASES / "sens_stuck.txt", SENS_COLUMNS)
+    assert measure.false_detects(w["time"], w["out"], 0.9, 0.2e-6, 1.2e-6, 50e-9) == 1
 
 
-def test_sens_env_minus_ref():
-    figures = measure.sens_figures(CASES / "sens_ramp.txt", 1.8, 1.8)
+def test_sens_stuck_prints_the_rest_then_fails_the_release(slow_carrier):
+    figures = {}
+    with pytest.raises(measure.MeasureError):
+        for name, value in measure.sens_figures(CASES / "sens_stuck.txt", 1.8, 1.8):
+            figures[name] = value
+    assert figures["false_detects"] == 1
+    assert figures["carrier_mv"] == pytest.approx(15.0, abs=0.5)
+    assert "release_mv" not in figures
+
+
+def test_sens_late_release_reads_no_carrier(slow_carrier):
+    figures = dict(measure.sens_figures(CASES / "sens_late_release.txt", 1.8, 1.8))
+    assert figures["release_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["false_detects"] == 1
+
+
+def test_sens_env_minus_ref(slow_carrier):
+    figures = dict(measure.sens_figures(CASES / "sens_ramp.txt", 1.8, 1.8))
     assert figures["env_ref_mv"] == pytest.approx(2.0, abs=0.01)
 
 
+def test_sens_garbled_run_fails():
+    with pytest.raises(measure.MeasureError):
+        dict(measure.sens_figures(CASES / "garbled.txt", 1.8, 1.8))
+
+
 def test_power_sums_both_sides():
-    figures = measure.power_figures(CASES / "power.txt", 1.8, 1.8)
+    figures = dict(measure.power_figures(CASES / "power.txt", 1.8, 1.8))
     assert figures["total_mw"] == pytest.approx(5.4, rel=1e-3)
 
 
 def test_power_refused_with_a_dead_bias():
     with pytest.raises(measure.MeasureError):
-        measure.power_figures(CASES / "power_dead_bias.txt", 1.8, 1.8)
+        dict(measure.power_figures(CASES / "power_dead_bias.txt", 1.8, 1.8))
 
 
 def test_power_refused_when_the_pattern_fails():
     with pytest.raises(measure.MeasureError):
-        measure.power_figures(CASES / "garbled.txt", 1.8, 1.8)
+        dict(measure.power_figures(CASES / "garbled.txt", 1.8, 1.8))
 
 
 def test_main_needs_its_run_folder(monkeypatch):
@@ -137,8 +247,18 @@ def test_main_needs_its_run_folder(monkeypatch):
 
 
 def test_sens_false_rise_is_not_a_detected_carrier():
-    w = measure.load(CASES / "sens_false_first.txt", ["carrier", "out", "env", "ref"])
+    w = measure.load(CASES / "sens_false_first.txt", SENS_COLUMNS)
     carrier, _ = measure.carrier_at_rise(w["time"], w["carrier"], w["out"], 0.9, 0.2e-6, 5e-9,
                                          1 / 280e6)
     assert carrier == pytest.approx(15e-3, abs=0.5e-3)
-    assert measure.false_detects(w["time"], w["out"], 0.9, 0.2e-6, 1.0e-6, 50e-9) == 1
+    assert measure.false_detects(w["time"], w["out"], 0.9, 0.2e-6, 1.2e-6, 50e-9) == 1
+
+
+def test_core_carrier_at_the_trip():
+    figures = dict(measure.core_figures(CASES / "core_ramp.txt", 1.8, 1.2, 1 / 280e6))
+    assert figures["carrier_mv"] == pytest.approx(15.0, abs=0.5)
+
+
+def test_core_output_that_never_rises_fails():
+    with pytest.raises(measure.MeasureError):
+        dict(measure.core_figures(CASES / "core_dead.txt", 1.8, 1.2, 1 / 280e6))
