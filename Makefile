@@ -11,16 +11,16 @@ check:
 	python3 -m pytest -q tests
 
 # print the pair's modes with tank stand-ins, then the preamplifier's gain and the modes with the cells
-ac:
+ac: layout
 	cd channel && ngspice -b pair_modes.sp | grep -E '^(case|f_)'
 	signoff sim signoff/giliso.toml pre_ac --corner $(CORNER)
 
 # run one bench at one corner
-sim:
+sim: layout
 	signoff sim signoff/giliso.toml $(BENCH) --corner $(CORNER)
 
 # run the pattern at tt and plot in, carrier, detector and out
-link-plot:
+link-plot: layout
 	signoff sim signoff/giliso.toml link --corner tt
 	python3 -m giliso.plot $(RUN) doc/link_tt.png
 

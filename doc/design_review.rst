@@ -1,29 +1,170 @@
 Design review
 =============
 
-Cases from a second review of the plan that held when run.
+The plan was reviewed before any circuit existed (R1 to R14), and the first chain was reviewed
+when it landed (C1 to C11). Each finding is listed once below with the run or test that shows it
+today. "Full run" is the ``signoff run signoff/giliso.toml`` whose table is in the README, with
+the receiver core extracted. A bench named alone was run with ``signoff sim signoff/giliso.toml
+BENCH --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 30 10 30 24
 
-   * - Failing case
+   * - Id
+     - Failing case
      - Severity
      - Fix or reason for none
      - Test or run
-   * - With equal tanks of 0.83 pF and the dies at opposite capacitance corners (low side -10 %,
-       high side +10 %), the two coupled modes show the same impedance at lp/ln (289 against 288
-       ohm), and the upper mode near 3.67 GHz, storing less energy, grows faster and can carry.
-     - High: the carrier leaves the band where sensitivity is shown.
-     - The primary is tuned below the secondary (0.89 pF across lp/ln, 0.74 pF across sp/sn).
-       The lower mode is then 2.80 GHz, and at the worst opposite corners the lower mode keeps
-       381 ohm against 215 ohm. A row limiting the carrier frequency at opposite corners waits
-       for the oscillator and preamp cells and stands in the pending list.
-     - ``make ac`` (pair with tank stand-ins)
-   * - The power-up count of false highs looked only at output rises while the delayed input was
-       low, so a false high starting while the data is high passed.
-     - High: the high-side switch can turn on during power-up.
-     - The count takes every output rise before the ready instant, whatever the input level,
-       plus one for an output already high; a run with data held low through the ramps is
-       added. The counting rule is in ``giliso.measure.early_highs``; the bench is not built
-       yet and stands in the pending list.
-     - ``make check`` (``test_early_high_counted_whatever_the_input``)
+   * - R1
+     - The preamplifier's DC offset reaches the max detector as if it were carrier, lowering
+       the threshold towards an always-on sample.
+     - High
+     - ``rx_pre`` is AC-coupled into ``rx_det``, every follower gate is biased from one node, and
+       the stages have no gain at DC (C9).
+     - Full run, ``sens`` at 10 samples and 4 corners prints env - ref at zero carrier
+       (-2.0 to 1.5 mV); ``no_false_detect`` 0 in all 40 samples.
+   * - R2
+     - The release trip was not budgeted, so a sample can stay high after its first burst.
+     - High: the high-side switch stays on.
+     - Both trips are budgeted at every corner and held by the rows ``trip_rise`` and
+       ``trip_fall`` (C3).
+     - Full run, ``trip_fall`` 3.9 mV at ss_cold (mean - 3 sigma, at least 3 mV); ``sens.false_detects`` 0 in every sample.
+   * - R3
+     - Two resistor-loaded stages give 12 to 15 dB at 2.8 GHz, not 20 dB.
+     - High
+     - Three stages, the gain held over the carrier's band by the row ``pre_gain``.
+     - Full run, ``pre_gain`` 22.8 to 28.5 dB over 2.5 to 3.1 GHz (schematic of ``rx_pre``); the extracted ``rx_pre`` alone gives 21.5 to 26.2 dB.
+   * - R4
+     - The carrier's mode was not named, and the upper mode can carry.
+     - High
+     - The carrier is the lower mode, with the dots at lp and sp and the primary tuned below the
+       secondary (R13).
+     - ``pre_ac`` prints both modes with the cells; full run, ``link.carrier_ghz``
+       2.62 to 2.94 GHz; ``carrier_split_low`` and ``carrier_split_high`` (C8).
+   * - R5
+     - The free pair rings down for about 5.5 ns, so the pulse-width budget fails.
+     - High
+     - A pfet quench across lp/ln while ``key`` is low.
+     - Full run, ``pwd`` 1.1 to 2.0 ns with the carrier at 225 to 506 mV at the receiver input.
+   * - R6
+     - The start-up seed and the simulator set the delay, not the circuit.
+     - Medium
+     - Two-quadrature kT/C seeds in both tanks at the ``key`` edge, trapezoidal integration, TMAX
+       10 ps, chgtol 1e-16. The zero-seed control run still starts within a bit, since the
+       solver's own asymmetry seeds the tank; it is listed as ``seed_control``.
+     - ``link --at seed_scale=10`` shortens tPLH by about tau_g ln 10 (0.9 ns at tt on the
+       schematic); ``link --at seed_scale=0`` is the listed miss.
+   * - R7
+     - The common-mode test passed by symmetry.
+     - High
+     - The ``cmti`` row holds also with the barrier split 105/95 fF; ``ref`` is a replica
+       detector fed from the ap/an midpoint.
+     - Full run, ``cmti`` at 4 corners, both data levels, both directions and both splits.
+   * - R8
+     - A bias stuck at zero passes the power and loop-gain rows.
+     - High
+     - Start-up that conducts at DC while the loop current is low; no loop gain is printed under
+       1 uA; ``power`` prints only with the pattern carried and both biases up.
+     - Full run, ``bias_ls_start``, ``bias_hs_start``, ``bias_ls_loop``, ``bias_hs_loop``.
+   * - R9
+     - The power-up row passed trivially with the input held low.
+     - Medium
+     - The data toggles as 1 MHz PWM through the ramps.
+     - Full run, ``powerup_low`` and ``powerup_ready``.
+   * - R10
+     - A delay model that sums separately measured segments misses by 2 ns.
+     - Medium
+     - The model integrates the envelope and replays each edge's seed.
+     - Not built: the model stands in the pending list.
+   * - R11
+     - The bit-error criterion assumed one Gaussian sample a bit.
+     - Medium
+     - The model's formula uses a Rayleigh envelope with about 100 chances a bit.
+     - Not built: the model stands in the pending list.
+   * - R12
+     - The plan had no simulation budget.
+     - Medium
+     - One transient a sample in ``sens``, ``cmti`` from a settled state, short idles.
+     - ``.ci/run`` prints the wall time of every bench (C11).
+   * - R13
+     - With the dies at opposite capacitance corners the oscillator runs in the upper mode.
+     - High
+     - The primary is tuned below the secondary (0.89 and 0.74 pF).
+     - Full run, ``carrier_split_low`` and ``carrier_split_high`` (C8).
+   * - R14
+     - The power-up count missed false highs that start while the data is high.
+     - High
+     - Every output rise before the ready instant counts, plus one for an output already high;
+       a second bench holds the data low.
+     - ``make check``; full run, ``powerup_low`` and ``powerup_held_low``.
+   * - C1
+     - ``bias_hs_loop`` was open as a tool fault, but the gap was in the locked row.
+     - Low
+     - The locked row carries its reason.
+     - Full run, ``bias_hs_loop`` at every corner.
+   * - C2
+     - A 1 kV ramp in 20 ns at ff_cold with the 105/95 split gave output pulses of 1.3 and 1.8 ns.
+       Reading ap - an showed two paths: a 1.65 mV differential step amplified to 37 mV by the
+       DC-coupled stages, and the pair's upper mode at 3.8 GHz rung by each corner of the ramp
+       (19 mV peak at the input for about 1 ns). The 10 ns ramp adds a 0.7 V common-mode ring at
+       10 to 16 GHz that the replica follows only in part.
+     - High
+     - The stages are band-limited below the carrier (C9), which cleared the 20 ns ramp. A 3 ns
+       pulse filter in ``rx_cmp``, equal on both edges, clears the 10 ns ramp.
+     - Full run, ``cmti`` and ``cmti_stretch`` at every corner.
+   * - C3
+     - The falling trip at ap/an was 37 to 120 mV over 10 samples at tt, mean - 3 sigma about
+       10 mV.
+     - High: a sample can hold ``out`` high after a burst.
+     - A larger offset current Io (13 uA against 3.5 uA of hysteresis), won in the schematic.
+     - Full run, ``trip_rise`` and ``trip_fall`` (10 samples, every corner).
+   * - C4
+     - A failing corner printed no figure, and the bit grid started at t = 0.
+     - Medium
+     - The grid starts at the first input edge; ``errors`` is printed before the figures a lost
+       edge voids.
+     - ``make check`` (lost pulse, shifted idle, worst picks in both orders).
+   * - C5
+     - Seeds were drawn at 300 K at every corner.
+     - Low
+     - The seed sources scale with sqrt(T/300.15 K) from the circuit temperature.
+     - ``link`` prints ``seed_gain``, 0.881 at ss_cold and 1.152 at ss_hot.
+   * - C6
+     - The 15-bit pattern was named as a 15-stage sequence.
+     - Low
+     - It is PRBS4 in code and documents.
+     - ``giliso/stimulus.py``
+   * - C7
+     - Two review tables.
+     - Low
+     - This table is the only one.
+     - This file.
+   * - C8
+     - The carrier at opposite die corners had no row.
+     - Medium
+     - Bench ``carrier_mode`` scales every MIM of each die's cells by 0.9 and 1.1 and the
+       reverse, and runs one burst of the whole chain.
+     - Full run, ``carrier_split_low`` and ``carrier_split_high``: 2.58 to 2.97 GHz.
+   * - C9
+     - The preamplifier's own offset can starve its last stage.
+     - Medium
+     - Each stage has one tail a side and a capacitor between the sources, so it has no gain at
+       DC. The row ``band`` holds 20 dB less gain at 300 MHz than at 2.8 GHz.
+     - Full run, ``band`` 23.0 to 37.1 dB (schematic of ``rx_pre``). The extracted ``rx_pre``
+       alone gives 19.5 dB at ss_hot, 0.5 dB short, listed as ``band_extracted``.
+   * - C10
+     - Drawn leaves alone leave the wiring between them unchecked, and one MIM across sp/sn puts
+       its whole bottom plate on sn.
+     - Medium
+     - ``rx_core`` is drawn as one cell with its leaves and wires; the tuning MIM is two
+       anti-parallel halves; the coil's wire estimate is in ``top/rx.sp``.
+     - ``signoff run signoff/rx_core.toml``: ``drc``, ``lvs`` and ``pex`` pass; every chain row of
+       the full run uses the extracted core.
+   * - C11
+     - The simulation budget was spent.
+     - Medium
+     - One transient a run (``powerup`` and ``powerup_held``), fewer extracted fingers, the KLU
+       solver for transients, a shorter ``link``.
+     - ``.ci/run`` prints the wall time of every bench: 162 core-minutes, longest run 263 s
+       (``powerup``).

@@ -13,87 +13,112 @@ high-side output, so a high input turns the carrier on and the output follows wi
 
 Every block is a hand-written SKY130 subcircuit in `cells/`, and the levels above it are in
 `top/` (`tx`, `rx_core`, `rx`, `giliso`). The pair is a lumped model in `channel/`, since the kit
-has no inductor model. The chain benches in `benches/` place the whole channel, so the whole
-circuit from the data pin to the output is transistors.
+has no inductor model. The receiver core (`rx_pre`, `rx_det`, `rx_cmp`) is drawn, and every chain
+bench in `benches/` runs its extracted netlist with the rest as transistors, so the whole circuit
+from the data pin to the output is transistors.
 
 | block | what it is | current at tt, 1.8 V |
 |---|---|---|
 | `ls_bias`, `hs_bias` | constant-gm loop (`cgm_core`) with a start-up that conducts at DC, `rdy` once the loop runs; `hs_bias` adds `vb`, a replica of the preamplifier's first stage | 71 and 88 uA |
 | `tx_key` | input inverter with a keeper for hysteresis, `key` = in AND rdy | a few uA at 10 Mb/s |
 | `tx_osc` | cross-coupled nfet pair, 2 mA tail switched by `key`, pfet quench across the tank while `key` is low | 2.0 mA keyed, 0.12 mA always |
-| `rx_pre` | tuning MIM, AC coupling, three lvt differential stages with poly loads | 3.1 mA |
-| `rx_det` | AC-coupled source-follower max detector (`env`) and its replica fed from the gates' midpoint (`ref`) | 121 uA |
-| `rx_cmp` | Schmitt comparator with designed trip currents, output held low until `rdy` has settled | 206 uA |
+| `rx_pre` | tuning MIM as two anti-parallel halves, AC coupling, three lvt differential stages with one tail a side and a capacitor between the sources, so no gain at DC | 3.1 mA |
+| `rx_det` | AC-coupled source-follower max detector (`env`) and its replica fed from the gates' midpoint (`ref`) | 331 uA with `rx_cmp` |
+| `rx_cmp` | Schmitt comparator with designed trip currents, a 3 ns pulse filter equal on both edges, output held low until `rdy` has settled | |
+
+## The drawn core
+
+`layout/rx_core.py` draws `rx_core` with gdstk as one cell of 208.7 x 67.5 um, with `rx_pre`,
+`rx_det` and `rx_cmp` as subcells joined by mirror-image wires. The input pairs are
+interdigitated with dummies at the row ends, the detector's followers are common-centroid, and
+every differential half is the mirror image of the other. Each nfet group has a p-tap ring and
+each pfet group an n-well ring, on one substrate ground. `make layout` writes
+`build/gds/rx_core.gds`, and `signoff run signoff/rx_core.toml` checks it in Magic and KLayout
+DRC, matches it in netgen LVS, extracts its capacitance and runs the `core` bench on it.
+
+![drawn receiver core](doc/rx_core_layout.png)
+
+The picture is written by `make layout-plot`.
 
 ## Results
 
-The table comes from the full sign-off run named below it, on the schematic (no layout is
-extracted yet). Delay, pulse-width distortion and sensitivity are specified on the extracted
-receiver core and must be shown again once the core is drawn.
+The table comes from the full sign-off run named below it. Every chain row ran on the extracted
+receiver core, with the biases, the transmitter and the coupled pair as schematics. `pre_gain`
+and `band` judge the schematic of `rx_pre` alone.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| `link_tt`, `link`: bit errors of the 15-bit pattern at 10 Mb/s | 0 | 0 | every corner | met |
-| `delay`: largest tPLH or tPHL | 25 ns | 7.24 ns (4.45 to 7.24) | ss_cold | met on the schematic |
-| `pwd`: pulse-width distortion | 6 ns | 2.38 ns (1.66 to 2.38) | ss_cold | met on the schematic |
-| `cmti`: output edges, 1 kV in 20 ns | 0 | 4 | ff_cold, data low, 105/95 split | missed (open) |
-| `powerup_low`: output rises before it follows | 0 | 0 | every corner | met |
-| `powerup_ready`: from the ramps' start until it follows | 2 us | 1.057 us | ss_hot | met |
-| `bias_ls_start`, `bias_hs_start`: bias current after the ramps | at least 1 uA | 14.1 uA (14.1 to 22.5) | ss_cold | met |
-| `bias_ls_loop`: peak return ratio | 0.8 | 0.596 | tt | met |
-| `bias_hs_loop`: peak return ratio | 0.8 | not run | | open (tool) |
-| `sensitivity`: detected carrier, mean + 3 sigma of 10 samples | 30 mV | 13.7 mV (4.1 to 13.7) | ss_hot | met on the schematic |
-| `no_false_detect`: false or stuck outputs | 0 | 0 | all 40 samples | met |
-| `power`: both sides, 10 Mb/s, 50 % data | 12 mW | 8.45 mW | tt | met |
+| `link_tt`, `link`: bit errors of the PRBS4 pattern at 10 Mb/s | 0 | 0 | every corner | met, extracted |
+| `delay`: largest tPLH or tPHL | 25 ns | 17.4 ns (8.6 to 17.4) | ss_cold | met, extracted |
+| `pwd`: pulse-width distortion | 6 ns | 2.0 ns (1.1 to 2.0) | ss_cold | met, extracted |
+| `cmti`: output edges, 1 kV in 20 ns | 0 | 0 | every corner, both data levels, directions and splits | met, extracted |
+| `powerup_low`: output rises before it follows | 0 | 0 | every corner | met, extracted |
+| `powerup_ready`: from the ramps' start until it follows | 2 us | 1.067 us | ss_hot | met, extracted |
+| `bias_ls_start`, `bias_hs_start`: bias current after the ramps | at least 1 uA | 14.1 uA (14.1 to 22.5) | ss_cold | met, schematic |
+| `bias_ls_loop`, `bias_hs_loop`: peak return ratio | 0.8 | 0.596 | tt | met, schematic |
+| `sensitivity`: detected carrier, mean + 3 sigma of 10 samples | 30 mV | 25.0 mV | ss_hot | met, extracted |
+| `no_false_detect`: false or stuck outputs | 0 | 0 | all 40 samples | met, extracted |
+| `power`: both sides, 10 Mb/s, 50 % data | 12 mW | 8.44 mW | tt | met, extracted |
 | `ber`, `duty`, `model_delay` | | not run | | open (no model yet) |
-| stretch `delay_stretch` | 15 ns | 5.29 ns | tt | met on the schematic |
-| stretch `cmti_stretch`: 1 kV in 10 ns | 0 | 4 | tt, ss_cold, ff_cold | missed |
+| stretch `delay_stretch` | 15 ns | 10.2 ns | tt | met, extracted |
+| stretch `cmti_stretch`: 1 kV in 10 ns | 0 | 0 | every corner | met, extracted |
+| project `powerup_held_low`: output rises with data held low | 0 | 0 | every corner | met, extracted |
+| project `trip_rise`: rising trip at the input, mean + 3 sigma | 26 mV | 25.0 mV | ss_hot | met, extracted |
+| project `trip_fall`: falling trip at the input, mean - 3 sigma | at least 3 mV | 3.9 mV | ss_cold | met, extracted |
+| project `pre_gain`: least gain over 2.5 to 3.1 GHz | at least 20 dB | 22.8 dB | ff_cold | met, schematic |
+| project `band`: gain at 2.8 GHz less gain at 300 MHz | at least 20 dB | 23.0 dB | ss_hot | met, schematic |
+| project `carrier_split_low`, `_high`: carrier with the dies at opposite capacitance corners | 2.5 to 3.1 GHz | 2.58 to 2.97 GHz | ss_cold, ff_cold | met, extracted |
+| `rx_core`: `core_threshold`, smallest carrier that sets `out` | 30 mV | 22.4 mV (9.2 to 22.4) | ss_hot | met, extracted |
+| `rx_core`: `drc`, `lvs`, `pex` | | clean, matched, 969 fF of wiring | | met |
 
-Run: `bash .ci/run` on a fresh clone of commit 32111e0, `signoff run
-signoff/giliso.toml`, 12 of 17 rows passed, `SIGNOFF OPEN`, 9 minutes and 70 core-minutes on 8
-cores. The `bias_hs` bench stops in signoff, which asks for `{vdd}` in a deck that runs from
-`{vdd_hs}`. The same loop at `{vdd}` (`bias_ls`) gives 0.571 to 0.596, and `signoff sim
-signoff/giliso.toml bias_hs --corner tt` prints 0.596.
+RUN_LINE
 
-The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`,
-schematic):
+The planted faults are caught: a constant-gm loop drawn 1:1 instead of 4:1 fails `bias_ls_loop`
+(return ratio up to 24), the first stage's n-side source on the p-side node fails `band` (14.1 dB
+at ss_hot), and a missing row of contacts in the device cells fails `lvs` of `rx_core`. The
+patches are in `tests/faults/`.
+
+The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`):
 
 | figure | value | bench |
 |---|---|---|
-| carrier at the RX input | 2.804 GHz, 411 mV differential peak | `link` |
-| preamplifier gain at 2.6, 2.8 and 3.0 GHz | 26.8, 26.4 and 26.0 dB | `pre_ac` |
-| pair's modes at lp/ln with the real cells | 2.799 GHz at 434 ohm, 3.740 GHz at 146 ohm | `pre_ac` |
-| comparator trips at ap/an, rising and falling | 191 and 85 mV differential peak | `det_block` |
-| key delay, rising and falling | 0.29 and 0.25 ns | `bias_block` |
-| bias loop gain and current | 0.596 at 19.9 uA | `bias_ls` |
+| carrier at the RX input | 2.771 GHz, 414 mV differential peak, extracted core | `link` |
+| preamplifier gain at 2.8 GHz and rejection at 300 MHz | 25.0 dB and 31.4 dB, schematic | `pre_ac` |
+| comparator trips at ap/an, rising and falling | 260 and 122 mV differential peak, schematic | `det_block` |
+| detector and comparator attack and release, pulse filter included | 5.4 and 5.6 ns, schematic | `det_block` |
+| key delay, rising and falling | 0.29 and 0.25 ns, schematic | `bias_block` |
+| bias loop gain and current | 0.596 at 19.9 uA, schematic | `bias_ls` |
 
 ![link run at tt](doc/link_tt.png)
 
-The plot shows the start of the pattern at tt on the schematic (`make link-plot`).
+The plot shows the start of the pattern at tt with the extracted core (`make link-plot`).
 
 ## Commands
 
-Set up and run the pattern through the whole channel at tt, which writes `doc/link_tt.png`:
+Set up, draw the core and run the pattern through the whole channel at tt, which writes
+`doc/link_tt.png`:
 
-    python3 -m pip install numpy scipy matplotlib pytest && make link-plot
+    python3 -m pip install numpy scipy matplotlib pytest gdstk && make link-plot
 
 Run the tests:
 
     make check
 
-Other jobs: `make sim BENCH=cmti CORNER=ff_cold` runs one bench at one corner, `make tables`
-writes the gm/ID and inverter delay tables in `tables/`, `make stimulus` writes the pattern and
-seed stimulus of the chain benches, `make cases` writes the measurement test inputs, and `make ac`
-prints the pair's modes with ideal tank stand-ins, then the preamplifier's gain and the modes
-with the cells (`pre_ac`).
+Other jobs: `make sim BENCH=cmti CORNER=ff_cold` runs one bench at one corner, `make layout`
+draws the receiver core into `build/gds/rx_core.gds`, `make layout-plot` writes its picture,
+`make tables` writes the gm/ID and inverter delay tables in `tables/`, `make stimulus` writes the
+pattern and seed stimulus of the chain benches, `make cases` writes the measurement test inputs,
+and `make ac` prints the pair's modes with ideal tank stand-ins, then the preamplifier's gain and
+the modes with the cells (`pre_ac`).
 
 ## Sign-off
 
-The project needs the `signoff` command (`signoff run signoff/giliso.toml`). Only a last line of
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
-`bash .ci/run` installs what it uses, runs `make check` and `signoff run` on every configuration
-in `signoff/`, and prints the wall time of every bench.
+The project needs the `signoff` command (`signoff run signoff/giliso.toml` and `signoff run
+signoff/rx_core.toml`). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that every failing item is on the pending list. `bash .ci/run` installs what it uses, runs
+`make check`, draws the core and runs `signoff run` on every configuration in `signoff/`, and
+prints the wall time of every bench.
 
 Everything still open stands in `signoff/pending` with its reason, which CI prints. The review
-findings and the runs that show them are in `doc/review.md`, and each design failure met on the
-way is in `doc/design-notes.md`.
+findings and the runs that show them are in `doc/design_review.rst`, and each design failure met
+on the way is in `doc/design-notes.md`.

@@ -48,7 +48,7 @@ The control run without a seed should not start within a bit. It starts about 8 
 edge, because the solver's own asymmetry at the key edge grows like any other seed (a residue of
 1e-16 V grows to a full carrier in about 36 growth time constants). Tighter tolerances in
 `rf_block` (reltol 1e-5, vntol 1e-9) only move the start from 4.0 to 5.7 ns. The control run is
-kept as a listed miss in `doc/review.md`. The meaningful check that remains is that a zero seed
+kept as a listed miss (`seed_control` in `signoff/pending`). The meaningful check that remains is that a zero seed
 starts several growth time constants later than the kT/C seed.
 
 ## The comparator's input pair had no headroom at L = 1 um
@@ -122,14 +122,42 @@ anti-parallel 8 um MIMs between the sources. The gain below the band is gone (23
 cleared the 20 ns ramp at ff_cold (0 edges in the four data-low cases). The 10 ns ramp still gave
 1.7 ns pulses at ff_cold, so `rx_cmp` now filters out pulses shorter than about 3 ns with equal
 10 uA currents into 35 fF, which delays both edges alike. `cmti` and `cmti_stretch` then gave no
-edge at any corner, and `link` gave 6.5 to 14.2 ns delay (ss_cold worst, was 7.2 ns) with 0.4 to
+edge at any corner on the schematic, and `link` gave 6.5 to 14.2 ns delay (ss_cold worst, was 7.2 ns) with 0.4 to
 2.8 ns PWD.
 
 ## The release trip had no margin under mismatch
 
 With 10 samples at tt, `det_block` put the falling trip at 37 to 120 mV at ap/an (sigma 24.8 mV,
 mean - 3 sigma 9 mV), because the offset current Io of 8 uA set the falling trip (Io - Ih)/gm
-at about three sigma of env - ref. Io is now 19 uA. With 10 samples the falling trip's mean -
-3 sigma is 99 mV at ss_cold, the corner with the most preamplifier gain, and the rising trip's
-mean + 3 sigma is 348 mV at ss_hot, the corner with the least (`det_block`, the ramp raised to
-0.5 V so that every sample trips).
+at about three sigma of env - ref. Io was first raised to 19 uA, which gave a falling trip of
+99 mV at ap/an at mean - 3 sigma at ss_cold (`det_block`, 10 samples, the ramp raised to 0.5 V
+so that every sample trips). Io is now 13 uA, because the extracted core needed the rising trip
+back (see below), and the falling trip is held at the receiver input by the `trip_fall` row.
+
+## The extracted core lost a third of its sensitivity
+
+The first extraction of `rx_core` raised the smallest detected carrier of the `core` bench from
+20.3 to 28.6 mV at ss_hot, against 30 mV. The extracted preamplifier alone lost 1.6 dB at tt and
+2.1 dB at ss_hot at 2.8 GHz (`pre_ac` on its extracted netlist), from 11 fF of wiring on each
+stage output and the wire from `rx_pre` to `rx_det`. Its rejection at 300 MHz also fell to
+19.7 dB at ss_hot, because Magic adds the met4-over-met3 overlap inside every MIM to the device,
+which puts 5 % more on the source capacitors and 35 fF more across sp/sn. The fix is 950 ohm
+loads (l from 1.4 to 1.7 um), source capacitors of 7.5 um instead of 8 um and Io of 13 uA
+instead of 19 uA. The extracted `core` bench then gives 9.2 to 22.4 mV over the corners.
+
+## The extracted chain ran too long
+
+`link` at tt took 145 s on the schematic and 383 s with the extracted core, over the 5-minute
+limit a run. Magic extracts every finger as its own device, so the core went from 70 to 247
+devices. The preamplifier's tails are now 5 fingers of 20 um instead of 10 of 10 um, and the
+comparator's input pair and tails have half their fingers, which brings the core to 195
+devices. The chain benches also use the KLU solver, and `link` stops at 1.7 us, 100 ns after
+the last data edge. `link` at tt on the schematic then took 110 s.
+
+## Seed times lost their picoseconds after 1 us
+
+The seed kicks were written with five significant digits in seconds, so after 1 us the 1 ps
+ramps of each kick collapsed, ngspice warned of points that do not increase, and every kick
+after 1 us was distorted. Times are now written in whole picoseconds. On the same ss_cold
+netlist the tPLH of the bursts at 1.2 and 1.5 us moved from 13.05 to 13.01 ns and from 14.34 to
+14.10 ns, and the earlier bursts did not move.
