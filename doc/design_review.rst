@@ -166,5 +166,5 @@ BENCH --corner CORNER``.
      - Medium
      - One transient a run (``powerup`` and ``powerup_held``), fewer extracted fingers, the KLU
        solver for transients, a shorter ``link``.
-     - ``.ci/run`` prints the wall time of every bench: 162 core-minutes, longest run 263 s
-       (``powerup``).
+     - ``.ci/run`` prints the wall time of every bench: 166 core-minutes for ``giliso`` and
+       4.5 for ``rx_core``, longest run 286 s (``powerup``).

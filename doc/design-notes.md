@@ -154,6 +154,12 @@ comparator's input pair and tails have half their fingers, which brings the core
 devices. The chain benches also use the KLU solver, and `link` stops at 1.7 us, 100 ns after
 the last data edge. `link` at tt on the schematic then took 110 s.
 
+A longer time step outside the bursts was tried and dropped. ngspice keeps one TMAX for a whole
+run, and a PWL source with a point every 10 ps through each start-up forces about 4.5 times as
+many steps there as a 10 ps TMAX does, since the step after each breakpoint is cut to a tenth.
+A 100 ps TMAX in `powerup` moved the output edges by up to 0.25 ns, so the chain benches keep
+10 ps (20 ps in `powerup`), and only `powerup_held`, which has no burst, runs at 100 ps.
+
 ## Seed times lost their picoseconds after 1 us
 
 The seed kicks were written with five significant digits in seconds, so after 1 us the 1 ps
