@@ -39,16 +39,14 @@ def scale_mims(netlist, low, high):
 def deck(root, header, netlist, body):
     """A runnable deck: the corner's header, the scaled cells and the bench's own lines.
 
-    The bench's includes are made absolute since the run starts in its own folder, and the
-    schematic level of the core is left out where the netlist brings the extracted core.
+    The bench's includes are made absolute since the run starts in its own folder. The cells
+    come first, and ngspice keeps the first definition of a subcircuit, so the extracted core
+    in the netlist wins over the schematic level that benches/channel.inc includes.
     """
     kept = []
     for line in body.splitlines():
         words = line.split()
         if words and words[0].lower() == ".include":
-            if words[1] == "top/rx_core.sp" and re.search(r"^\.subckt\s+rx_core\b", netlist,
-                                                          re.IGNORECASE | re.MULTILINE):
-                continue
             line = f".include {root / words[1]}"
         kept.append(line)
     return f"* carrier_mode run\n.include {header}\n{netlist}" + "\n".join(kept[1:]) + "\n"

@@ -108,19 +108,11 @@ def draw():
             wire(top, "met3", min(xs) - 0.5, y, max(xs) + 0.5, y, width)
             tracks.setdefault(net, []).append((y, min(xs) - 0.5, max(xs) + 0.5))
 
-    # join a net's bottom and top tracks left of the core
-    left = min(box[0] for box in boxes) - CLEAR
-    joined = 0
+    # Every leaf puts each bus net's pins on one edge only, so each net is one track; a net
+    # on both edges would be two unjoined pieces, which LVS would report as an open.
     for net, pieces in tracks.items():
-        if len(pieces) < 2:
-            continue
-        x = left - joined * PITCH - 0.5
-        joined += 1
-        ys = [piece[0] for piece in pieces]
-        for y, x0, _ in pieces:
-            wire(top, "met3", x, y, x0 + 0.5, y, SUPPLY_TRACK if net in ("vdd", "vss") else TRACK)
-            devices.via("met2", "met3").place(top, x - 0.25, y - 0.25)
-        wire(top, "met2", x, min(ys), x, max(ys))
+        if len(pieces) > 1:
+            raise ValueError(f"{net} has pins on both edges of the leaves")
 
     # label the ports on metal
     for name in ("sp", "sn"):
