@@ -19,7 +19,7 @@ Bdata drive 0 v = v(vdd_ls) * v(pwm)
 .option method=trap chgtol=1e-16 klu
 .save v(in) v(out) i(Vmonls) i(Vmonhs)
 
-* end 50 ns after the last data fall, since the held bench watches the idle that follows
+* end 50 ns after the last data fall, once the output has followed it
 .control
 set num_threads=1
 tran 0.1n 2.6u 0 20p
