@@ -75,6 +75,7 @@ Run: `bash .ci/run` on a fresh clone of commit b696f33, with an empty HOME and `
 it. `signoff run signoff/giliso.toml` ended `SIGNOFF OPEN` with 21 of 24 rows met, the three
 model rows open, and `signoff run signoff/rx_core.toml` ended `SIGNOFF PASS`. The whole job took
 23 minutes on 8 cores (170 core-minutes), and the longest single run was `powerup` at 286 s.
+The same job on a fresh clone of 4a4b9c8 gave the same figures in 23 minutes (173 core-minutes).
 
 The planted faults are caught: a constant-gm loop drawn 1:1 instead of 4:1 fails `bias_ls_loop`
 (return ratio up to 24), the first stage's n-side source on the p-side node fails `band` (14.1 dB
