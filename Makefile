@@ -2,9 +2,9 @@
 
 BENCH ?= link
 CORNER ?= tt
-RUN = build/signoff/giliso.sim.link/spec/link/tt/link.txt
+RUN ?= build/signoff/giliso
 
-.PHONY: check ac sim tables stimulus cases link-plot layout layout-plot
+.PHONY: check ac sim tables stimulus cases link-plot layout layout-plot datasheet
 
 # run the measurement tests
 check:
@@ -22,7 +22,7 @@ sim: layout
 # run the pattern at tt and plot in, carrier, detector and out
 link-plot: layout
 	signoff sim signoff/giliso.toml link --corner tt
-	python3 -m giliso.plot $(RUN) doc/link_tt.png
+	python3 -m giliso.datasheet build/signoff/giliso.sim.link doc link
 
 # write the gm/ID and inverter delay tables
 tables:
@@ -43,3 +43,7 @@ layout:
 # draw the core and write its picture for the README
 layout-plot: layout
 	python3 layout/plot.py build/gds/rx_core.gds doc/rx_core_layout.png
+
+# write the datasheet's plots and electrical table from a whole sign-off run
+datasheet: layout-plot
+	python3 -m giliso.datasheet $(RUN) doc

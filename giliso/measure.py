@@ -365,6 +365,24 @@ def power_figures(path, vdd_ls, vdd_hs):
     yield "total_mw", mean_power(time[window], supplies) * 1e3
 
 
+PWM_PERIOD_S = 1e-6
+
+
+def duty_figures(path, vdd_ls, vdd_hs):
+    """Output duty of each PWM pulse, and the worst |output duty - input duty| in points."""
+    waves = load(path, ["in", "out"])
+    time, level_in, level_out = waves["time"], vdd_ls / 2, vdd_hs / 2
+    w_in, s_in = pulse_widths(time, waves["in"], level_in)
+    w_out, s_out = pulse_widths(time, waves["out"], level_out)
+    high_in, high_out = w_in[s_in > 0], w_out[s_out > 0]
+    if len(high_in) == 0 or len(high_in) != len(high_out):
+        raise MeasureError(f"{len(high_in)} input pulses against {len(high_out)} output pulses")
+    for index, width in enumerate(high_out):
+        yield f"out_duty_{index + 1}_pct", width / PWM_PERIOD_S * 100
+    yield "in_duty_pct", float(np.mean(high_in)) / PWM_PERIOD_S * 100
+    yield "duty_err_pts", float(np.max(np.abs(high_out - high_in))) / PWM_PERIOD_S * 100
+
+
 BENCHES = {
     "link": link_figures,
     "cmti": cmti_figures,
@@ -373,6 +391,7 @@ BENCHES = {
     "sens": sens_figures,
     "core": core_figures,
     "power": power_figures,
+    "duty": duty_figures,
 }
 
 

@@ -1,4 +1,5 @@
 """Write the measurement test inputs in this folder (generated files, committed with this script)."""
+import json
 from pathlib import Path
 
 import numpy as np
@@ -135,6 +136,219 @@ def main():
           20e-6 * ones, 1e-9 * ones)
 
     (HERE / "garbled.txt").write_text("1.0e-9 0.0 1.0e-9\nnot a number here\n")
+
+    # a flat noise band from 2 to 4 GHz, 1 uV/rtHz, written as wrdata writes onoise_spectrum
+    frequency = np.arange(0.5e9, 5e9 + 1, 10e6)
+    density = np.where((frequency >= 2e9) & (frequency <= 4e9), 1e-6, 0.0)
+    np.savetxt(HERE / "noise_flat.txt", np.column_stack([frequency, density]), fmt="%.8e")
+    print("wrote noise_flat.txt")
+
+    write_noise_logs()
+    sheet_cases()
+
+
+NOISE_LOG = """\
+Note: No compatibility mode selected!
+v(out) = 1.776185e-07
+v(vdd_hs) = 1.800000e+00
+noise_section det
+inoise_total = 4.317859e+05
+onoise_total = 5.000000e-03
+onoise_total.m.xrx.xcore.x4.msky130_fd_pr__nfet_01v8_lvt = 3.000000e-03
+onoise_total.m.xrx.xcore.x4.msky130_fd_pr__nfet_01v8_lvt.1overf = 1.000000e-04
+onoise_total.m.xrx.xcore.x4.msky130_fd_pr__nfet_01v8_lvt.id = 2.998333e-03
+onoise_total_r.xpair.rpa = 2.645751e-03
+onoise_total_r.xpair.rpa_1overf = 0.000000e+00
+onoise_total_r.xpair.rpa_thermal = 2.645751e-03
+onoise_total_r.xrx.xcore.x5.rbody = 2.000000e-03
+onoise_total_r.xrx.xcore.x5.rbody_1overf = 0.000000e+00
+onoise_total_r.xrx.xcore.x5.rbody_thermal = 2.000000e-03
+onoise_total_r.xrx.xcore.x5.rhead = 1.000000e-03
+onoise_total_r.xrx.xcore.x5.rhead_thermal = 1.000000e-03
+onoise_total_r.xpair.rsb = 2.000000e-03
+onoise_total_r.xpair.rsb_thermal = 2.000000e-03
+noise_section cmp
+onoise_total = 4.000000e-04
+onoise_total.m.xrx.xcore.x46.msky130_fd_pr__nfet_01v8 = 2.400000e-04
+onoise_total.m.xrx.xcore.x46.msky130_fd_pr__nfet_01v8.id = 2.400000e-04
+onoise_total_r.xrx.xcore.x113.x0.rbody = 3.200000e-04
+onoise_total_r.xrx.xcore.x113.x0.rbody_thermal = 3.200000e-04
+noise_section end
+"""
+
+
+def write_noise_logs():
+    """A noise log with both sections, and one whose sections are garbled."""
+    (HERE / "noise_log.txt").write_text(NOISE_LOG)
+    print("wrote noise_log.txt")
+
+    # a device lost from det, and a cmp total that is not a number
+    garbled = "".join(line for line in NOISE_LOG.splitlines(keepends=True) if ".xpair." not in line)
+    garbled = garbled.replace("onoise_total = 4.000000e-04", "onoise_total = nan")
+    (HERE / "noise_log_garbled.txt").write_text(garbled)
+    print("wrote noise_log_garbled.txt")
+
+
+SHEET_LIMITS = """\
+kind = "models"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = -40
+params = {vdd_hs = 1.62}
+
+[[spec]]
+name = "delay"
+figure = "link.delay_ns"
+max = 25
+unit = "ns"
+about = "largest tPLH or tPHL"
+
+[[spec]]
+name = "bias_start"
+figure = "powerup.bias_ls_ua"
+min = 1
+unit = "uA"
+about = "bias current after the ramps; a stuck bias carries only leakage"
+
+[[spec]]
+name = "sensitivity"
+figure = "sens.carrier_mv"
+max = 30
+samples = 3
+statistic = "3sigma"
+unit = "mV"
+about = "smallest detected carrier"
+
+[[spec]]
+name = "cmti"
+figure = "cmti.toggles"
+max = 0
+at = {data = [0, 1], ramp_ns = 20}
+corners = ["tt"]
+unit = "edges"
+about = "output edges during the slew"
+
+[[spec]]
+name = "power"
+figure = "power.total_mw"
+max = 12
+corners = ["tt"]
+unit = "mW"
+about = "both supplies at tt"
+
+[[spec]]
+name = "ber"
+figure = "model.ber_decades"
+min = 12
+unit = "decades"
+about = "model: -log10 of the bit error rate"
+
+[[spec]]
+name = "delay_stretch"
+figure = "link.delay_ns"
+max = 15
+corners = ["tt"]
+stretch = true
+unit = "ns"
+about = "stretch: delay at tt"
+"""
+
+SHEET_CONFIG = """\
+include = "tests/cases/sheet/sheet.limits.toml"
+
+[[spec]]
+name = "pre_gain"
+figure = "pre_ac.gain_db_min"
+min = 20
+unit = "dB"
+about = "preamplifier gain over the band"
+"""
+
+# Rows as values.csv lists them: delay 10 ns at tt and 17.5 ns at ss_cold, the bias 21 and
+# 14 uA, mean -/+ 3 sigma of the sensitivity, two cmti cases, power at tt, the gain at both.
+SHEET_VALUES = """\
+row,where,value,unit,netlist
+delay,tt,10.0,ns,schematic
+delay,ss_cold,17.5,ns,schematic
+bias_start,tt,21.0,uA,schematic
+bias_start,ss_cold,14.0,uA,schematic
+sensitivity,"tt, 3sigma of 3 samples",12.0,mV,schematic
+sensitivity,"tt, 3sigma of 3 samples",18.0,mV,schematic
+sensitivity,"ss_cold, 3sigma of 3 samples",16.0,mV,schematic
+sensitivity,"ss_cold, 3sigma of 3 samples",26.0,mV,schematic
+cmti,tt data=0 ramp_ns=20,0.0,edges,schematic
+cmti,tt data=1 ramp_ns=20,0.0,edges,schematic
+power,tt,8.25,mW,schematic
+delay_stretch,tt,10.0,ns,schematic
+pre_gain,tt,24.5,dB,schematic
+pre_gain,ss_cold,28.5,dB,schematic
+"""
+
+
+def sheet_report(figures, items, notes):
+    """A report.json cut down to what the datasheet reads."""
+    return json.dumps({
+        "verdict": "OPEN",
+        "figures": {f"spec.{name}": value for name, value in figures.items()},
+        "checks": {"spec": {"status": "open", "items": items, "notes": notes}},
+        "inputs": {},
+    }, indent=1) + "\n"
+
+
+def sheet_cases():
+    """A two-corner configuration and a run folder for the datasheet, plus two garbled runs."""
+    sheet = HERE / "sheet"
+    run = sheet / "run"
+    (run / "spec").mkdir(parents=True, exist_ok=True)
+    (sheet / "sheet.limits.toml").write_text(SHEET_LIMITS)
+    (sheet / "sheet.toml").write_text(SHEET_CONFIG)
+    (run / "spec" / "values.csv").write_text(SHEET_VALUES)
+
+    figures = {"delay": 17.5, "bias_start": 14.0, "sensitivity": 26.0, "cmti": 0.0,
+               "power": 8.25, "delay_stretch": 10.0, "pre_gain": 24.5}
+    passed = ["delay", "bias_start", "sensitivity", "cmti", "power", "pre_gain"]
+    items = [{"name": name, "status": "pass", "text": ""} for name in passed]
+    items.append({"name": "ber", "status": "fail", "text": "there is no [[bench]] named model",
+                  "pending": "the model is not built yet"})
+    notes = ["stretch row delay_stretch, met on the schematic: 10 ns (at most 15) at tt"]
+    (run / "report.json").write_text(sheet_report(figures, items, notes))
+    print("wrote sheet/run")
+
+    # a report cut short, and a value that is not a number
+    for name, report, values in (
+            ("garbled_report", sheet_report(figures, items, notes)[:200], SHEET_VALUES),
+            ("garbled_values", sheet_report(figures, items, notes),
+             SHEET_VALUES.replace("17.5", "seventeen"))):
+        (sheet / name / "spec").mkdir(parents=True, exist_ok=True)
+        (sheet / name / "report.json").write_text(report)
+        (sheet / name / "spec" / "values.csv").write_text(values)
+        print(f"wrote sheet/{name}")
+
+    # cmti at tt with env and ref: env - ref moves 5 mV with data low and 12 mV with it high
+    time = np.arange(0, 300e-9, 1e-9)
+    slew = np.clip((time - 100e-9) / 20e-9, 0, 1) * 1000.0
+    bump = np.exp(-((time - 120e-9) / 5e-9) ** 2)
+    for data, moved in ((0, 5e-3), (1, 12e-3)):
+        folder = run / "spec" / "cmti" / f"tt_data_{data}_ramp_ns_20"
+        folder.mkdir(parents=True, exist_ok=True)
+        level = np.full_like(time, 1.8 * data)
+        env = 0.5 + 0.25 * data + moved * bump
+        columns = []
+        for signal in (level, level, slew, env, np.full_like(time, 0.5)):
+            columns += [time, signal]
+        np.savetxt(folder / "cmti.txt", np.column_stack(columns), fmt="%.6e")
+        (folder / "cells.spice").write_text("* rx_core, extracted by Magic\n"
+                                            ".subckt rx_core sp sn out vb nb rdy vdd vss\n.ends\n")
+    print("wrote sheet/run/spec/cmti")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 """Carrier with the two dies at opposite capacitance corners."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from giliso import spice
 
 LOW_SIDE = {"ls_bias", "tx_key", "tx_osc"}
 HIGH_SIDE = {"hs_bias", "rx_pre", "rx_det", "rx_cmp", "rx_core"}
@@ -36,33 +37,12 @@ def scale_mims(netlist, low, high):
     return "\n".join(lines) + "\n"
 
 
-def deck(root, header, netlist, body):
-    """A runnable deck: the corner's header, the scaled cells and the bench's own lines.
-
-    The bench's includes are made absolute since the run starts in its own folder. The cells
-    come first, and ngspice keeps the first definition of a subcircuit, so the extracted core
-    in the netlist wins over the schematic level that benches/channel.inc includes.
-    """
-    kept = []
-    for line in body.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            line = f".include {root / words[1]}"
-        kept.append(line)
-    return f"* carrier_mode run\n.include {header}\n{netlist}" + "\n".join(kept[1:]) + "\n"
-
-
 def run(folder, name, text):
-    """Run one deck and return its printed figures."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    print(f"running {path}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                            text=True, timeout=1800)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    figures = dict(re.findall(r"^(carrier_\w+) = ([-0-9.eE+]+)\s*$", result.stdout, re.MULTILINE))
-    if result.returncode != 0 or len(figures) != 2:
-        raise RuntimeError(f"{name}: ngspice failed or printed no carrier, see {name}.log")
+    """Run one deck and return its printed carrier figures."""
+    output = spice.run(folder, name, text)
+    figures = dict(re.findall(r"^(carrier_\w+) = ([-0-9.eE+]+)\s*$", output, re.MULTILINE))
+    if len(figures) != 2:
+        raise spice.SimulationError(f"{name}: ngspice printed no carrier, see {name}.log")
     return {key: float(value) for key, value in figures.items()}
 
 
@@ -73,7 +53,8 @@ def main():
     body = (root / "benches/carrier_mode.sp").read_text()
     results = {}
     for name, (low, high) in SPLITS.items():
-        text = deck(root, os.environ["SIGNOFF_HEADER"], scale_mims(netlist, low, high), body)
+        text = spice.compose("carrier_mode run", os.environ["SIGNOFF_HEADER"],
+                             scale_mims(netlist, low, high), body, root)
         results[name] = run(folder, name, text)
     for name, figures in results.items():
         print(f"carrier_ghz_{name} = {figures['carrier_ghz']:.4f}")
@@ -86,6 +67,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, OSError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (KeyError, OSError, RuntimeError) as error:
         print(f"carrier_mode: {error}", file=sys.stderr)
         sys.exit(1)

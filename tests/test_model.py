@@ -1,0 +1,147 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from giliso import model
+from giliso.measure import MeasureError
+from giliso.stimulus import BOLTZMANN, PRIMARY_F, SECONDARY_F, SEED_KELVIN
+
+ROOM_C = SEED_KELVIN - 273.15
+
+
+def parameters(**changes):
+    """A corner with round numbers: 1 ns from the data edge to the burst's growth, 20 mV trips."""
+    values = dict(key_rise=0.5e-9, key_fall=0.5e-9, start=1e-9, tau_g=0.5e-9, amplitude=0.4,
+                  ratio=0.8, stop=0.2e-9, tau_d=0.3e-9, trip_rise=20e-3, trip_fall=5e-3,
+                  pre_rise=0.1e-9, pre_fall=0.1e-9, det_rise=0.5e-9, det_fall=1.5e-9,
+                  cmp_rise=3e-9, cmp_fall=3e-9, temperature_c=ROOM_C)
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def test_growth_time_known_answer():
+    p = parameters()
+    seed = p.trip_rise * np.exp(-4)
+    assert model.build_time(p, seed) == pytest.approx(1e-9 + 4 * 0.5e-9, rel=1e-9)
+    assert model.build_time(parameters(tau_g=1e-9), seed) == pytest.approx(5e-9, rel=1e-9)
+
+
+def test_decay_time_known_answer():
+    p = parameters()
+    assert model.quench_time(p, p.trip_fall * np.exp(3)) == pytest.approx(0.2e-9 + 0.9e-9)
+
+
+def test_delays_sum_the_blocks():
+    p = parameters()
+    seed = p.trip_rise * np.exp(-4)
+    assert model.rise_delay(p, seed) == pytest.approx(0.5e-9 + 3e-9 + 0.1e-9 + 0.5e-9 + 3e-9)
+    fall = 0.5e-9 + 0.2e-9 + 0.3e-9 * np.log(80) + 0.1e-9 + 1.5e-9 + 3e-9
+    assert model.fall_delay(p) == pytest.approx(fall)
+    budget = model.budget(p, seed)
+    assert sum(rise for rise, _ in budget.values()) == pytest.approx(model.rise_delay(p, seed))
+    assert sum(fall for _, fall in budget.values()) == pytest.approx(model.fall_delay(p))
+
+
+def test_seed_projection_known_answer():
+    charge = 1e-16
+    amplitude = model.seed_amplitude([charge, 0], [0, 0], 0.8, ROOM_C)
+    assert amplitude == pytest.approx(0.8 * charge / (PRIMARY_F + 0.64 * SECONDARY_F))
+
+    # kicks a quarter period apart add in quadrature; opposite tanks cancel by the mode ratio
+    both = model.seed_amplitude([charge, charge], [0, 0], 0.8, ROOM_C)
+    assert both == pytest.approx(np.sqrt(2) * amplitude)
+    assert model.seed_amplitude([charge, 0], [-charge / 0.8, 0], 0.8, ROOM_C) == pytest.approx(0)
+
+
+def test_seed_scales_with_temperature():
+    cold = model.seed_amplitude([1e-16, 0], [0, 0], 0.8, -40)
+    hot = model.seed_amplitude([1e-16, 0], [0, 0], 0.8, 125)
+    assert hot / cold == pytest.approx(np.sqrt(398.15 / 233.15))
+
+
+def test_seed_sigma_matches_the_drawn_kicks():
+    generator = np.random.default_rng(1)
+    count = 20000
+    primary = generator.normal(0, np.sqrt(BOLTZMANN * SEED_KELVIN * PRIMARY_F), (count, 2))
+    secondary = generator.normal(0, np.sqrt(BOLTZMANN * SEED_KELVIN * SECONDARY_F), (count, 2))
+    amplitudes = [model.seed_amplitude(p, s, 0.8, ROOM_C) for p, s in zip(primary, secondary)]
+    sigma = np.sqrt(np.mean(np.square(amplitudes)) / 2)
+    assert sigma == pytest.approx(model.seed_sigma(0.8, ROOM_C), rel=0.03)
+
+
+def test_duty_of_a_known_delay_pair():
+    # rise 10 ns and fall 8 ns shorten every pulse by 2 ns, 0.2 points of a microsecond
+    p = parameters(cmp_rise=3e-9 + 2.9e-9)
+    seed = p.trip_rise * np.exp(-4)
+    rise, fall = model.rise_delay(p, seed), model.fall_delay(p)
+    duty = model.output_duty(p, 0.05, [seed])
+    assert duty[0] == pytest.approx(0.05 - (rise - fall) / 1e-6)
+    assert duty[0] < 0.05
+
+    # swapped, the pulse grows instead
+    swapped = parameters(cmp_fall=3e-9 + 2.9e-9 + (rise - fall) * 2)
+    assert model.output_duty(swapped, 0.05, [seed])[0] > 0.05
+
+
+def test_duty_error_is_the_worst_seed_in_either_order():
+    p = parameters()
+    small, large = p.trip_rise * np.exp(-8), p.trip_rise * np.exp(-2)
+    forward = model.duty_errors(p, [small, large])
+    backward = model.duty_errors(p, [large, small])
+    alone = model.duty_errors(p, [small])
+    assert forward == backward == alone
+
+
+def test_a_burst_that_never_trips_gives_no_pulse():
+    p = parameters()
+    tiny = p.trip_rise * np.exp(-600)
+    assert model.output_duty(p, 0.05, [tiny])[0] == 0.0
+
+
+def test_garbled_parameters_fail():
+    with pytest.raises(MeasureError):
+        parameters(tau_g=float("nan"))
+    with pytest.raises(MeasureError):
+        parameters(trip_fall=-1e-3)
+    with pytest.raises(MeasureError):
+        model.output_duty(parameters(), 0.05, [0.0])
+    with pytest.raises(MeasureError):
+        model.output_duty(parameters(), 1.5, [1e-5])
+    with pytest.raises(MeasureError):
+        model.seed_amplitude([1e-16], [0, 0], 0.8, ROOM_C)
+
+
+def test_envelope_of_a_known_carrier():
+    time = np.arange(0, 8e-9, 5e-12)
+    tau = 0.5e-9
+    signal = 1e-3 * np.exp(time / tau) * np.sin(2 * np.pi * 2.8e9 * time)
+    times, heights = model.peak_envelope(time, signal)
+    # a growing sine peaks a little after its crest, 0.6 % under the envelope here
+    assert np.allclose(heights[5:-1], 1e-3 * np.exp(times[5:-1] / tau), rtol=0.015)
+
+    # the level's instant, up on a growing burst and down on a decaying one
+    level = 1e-3 * np.exp(4)
+    assert model.level_time(times, heights, level, 1) == pytest.approx(4 * tau, abs=10e-12)
+    falling = heights[::-1]
+    mirrored = times[-1] - times[::-1]
+    assert model.level_time(mirrored, falling, level, -1) == pytest.approx(
+        times[-1] - 4 * tau, abs=10e-12)
+    with pytest.raises(MeasureError):
+        model.level_time(times, heights, level, -1)
+
+
+def test_decay_constant_known_answer():
+    times = np.arange(0, 10e-9, 0.18e-9)
+    heights = 0.4 * np.exp(-times / 0.3e-9)
+    assert model.fit_decay(times, heights, 0.2, 0.008, -1) == pytest.approx(0.3e-9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        model.fit_decay(times, heights[::-1], 0.2, 0.008, -1)
+
+
+def test_budget_table_lists_every_block():
+    p = parameters()
+    table = model.budget_table(p, p.trip_rise * np.exp(-4), "tt")
+    for name in model.BUDGET_ROWS + ("total",):
+        assert name in table
+    assert [field.name for field in dataclasses.fields(p)][0] == "key_rise"
