@@ -363,6 +363,95 @@ def write_table(run, out, config):
     print(f"wrote {path} ({len(lines)} rows)")
 
 
+# the model's block budget and its agreement with the chain
+
+# delays a block, tPLH and tPHL in ns, as the architecture budgets them
+BUDGET_NS = {
+    "tx_key": (0.5, 0.5),
+    "tx_osc": (4.5, 1.5),
+    "rx_pre": (0.4, 0.4),
+    "rx_det": (1.0, 1.5),
+    "rx_cmp": (1.2, 1.2),
+}
+
+AGREEMENT = [
+    ("chain_tplh_ns", "chain tPLH (ns)"),
+    ("model_tplh_ns", "model tPLH (ns)"),
+    ("chain_tphl_ns", "chain tPHL (ns)"),
+    ("model_tphl_ns", "model tPHL (ns)"),
+    ("delay_err_ns", "worst difference (ns)"),
+    ("tau_g_ns", "growth constant (ns)"),
+    ("tau_d_ns", "quenched decay (ns)"),
+    ("amplitude_mv", "carrier at sp-sn (mV)"),
+    ("trip_rise_mv", "rising trip at sp-sn (mV)"),
+    ("trip_fall_mv", "falling trip at sp-sn (mV)"),
+    ("det_noise_uv", "noise at ap-an (mV rms)"),
+    ("det_res_share_pct", "poly resistors' share at ap-an (%)"),
+    ("cmp_noise_uv", "noise at env-ref (uV rms)"),
+    ("cmp_res_share_pct", "poly resistors' share at env-ref (%)"),
+    ("ber_decades", "-log10 bit error rate (estimate)"),
+    ("ber_miss_startup_log10", "log10 of start-up misses a bit"),
+    ("ber_false_rise_log10", "log10 of false rises a bit"),
+    ("duty_err_pts", "worst duty error (points)"),
+]
+
+
+def model_figures(run, config):
+    """The model bench's printed figures at each corner."""
+    names = [f"{block}_{edge}_ns" for block in BUDGET_NS for edge in ("rise", "fall")]
+    names += [name for name, _ in AGREEMENT]
+    return {corner: printed(run_folder(run, "model", corner) / "command.log", names)
+            for corner in corner_names(config)}
+
+
+def budget_markdown(figures):
+    """Both budget tables: each block's tPLH / tPHL, then its tPLH - tPHL, against the budget."""
+    corners = list(figures)
+    head = "| Block | Budget | " + " | ".join(corners) + " |\n"
+    rule = "|---|---|" + "---|" * len(corners) + "\n"
+    delay, width = head, head
+    delay += rule
+    width += rule
+    for block, (rise, fall) in BUDGET_NS.items():
+        cells = [f"{figures[c][block + '_rise_ns']:.2f} / {figures[c][block + '_fall_ns']:.2f}"
+                 for c in corners]
+        delay += f"| `{block}` | {rise:.1f} / {fall:.1f} | " + " | ".join(cells) + " |\n"
+        cells = [f"{figures[c][block + '_rise_ns'] - figures[c][block + '_fall_ns']:+.2f}"
+                 for c in corners]
+        width += f"| `{block}` | {rise - fall:+.1f} | " + " | ".join(cells) + " |\n"
+    totals = [sum(figures[c][f"{block}_{edge}_ns"] for block in BUDGET_NS)
+              for c in corners for edge in ("rise", "fall")]
+    rise, fall = (sum(pair[index] for pair in BUDGET_NS.values()) for index in (0, 1))
+    cells = [f"{totals[2 * index]:.2f} / {totals[2 * index + 1]:.2f}" for index in range(len(corners))]
+    delay += f"| total | {rise:.1f} / {fall:.1f} | " + " | ".join(cells) + " |\n"
+    cells = [f"{totals[2 * index] - totals[2 * index + 1]:+.2f}" for index in range(len(corners))]
+    width += f"| total | {rise - fall:+.1f} | " + " | ".join(cells) + " |\n"
+    return delay, width
+
+
+def agreement_markdown(figures):
+    """The model's main figures and its agreement with the chain, a column a corner."""
+    corners = list(figures)
+    text = "| Figure | " + " | ".join(corners) + " |\n|---|" + "---|" * len(corners) + "\n"
+    for name, label in AGREEMENT:
+        scale = 1e-3 if name == "det_noise_uv" else 1.0
+        text += (f"| {label} | " + " | ".join(number(figures[c][name] * scale) for c in corners)
+                 + " |\n")
+    return text
+
+
+def write_model(run, out, config):
+    figures = model_figures(run, config)
+    delay, width = budget_markdown(figures)
+    report = read_report(run)
+    path = Path(out) / "model_table.md"
+    path.write_text(provenance(run, report) + "\n\nDelay a block, tPLH / tPHL in ns (model):\n\n"
+                    + delay + "\nPulse-width distortion a block, tPLH - tPHL in ns (model):\n\n"
+                    + width + "\nThe model against the short chain run, and its noise:\n\n"
+                    + agreement_markdown(figures))
+    print(f"wrote {path}")
+
+
 # plots
 
 def save(figure, path):
@@ -725,6 +814,7 @@ PLOTS = {
     "sensitivity": plot_sensitivity,
     "cmti": plot_cmti,
     "powerup": plot_powerup,
+    "model": write_model,
 }
 
 

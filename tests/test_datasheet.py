@@ -161,3 +161,20 @@ def test_report_figures_must_be_numbers(tmp_path):
     (tmp_path / "report.json").write_text(json.dumps(report))
     with pytest.raises(datasheet.DatasheetError, match="spec.delay"):
         datasheet.read_report(tmp_path)
+
+
+def test_budget_tables_of_two_unequal_corners():
+    blocks = datasheet.BUDGET_NS
+    slow = {f"{block}_{edge}_ns": 2.0 if edge == "rise" else 1.0 for block in blocks
+            for edge in ("rise", "fall")}
+    fast = {name: value / 2 for name, value in slow.items()}
+    for order in (["slow", "fast"], ["fast", "slow"]):
+        figures = {name: {"slow": slow, "fast": fast}[name] for name in order}
+        delay, width = datasheet.budget_markdown(figures)
+        total = delay.splitlines()[-1]
+        cells = {name: cell.strip() for name, cell in zip(order, total.split("|")[3:])}
+        assert cells == {"slow": "10.00 / 5.00", "fast": "5.00 / 2.50"}
+        pwd = width.splitlines()[-1].split("|")[3:-1]
+        assert {name: cell.strip() for name, cell in zip(order, pwd)} == {
+            "slow": "+5.00", "fast": "+2.50"}
+
