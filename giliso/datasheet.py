@@ -20,6 +20,7 @@ import numpy as np
 from giliso import measure
 
 CONFIG = Path("signoff/giliso.toml")
+DATASHEET = "datasheet.md"
 
 # Every chain bench simulates the extracted rx_core; the block benches judge schematics.
 SOURCES = {
@@ -355,12 +356,27 @@ def provenance(run, report):
             f"{verb} from it ({', '.join(changed)}).")
 
 
+def fill(path, part, text):
+    """Replace what stands between a document's begin and end marks of one part."""
+    begin, end = f"<!-- begin {part}: written by make datasheet -->", f"<!-- end {part} -->"
+    try:
+        document = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    if document.count(begin) != 1 or document.count(end) != 1:
+        raise DatasheetError(f"{path}: needs exactly one '{begin}' and one '{end}'")
+    head, rest = document.split(begin)
+    _, tail = rest.split(end)
+    Path(path).write_text(f"{head}{begin}\n{text.strip()}\n{end}{tail}")
+
+
 def write_table(run, out, config):
     report = read_report(run)
     lines = table_rows(config, report, read_values(run))
-    path = Path(out) / "datasheet_table.md"
-    path.write_text(provenance(run, report) + "\n\n" + table_markdown(lines, corner_names(config)))
-    print(f"wrote {path} ({len(lines)} rows)")
+    path = Path(out) / DATASHEET
+    fill(path, "electrical", provenance(run, report) + "\n\n"
+         + table_markdown(lines, corner_names(config)))
+    print(f"wrote the electrical table into {path} ({len(lines)} rows)")
 
 
 # the model's block budget and its agreement with the chain
@@ -443,13 +459,11 @@ def agreement_markdown(figures):
 def write_model(run, out, config):
     figures = model_figures(run, config)
     delay, width = budget_markdown(figures)
-    report = read_report(run)
-    path = Path(out) / "model_table.md"
-    path.write_text(provenance(run, report) + "\n\nDelay a block, tPLH / tPHL in ns (model):\n\n"
-                    + delay + "\nPulse-width distortion a block, tPLH - tPHL in ns (model):\n\n"
-                    + width + "\nThe model against the short chain run, and its noise:\n\n"
-                    + agreement_markdown(figures))
-    print(f"wrote {path}")
+    path = Path(out) / DATASHEET
+    fill(path, "budget", "Delay a block, tPLH / tPHL in ns (model):\n\n" + delay
+         + "\nPulse-width distortion a block, tPLH - tPHL in ns (model):\n\n" + width)
+    fill(path, "model", agreement_markdown(figures))
+    print(f"wrote the budget and the model's figures into {path}")
 
 
 # plots
@@ -823,7 +837,7 @@ def main(argv):
                                      description="Write the datasheet's plots and table from "
                                                  "one signoff run of giliso.")
     parser.add_argument("run", help="folder of the run, e.g. build/signoff/giliso")
-    parser.add_argument("out", help="folder for the plots and datasheet_table.md")
+    parser.add_argument("out", help="folder of the plots and of datasheet.md, whose tables are rewritten")
     parser.add_argument("parts", nargs="*", metavar="PART",
                         help=f"only these of {', '.join(PLOTS)} and table (default: all)")
     parser.add_argument("--config", default=str(CONFIG), help="sign-off configuration")

@@ -152,7 +152,7 @@ def test_command_exits_non_zero_and_names_the_missing_file(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "report.json" in result.stderr
-    assert not (tmp_path / "datasheet_table.md").exists()
+    assert not (tmp_path / "datasheet.md").exists()
 
 
 def test_report_figures_must_be_numbers(tmp_path):
@@ -177,4 +177,17 @@ def test_budget_tables_of_two_unequal_corners():
         pwd = width.splitlines()[-1].split("|")[3:-1]
         assert {name: cell.strip() for name, cell in zip(order, pwd)} == {
             "slow": "+5.00", "fast": "+2.50"}
+
+
+def test_fill_replaces_only_its_part(tmp_path):
+    path = tmp_path / "sheet.md"
+    begin = "<!-- begin electrical: written by make datasheet -->"
+    path.write_text(f"# Title\n\n{begin}\nold table\n<!-- end electrical -->\n\nText after.\n")
+    datasheet.fill(path, "electrical", "| new | table |\n")
+    assert path.read_text() == (f"# Title\n\n{begin}\n| new | table |\n"
+                                "<!-- end electrical -->\n\nText after.\n")
+    with pytest.raises(datasheet.DatasheetError, match="budget"):
+        datasheet.fill(path, "budget", "x")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.fill(tmp_path / "missing.md", "electrical", "x")
 
