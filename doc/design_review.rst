@@ -75,13 +75,20 @@ BENCH --corner CORNER``.
    * - R10
      - A delay model that sums separately measured segments misses by 2 ns.
      - Medium
-     - The model integrates the envelope and replays each edge's seed.
-     - Not built: the model stands in the pending list.
+     - The model reads each edge at the receiver's own trips: growth from the replayed seed to
+       the rising trip, quenched decay from the full carrier to the falling trip, and the
+       receiver's lags measured on a burst with the same growth and decay, so release and
+       ring-down are never summed as separate segments.
+     - Full run, ``model_delay`` 0.30 to 0.67 ns against a two-burst chain run with the same
+       seeds at each corner; the fault ``growth_log`` fails it; ``tests/test_model.py``.
    * - R11
      - The bit-error criterion assumed one Gaussian sample a bit.
      - Medium
-     - The model's formula uses a Rayleigh envelope with about 100 chances a bit.
-     - Not built: the model stands in the pending list.
+     - The error rate counts the Rayleigh noise envelope's crossings of the rising trip at
+       Rice's rate over its rms bandwidth (about 2 GHz, so some 200 chances a bit), Gaussian
+       crossings at ``env``/``ref``, false falls with the carrier on, and start-up misses
+       against the delay limit.
+     - Full run, ``ber`` 13.0 decades at ss_cold, set by start-up misses; ``tests/test_noise.py``.
    * - R12
      - The plan had no simulation budget.
      - Medium

@@ -167,3 +167,23 @@ ramps of each kick collapsed, ngspice warned of points that do not increase, and
 after 1 us was distorted. Times are now written in whole picoseconds. On the same ss_cold
 netlist the tPLH of the bursts at 1.2 and 1.5 us moved from 13.05 to 13.01 ns and from 14.34 to
 14.10 ns, and the earlier bursts did not move.
+
+## The comparator takes five to ten times its delay budget
+
+The model's block budget (`model` bench, full run) puts `rx_cmp` at 5.6 to 11.4 ns on each edge
+against 1.2 ns planned, most of it at ss_cold. The 3 ns pulse filter added for the ground slew
+(see above) and the 13 uA output stage, which is slow at -40 C, make it up. The delay limit
+still holds (17.4 ns at ss_cold), but the time left for a burst to grow from its seed before the
+delay limit shrinks to 12.8 ns at ss_cold, and the estimated bit error rate there, set by bursts
+whose kT/C seed is too small to grow in time, is 10^-13.0 against 10^-12. The other corners have
+20 decades or more. A faster comparator would buy the margin back at the cost of its trip
+currents, which hold `trip_rise` and `trip_fall` to 1 mV of their limits, so it is left as it is.
+
+## Poly resistor noise in .noise
+
+The kit's resistor models under `libs.ref` carry `isnoisy=0`, which would leave the
+preamplifier's loads out of every noise figure. The corner header that signoff loads takes the
+combined models, whose poly resistors do make their thermal noise. The `model` bench measures
+every poly resistor type against a plain resistor before its noise runs and fails if one makes
+less than 80 % of 4kT/R. The poly resistors give 10 to 11 % of the noise power at `ap`/`an` and
+21 to 24 % at `env`/`ref`.
