@@ -181,9 +181,9 @@ currents, which hold `trip_rise` and `trip_fall` to 1 mV of their limits, so it 
 
 ## Poly resistor noise in .noise
 
-The kit's resistor models under `libs.ref` carry `isnoisy=0`, which would leave the
-preamplifier's loads out of every noise figure. The corner header that signoff loads takes the
-combined models, whose poly resistors do make their thermal noise. The `model` bench measures
-every poly resistor type against a plain resistor before its noise runs and fails if one makes
-less than 80 % of 4kT/R. The poly resistors give 10 to 11 % of the noise power at `ap`/`an` and
-21 to 24 % at `env`/`ref`.
+The kit's resistor models under `libs.ref` carry `isnoisy=0`, which would leave the preamplifier's
+loads out of every noise figure. The corner header that signoff loads takes the combined models,
+whose poly resistors do make their thermal noise. The `model` bench measures every poly resistor
+type against a plain resistor before its noise runs and fails if one makes less than 80 % or more
+than 120 % of 4kT/R. The poly resistors give 10 to 11 % of the noise power at `ap`/`an` and 21 to 24
+% at `env`/`ref`.
