@@ -42,7 +42,9 @@ The picture is written by `make layout-plot`.
 
 ## Results
 
-The table comes from the full sign-off run named below it. Every chain row ran on the extracted
+The datasheet, `doc/datasheet.md`, gives every row's minimum, typical and maximum over the
+corners, the block budget and the curves. The table here comes from the full sign-off run named
+below it. Every chain row ran on the extracted
 receiver core, with the biases, the transmitter and the coupled pair as schematics. `pre_gain`
 and `band` judge the schematic of `rx_pre` alone.
 
@@ -59,7 +61,9 @@ and `band` judge the schematic of `rx_pre` alone.
 | `sensitivity`: detected carrier, mean + 3 sigma of 10 samples | 30 mV | 25.0 mV | ss_hot | met, extracted |
 | `no_false_detect`: false or stuck outputs | 0 | 0 | all 40 samples | met, extracted |
 | `power`: both sides, 10 Mb/s, 50 % data | 12 mW | 8.44 mW | tt | met, extracted |
-| `ber`, `duty`, `model_delay` | | not run | | open (no model yet) |
+| `ber`: -log10 of the bit error rate at 10 Mb/s, an estimate | at least 12 | 13.0 | ss_cold | met, model |
+| `duty`: output duty against input, 1 MHz PWM at 5 to 95 % | 1 point | 0.38 points | ss_cold | met, model |
+| `model_delay`: model against a chain run, worst edge | 2 ns | 0.67 ns | ss_cold | met, model and extracted |
 | stretch `delay_stretch` | 15 ns | 10.2 ns | tt | met, extracted |
 | stretch `cmti_stretch`: 1 kV in 10 ns | 0 | 0 | every corner | met, extracted |
 | project `powerup_held_low`: output rises with data held low | 0 | 0 | every corner | met, extracted |
@@ -112,8 +116,11 @@ Other jobs: `make sim BENCH=cmti CORNER=ff_cold` runs one bench at one corner, `
 draws the receiver core into `build/gds/rx_core.gds`, `make layout-plot` writes its picture,
 `make tables` writes the gm/ID and inverter delay tables in `tables/`, `make stimulus` writes the
 pattern and seed stimulus of the chain benches, `make cases` writes the measurement test inputs,
-and `make ac` prints the pair's modes with ideal tank stand-ins, then the preamplifier's gain and
-the modes with the cells (`pre_ac`).
+`make ac` prints the pair's modes with ideal tank stand-ins, then the preamplifier's gain and
+the modes with the cells (`pre_ac`), and `make sim BENCH=model` runs the channel's model at one
+corner. After a whole `signoff run signoff/giliso.toml`, `make datasheet` writes the datasheet's
+plots and fills its tables from that run (`RUN=` names another run folder), and `make crossings`
+runs the conditions between the corners and writes `doc/crossings.md`; neither is part of CI.
 
 ## Sign-off
 
