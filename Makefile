@@ -4,7 +4,7 @@ BENCH ?= link
 CORNER ?= tt
 RUN ?= build/signoff/giliso
 
-.PHONY: check ac sim tables stimulus cases link-plot layout layout-plot datasheet
+.PHONY: check ac sim tables stimulus cases link-plot layout layout-plot datasheet crossings
 
 # run the measurement tests
 check:
@@ -47,3 +47,7 @@ layout-plot: layout
 # write the datasheet's plots and electrical table from a whole sign-off run
 datasheet: layout-plot
 	python3 -m giliso.datasheet $(RUN) doc
+
+# run the crossings outside the locked corners and write doc/crossings.md
+crossings: layout
+	python3 -m giliso.crossings run

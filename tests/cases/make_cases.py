@@ -145,6 +145,7 @@ def main():
 
     write_noise_logs()
     sheet_cases()
+    crossing_cases()
 
 
 NOISE_LOG = """\
@@ -349,6 +350,65 @@ def sheet_cases():
         (folder / "cells.spice").write_text("* rx_core, extracted by Magic\n"
                                             ".subckt rx_core sp sn out vb nb rdy vdd vss\n.ends\n")
     print("wrote sheet/run/spec/cmti")
+
+
+
+def steps(edges, vdd, grid):
+    """A 0/vdd wave toggling at each edge's middle with 1 ns ramps, starting low, and the time
+    points that hold every ramp's corners on a coarse grid."""
+    corners = np.concatenate([[edge - 0.5e-9, edge + 0.5e-9] for edge in edges]) if len(edges) \
+        else np.array([])
+    time = np.unique(np.concatenate([grid, corners]))
+    points_t, points_v, level = [0.0], [0.0], 0.0
+    for edge in edges:
+        points_t += [edge - 0.5e-9, edge + 0.5e-9]
+        points_v += [level, vdd - level]
+        level = vdd - level
+    points_t.append(time[-1])
+    points_v.append(level)
+    return time, np.interp(time, points_t, points_v)
+
+
+def crossing_cases():
+    """Supply-order and slow-ramp runs of the crossings, on coarse grids with exact edges."""
+    grid = np.arange(0, 4e-6, 20e-9)
+    pwm = [50e-9 + 500e-9 * index for index in range(8)]
+    rise_late, fall_late = 10e-9, 8e-9
+    follow = [edge + (rise_late if index % 2 == 0 else fall_late)
+              for index, edge in enumerate(pwm) if edge > 2e-6]
+    early = [500e-9, 520e-9]
+    every = pwm + follow + early
+    time = steps(every, 1.8, grid)[0]
+    data = np.interp(time, *steps(pwm, 1.8, time))
+    out = np.interp(time, *steps(early + follow, 1.8, time))
+    bias_ls = np.full_like(time, 20e-6)
+    bias_hs = np.full_like(time, 10e-6)
+    write("order.txt", time, data, out, bias_ls, bias_hs)
+
+    # the output never follows
+    write("order_never.txt", time, data, np.zeros_like(time), bias_ls, bias_hs)
+
+    # the low side dead: data toggles, the output stays low, then one false pulse
+    write("hs_only.txt", time, data, np.zeros_like(time), bias_hs)
+    write("hs_only_glitch.txt", time, data, np.interp(time, *steps(early, 1.8, time)), bias_hs)
+    write("hs_only_dead.txt", time, data, np.zeros_like(time), np.full_like(time, 1e-9))
+
+    # 100 us ramps: data held low, then toggled from 101.05 us with 10 ns rises and 8 ns falls
+    pwm = [101.05e-6 + 500e-9 * index for index in range(6)]
+    follow = [edge + (rise_late if index % 2 == 0 else fall_late) for index, edge in enumerate(pwm)]
+    grid = np.concatenate([np.arange(0, 101e-6, 1e-6), np.arange(101e-6, 104e-6, 20e-9)])
+    time = steps(pwm + follow, 1.8, grid)[0]
+    data = np.interp(time, *steps(pwm, 1.8, time))
+    out = np.interp(time, *steps(follow, 1.8, time))
+    write("slow_ramp.txt", time, data, out, np.full_like(time, 20e-6), np.full_like(time, 10e-6))
+
+    # the same with a false pulse in the ramps
+    glitch = [50e-6, 50.02e-6]
+    time = np.unique(np.concatenate([time, steps(glitch, 1.8, time)[0]]))
+    data = np.interp(time, *steps(pwm, 1.8, time))
+    out = np.interp(time, *steps(glitch + follow, 1.8, time))
+    write("slow_ramp_glitch.txt", time, data, out, np.full_like(time, 20e-6),
+          np.full_like(time, 10e-6))
 
 
 if __name__ == "__main__":
