@@ -491,6 +491,15 @@ def corner_axis(axis, corners):
     axis.grid(True, axis="y", alpha=0.3)
 
 
+def agree(path, figures, names):
+    """Check figures worked out from a run's waveform against those its post step logged."""
+    logged = printed(path.parent / "post.log", names)
+    for name in names:
+        if not np.isclose(figures[name], logged[name], rtol=1e-3):
+            raise DatasheetError(f"{path}: {name} is {figures[name]:.4g} from the waveform but "
+                                 f"{logged[name]:.4g} in post.log")
+
+
 def plot_link(run, out, config, corner=TYPICAL):
     """The pattern at one corner: in, the carrier at sp - sn, env and ref, and out."""
     path = run_folder(run, "link", corner) / "link.txt"
@@ -539,11 +548,7 @@ def link_timing(run, config, corner):
         raise DatasheetError(f"{path}: input and output pulses do not pair up")
 
     figures = dict(measure.timing_figures(waves, vdd_ls, vdd_hs))
-    logged = printed(path.parent / "post.log", ["delay_ns", "pwd_ns"])
-    for name in ("delay_ns", "pwd_ns"):
-        if not np.isclose(figures[name], logged[name], rtol=1e-3):
-            raise DatasheetError(f"{path}: {name} is {figures[name]:.4g} from the waveform but "
-                                 f"{logged[name]:.4g} in post.log")
+    agree(path, figures, ["delay_ns", "pwd_ns"])
     return tplh * 1e9, tphl * 1e9, np.abs(width_out - width_in) * 1e9
 
 
@@ -590,11 +595,7 @@ def sens_samples(run, config, corner, count):
     for sample in range(1, count + 1):
         path = run_folder(run, "sens", f"{corner}_sample_{sample}") / "sens.txt"
         figures = dict(measure.sens_figures(path, vdd_ls, vdd_hs))
-        logged = printed(path.parent / "post.log", ["carrier_mv", "release_mv"])
-        for name in ("carrier_mv", "release_mv"):
-            if not np.isclose(figures[name], logged[name], rtol=1e-3):
-                raise DatasheetError(f"{path}: {name} is {figures[name]:.4g} from the waveform "
-                                     f"but {logged[name]:.4g} in post.log")
+        agree(path, figures, ["carrier_mv", "release_mv"])
         rising.append(figures["carrier_mv"])
         falling.append(figures["release_mv"])
     return np.array(rising), np.array(falling)

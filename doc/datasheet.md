@@ -128,8 +128,21 @@ The drawn receiver core, 208.7 x 67.5 um.
 
 ## Crossings
 
-The conditions between the corners were run once outside CI with `make crossings`. The results,
-failures included, are in [crossings.md](crossings.md).
+The conditions between the corners were run once outside CI with `make crossings`, each a short
+run of the whole channel with the extracted core: the high side powered with the low side dead,
+each supply order with the other side 1 us late, fast process at 125 C and 1.62 V, coil Q 6 at
+125 C on the slow process, and 100 us supply ramps. All 17 runs passed. The figures and run
+folders are in [crossings.md](crossings.md).
+
+| Case | Worst figure |
+|---|---|
+| low side dead | no output rise at any corner |
+| low side first, high side 1 us later | ready 1.067 us after the later ramp starts, no early high |
+| high side first, low side 1 us later | ready 1.067 us after the later ramp starts, no early high |
+| ff, 125 C, 1.62 V, pattern | no error, delay 7.14 ns, PWD 0.57 ns |
+| coil Q 6, ss, 125 C, 1.62 V, pattern | no error, delay 14.6 ns, PWD 2.92 ns, carrier 2.60 GHz |
+| coil Q 6, ss, 125 C, 1.62 V, sensitivity | 22.3 mV, no false detection |
+| 100 us ramps, tt and ss_cold | no output rise during the ramps, follows from the first data edge |
 
 ## Estimates and open items
 
