@@ -4,12 +4,14 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    """Seconds from writing a run's deck to the last log it left."""
-    deck = folder / "run.sp"
-    logs = [path for path in (folder / "run.log", folder / "post.log") if path.exists()]
-    if not deck.exists() or not logs:
+    """Seconds from writing a run's deck, or a command bench's command line, to the last log
+    it left."""
+    starts = [path for path in (folder / "run.sp", folder / "command.log.cmd") if path.exists()]
+    logs = [path for path in (folder / "run.log", folder / "post.log", folder / "command.log")
+            if path.exists()]
+    if not starts or not logs:
         return None
-    return max(path.stat().st_mtime for path in logs) - deck.stat().st_mtime
+    return max(path.stat().st_mtime for path in logs) - starts[0].stat().st_mtime
 
 
 def main(root):

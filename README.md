@@ -75,21 +75,24 @@ and `band` judge the schematic of `rx_pre` alone.
 | `rx_core`: `core_threshold`, smallest carrier that sets `out` | 30 mV | 22.4 mV (9.2 to 22.4) | ss_hot | met, extracted |
 | `rx_core`: `drc`, `lvs`, `pex` | | clean, matched, 969 fF of wiring | | met |
 
-Run: `bash .ci/run` on a fresh clone of commit b696f33, with an empty HOME and `../shared` beside
-it. `signoff run signoff/giliso.toml` ended `SIGNOFF OPEN` with 21 of 24 rows met, the three
-model rows open, and `signoff run signoff/rx_core.toml` ended `SIGNOFF PASS`. The whole job took
-23 minutes on 8 cores (170 core-minutes), and the longest single run was `powerup` at 286 s.
-The same job on a fresh clone of 4a4b9c8 gave the same figures in 23 minutes (173 core-minutes).
+Run: `bash .ci/run` on a fresh clone of commit 1784ca7, with an empty HOME and `../shared` beside
+it. `signoff run signoff/giliso.toml` ended `SIGNOFF PASS` with all 24 rows met and the three
+faults caught, and `signoff run signoff/rx_core.toml` ended `SIGNOFF PASS`. The whole job took
+35 minutes on 8 cores (235 core-minutes) while the crossings ran beside it on 3 of them, so the
+run times are longer than on an idle machine (23 minutes for the same job without the model).
+The longest single runs were `power` at 355 s, `sens` at 276 s and the `model` bench at 248 s.
 
 The planted faults are caught: a constant-gm loop drawn 1:1 instead of 4:1 fails `bias_ls_loop`
-(return ratio up to 24), the first stage's n-side source on the p-side node fails `band` (14.1 dB
-at ss_hot), and a missing row of contacts in the device cells fails `lvs` of `rx_core`. The
+(return ratio up to 24), the first stage's n-side source on the p-side node fails `band` (14.1 dB at
+ss_hot), the model's growth time with its log turned upside down fails `model_delay` (3.1 to 8.6 ns
+at every corner), and a missing row of contacts in the device cells fails `lvs` of `rx_core`. The
 patches are in `tests/faults/`.
 
 The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`):
 
 | figure | value | bench |
 |---|---|---|
+| 5 % PWM at 1 MHz: output duty of two pulses | 5.05 and 5.11 %, extracted core | `duty` |
 | carrier at the RX input | 2.771 GHz, 414 mV differential peak, extracted core | `link` |
 | preamplifier gain at 2.8 GHz and rejection at 300 MHz | 25.0 dB and 31.4 dB, schematic | `pre_ac` |
 | comparator trips at ap/an, rising and falling | 260 and 122 mV differential peak, schematic | `det_block` |

@@ -47,8 +47,42 @@ The four corners of the sign-off are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), s
 The table below is written by `make datasheet` from the whole sign-off run that it names. Min,
 typical and max are over the four corners, and for a mismatch row the side its statistic judges.
 The source column tells whether a figure comes from the extracted core, a schematic or the model.
+The run is `bash .ci/run` on a fresh clone of commit 1784ca7 with an empty HOME, which ended
+`SIGNOFF PASS` for both configurations. The plots below come from the same run.
 
 <!-- begin electrical: written by make datasheet -->
+Written by `make datasheet` from /tmp/ci/main/build/signoff/giliso (verdict PASS). The run records no commit; HEAD is 4eeb188, and all 31 tracked inputs of the run match it.
+
+| Row | Parameter | Limit | Min | Typ | Max | Source | State |
+|---|---|---|---|---|---|---|---|
+| `link_tt` | 15-bit pseudo-random pattern at 10 Mb/s, bits in error plus extra output edges, typical corner | ≤ 0 | – | 0 | – | extracted | met |
+| `link` | 15-bit pseudo-random pattern at 10 Mb/s through the whole transistor circuit: bits in error plus extra output edges | ≤ 0 | 0 | 0 | 0 | extracted | met |
+| `delay` | Largest tPLH or tPHL over the pattern, input pin 50% to output 50%, receiver core extracted | ≤ 25 ns | 8.60 | 10.2 | 17.4 | extracted | met |
+| `pwd` | Largest \|output pulse width - input pulse width\| over every high and low pulse of the pattern, extracted | ≤ 6 ns | 1.09 | 1.09 | 2.00 | extracted | met |
+| `cmti` | Output edges from the start of a 1 kV ground slew in 20 ns (50 kV/us) until 100 ns after its end | ≤ 0 edges | 0 | 0 | 0 | extracted | met |
+| `powerup_low` | Both supplies ramp 0 to full in 1 us: output rising edges before the output follows the input | ≤ 0 edges | 0 | 0 | 0 | extracted | met |
+| `powerup_ready` | From the start of the supply ramps until the output follows the input, and keeps following it | ≤ 2 us | 1.06 | 1.06 | 1.07 | extracted | met |
+| `bias_ls_start` | Low-side constant-gm bias current 1 us after the ramps end; a bias stuck in its zero state carries only leakage | ≥ 1 uA | 14.1 | 21.1 | 22.5 | extracted | met |
+| `bias_hs_start` | High-side constant-gm bias current 1 us after the ramps end; a bias stuck in its zero state carries only leakage | ≥ 1 uA | 14.1 | 21.1 | 22.5 | extracted | met |
+| `bias_ls_loop` | Peak magnitude over frequency of the low-side bias loop's return ratio (a positive-feedback loop latches at 1) | ≤ 0.8 | 0.571 | 0.596 | 0.596 | schematic | met |
+| `bias_hs_loop` | Peak magnitude over frequency of the high-side bias loop's return ratio (a positive-feedback loop latches at 1) | ≤ 0.8 | 0.571 | 0.596 | 0.596 | schematic | met |
+| `sensitivity` | Smallest differential 2.8 GHz carrier (peak) at the receiver input that the output detects | ≤ 30 mV, mean + 3σ of 10 samples | 14.9 | 18.9 | 25.0 | extracted | met |
+| `no_false_detect` | Output rises with no carrier at the receiver input, plus an output still high 50 ns after the carrier stops, in every mismatch sample | ≤ 0 edges, every sample | 0 | 0 | 0 | extracted | met |
+| `power` | Both sides' supplies at 10 Mb/s with 50% data, 1.8 V, typical corner, on transistors | ≤ 12 mW | – | 8.44 | – | extracted | met |
+| `ber` | -log10 of the bit error rate at 10 Mb/s; noise is an estimate from .noise at detector and comparator | ≥ 12 decades | 13.0 | 37.4 | 71.5 | model | met |
+| `duty` | Worst \|output duty - input duty\| for 1 MHz PWM at 5, 30, 70 and 95% | ≤ 1 points | 0.128 | 0.130 | 0.379 | model | met |
+| `model_delay` | Model against transistors: larger of \|tPLH difference\| and \|tPHL difference\| at the same corner | ≤ 2 ns | 0.301 | 0.301 | 0.671 | model | met |
+| `delay_stretch` | Largest delay at the typical corner, extracted | ≤ 15 ns | – | 10.2 | – | extracted | met, stretch |
+| `cmti_stretch` | No output edge while the grounds slew 1 kV in 10 ns (100 kV/us) | ≤ 0 edges | 0 | 0 | 0 | extracted | met, stretch |
+| `powerup_held_low` | Both supplies ramp 0 to full in 1 us with the data held low: every output rise, plus one for an output already high | ≤ 0 edges | 0 | 0 | 0 | extracted | met |
+| `trip_rise` | Rising trip at the receiver input, mean + 3 sigma | ≤ 26 mV, mean + 3σ of 10 samples | 14.9 | 18.9 | 25.0 | extracted | met |
+| `trip_fall` | Falling trip at the receiver input, mean - 3 sigma | ≥ 3 mV, mean − 3σ of 10 samples | 3.88 | 7.06 | 10.8 | extracted | met |
+| `pre_gain` | Preamplifier gain from sp/sn to ap/an, the least over 2.5 to 3.1 GHz, the band the carrier may take | ≥ 20 dB | 22.8 | 24.7 | 28.5 | schematic | met |
+| `band` | Preamplifier gain at 2.8 GHz less its gain at 300 MHz, so that neither a stage's offset nor a ground slew's differential step is amplified | ≥ 20 dB | 23.0 | 31.4 | 37.1 | schematic | met |
+| `carrier_split_low` | Carrier frequency with the low-side MIMs at -10 % and the high-side ones at +10 %, and the reverse | ≥ 2.5 GHz | 2.58 | 2.73 | 2.90 | extracted | met |
+| `carrier_split_high` | Carrier frequency with the dies at opposite capacitance corners, the higher of the two | ≤ 3.1 GHz | 2.64 | 2.79 | 2.97 | extracted | met |
+
+Min and Max are taken over the corners (tt, ss_hot, ss_cold, ff_cold) and Typ is tt. Each corner's value is its worst over the cases and samples of the row, or the statistic that the limit names.
 <!-- end electrical -->
 
 A transistor run of 1 MHz PWM at 5 % (two 50 ns pulses, `duty` bench at tt, extracted core)
@@ -64,6 +98,27 @@ delay until `env` - `ref` crosses the comparator's trip, and the comparator with
 filter and buffer. The growth is shown for the median seed. The budget column is the plan's.
 
 <!-- begin budget: written by make datasheet -->
+Delay a block, tPLH / tPHL in ns (model):
+
+| Block | Budget | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| `tx_key` | 0.5 / 0.5 | 0.28 / 0.24 | 0.41 / 0.29 | 0.42 / 0.46 | 0.19 / 0.18 |
+| `tx_osc` | 4.5 / 1.5 | 2.42 / 1.27 | 3.71 / 1.27 | 3.50 / 1.44 | 1.67 / 1.58 |
+| `rx_pre` | 0.4 / 0.4 | 0.12 / 0.12 | 0.12 / 0.14 | 0.14 / 0.14 | 0.11 / 0.12 |
+| `rx_det` | 1.0 / 1.5 | 0.13 / 1.43 | 0.22 / 1.57 | 0.24 / 1.91 | 0.17 / 0.96 |
+| `rx_cmp` | 1.2 / 1.2 | 6.50 / 7.17 | 6.86 / 8.69 | 11.44 / 11.45 | 5.56 / 5.85 |
+| total | 7.6 / 5.1 | 9.45 / 10.24 | 11.33 / 11.96 | 15.73 / 15.41 | 7.71 / 8.69 |
+
+Pulse-width distortion a block, tPLH - tPHL in ns (model):
+
+| Block | Budget | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| `tx_key` | +0.0 | +0.04 | +0.12 | -0.04 | +0.01 |
+| `tx_osc` | +3.0 | +1.16 | +2.45 | +2.06 | +0.09 |
+| `rx_pre` | +0.0 | -0.00 | -0.01 | -0.01 | -0.01 |
+| `rx_det` | -0.5 | -1.30 | -1.35 | -1.67 | -0.79 |
+| `rx_cmp` | +0.0 | -0.67 | -1.83 | -0.02 | -0.28 |
+| total | +2.5 | -0.78 | -0.63 | +0.32 | -0.98 |
 <!-- end budget -->
 
 The comparator takes far more than its share at every corner. Its 3 ns pulse filter, added to
@@ -88,6 +143,26 @@ each block's lag), and `.noise` at `ap`/`an` and at `env`/`ref`. It then runs tw
 the whole chain and compares each edge with the model's, for the same seeds.
 
 <!-- begin model: written by make datasheet -->
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| chain tPLH (ns) | 9.95 | 12.3 | 16.7 | 8.19 |
+| model tPLH (ns) | 9.65 | 11.7 | 16.1 | 7.82 |
+| chain tPHL (ns) | 10.2 | 12.1 | 15.4 | 8.62 |
+| model tPHL (ns) | 10.2 | 12.0 | 15.4 | 8.69 |
+| worst difference (ns) | 0.301 | 0.640 | 0.671 | 0.373 |
+| growth constant (ns) | 0.372 | 0.613 | 0.633 | 0.216 |
+| quenched decay (ns) | 0.243 | 0.319 | 0.329 | 0.337 |
+| carrier at sp-sn (mV) | 414 | 361 | 224 | 504 |
+| rising trip at sp-sn (mV) | 17.0 | 21.9 | 13.7 | 16.2 |
+| falling trip at sp-sn (mV) | 9.65 | 12.4 | 5.34 | 9.43 |
+| noise at ap-an (mV rms) | 5.10 | 6.21 | 4.96 | 3.92 |
+| poly resistors' share at ap-an (%) | 10.4 | 10.1 | 11.0 | 11.0 |
+| noise at env-ref (uV rms) | 392 | 470 | 322 | 345 |
+| poly resistors' share at env-ref (%) | 22.6 | 20.6 | 22.1 | 23.9 |
+| -log10 bit error rate (estimate) | 37.4 | 20.0 | 13.0 | 71.5 |
+| log10 of start-up misses a bit | -37.1 | -19.7 | -12.7 | -71.2 |
+| log10 of false rises a bit | -485 | -486 | -442 | -572 |
+| worst duty error (points) | 0.130 | 0.273 | 0.379 | 0.128 |
 <!-- end model -->
 
 The bit error rate is an estimate. Its noise comes from `.noise` at the receiver's idle operating
