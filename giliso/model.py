@@ -130,8 +130,8 @@ def rayleigh_seeds(p, count, generator):
 
 
 def start_window(p):
-    """Time a burst has to grow from its seed to the rising trip for the delay limit to hold."""
-    return DELAY_LIMIT_S - (rise_delay(p, p.trip_rise) - p.start)
+    """Time left for the growth term tau_g ln(Vth/Vseed) if the delay limit is to hold."""
+    return DELAY_LIMIT_S - rise_delay(p, p.trip_rise)
 
 
 # block budget

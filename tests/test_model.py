@@ -27,6 +27,14 @@ def test_growth_time_known_answer():
     assert model.build_time(parameters(tau_g=1e-9), seed) == pytest.approx(5e-9, rel=1e-9)
 
 
+def test_start_window_leaves_the_growth_term():
+    # 25 ns less key 0.5, start 1, preamplifier 0.1, detector 0.5 and comparator 3 ns
+    p = parameters()
+    assert model.start_window(p) == pytest.approx(19.9e-9)
+    seed = p.trip_rise * np.exp(-model.start_window(p) / p.tau_g)
+    assert model.rise_delay(p, seed) == pytest.approx(model.DELAY_LIMIT_S)
+
+
 def test_decay_time_known_answer():
     p = parameters()
     assert model.quench_time(p, p.trip_fall * np.exp(3)) == pytest.approx(0.2e-9 + 0.9e-9)
