@@ -88,7 +88,7 @@ BENCH --corner CORNER``.
        Rice's rate over its rms bandwidth (about 2 GHz, so some 200 chances a bit), Gaussian
        crossings at ``env``/``ref``, false falls with the carrier on, and start-up misses
        against the delay limit.
-     - Full run, ``ber`` 13.0 decades at ss_cold, set by start-up misses; ``tests/test_noise.py``.
+     - Full run, ``ber`` 13.2 decades at ss_cold, set by start-up misses; ``tests/test_noise.py``.
    * - R12
      - The plan had no simulation budget.
      - Medium

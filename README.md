@@ -61,7 +61,7 @@ and `band` judge the schematic of `rx_pre` alone.
 | `sensitivity`: detected carrier, mean + 3 sigma of 10 samples | 30 mV | 25.0 mV | ss_hot | met, extracted |
 | `no_false_detect`: false or stuck outputs | 0 | 0 | all 40 samples | met, extracted |
 | `power`: both sides, 10 Mb/s, 50 % data | 12 mW | 8.44 mW | tt | met, extracted |
-| `ber`: -log10 of the bit error rate at 10 Mb/s, an estimate | at least 12 | 13.0 | ss_cold | met, model |
+| `ber`: -log10 of the bit error rate at 10 Mb/s, an estimate | at least 12 | 13.2 | ss_cold | met, model |
 | `duty`: output duty against input, 1 MHz PWM at 5 to 95 % | 1 point | 0.38 points | ss_cold | met, model |
 | `model_delay`: model against a chain run, worst edge | 2 ns | 0.67 ns | ss_cold | met, model and extracted |
 | stretch `delay_stretch` | 15 ns | 10.2 ns | tt | met, extracted |
