@@ -113,6 +113,10 @@ class Case:
     limits: dict
 
 
+ORDER_SHOWN = ["early_highs", "ready_us", "bias_ls_ua", "bias_hs_ua"]
+ORDER_LIMITS = {"early_highs": ("max", 0), "ready_us": ("max", 2), "bias_ls_ua": ("min", 1),
+                "bias_hs_ua": ("min", 1)}
+
 CASES = [
     Case("hs_only", "High side powered, low side dead",
          "vdd_ls is held at 0 V throughout while vdd_hs ramps from 0 to full in 1 us. The data "
@@ -128,16 +132,12 @@ CASES = [
          "toggles as 1 MHz PWM at 50 % with its high level on vdd_ls. The ready instant counts "
          "from the later ramp's start, and every output rise before it is an early high.",
          "order_ls_first", ["tt", "ss_hot", "ss_cold", "ff_cold"],
-         ["early_highs", "ready_us", "bias_ls_ua", "bias_hs_ua"],
-         {"early_highs": ("max", 0), "ready_us": ("max", 2), "bias_ls_ua": ("min", 1),
-          "bias_hs_ua": ("min", 1)}),
+         ORDER_SHOWN, ORDER_LIMITS),
     Case("order_hs_first", "High side first, low side 1 us later",
          "vdd_hs ramps from 0 to full over 0 to 1 us and vdd_ls over 1 to 2 us, with the same "
          "data and figures as the case above.",
          "order_hs_first", ["tt", "ss_hot", "ss_cold", "ff_cold"],
-         ["early_highs", "ready_us", "bias_ls_ua", "bias_hs_ua"],
-         {"early_highs": ("max", 0), "ready_us": ("max", 2), "bias_ls_ua": ("min", 1),
-          "bias_hs_ua": ("min", 1)}),
+         ORDER_SHOWN, ORDER_LIMITS),
     Case("ff_hot", "Fast process, hot, low supply",
          "The `link` bench (the 15-bit pattern at 10 Mb/s) at ff, 125 C and 1.62 V on both sides.",
          "link", ["ff_hot"],

@@ -176,7 +176,7 @@ against 1.2 ns planned, most of it at ss_cold. The 3 ns pulse filter added for t
 still holds (17.4 ns at ss_cold), but the time left for a burst to grow from its seed before the
 delay limit shrinks to 12.9 ns at ss_cold, and the estimated bit error rate there, set by bursts
 whose kT/C seed is too small to grow in time, is 10^-13.2 against 10^-12. The other corners have
-20 decades or more. A faster comparator would buy the margin back at the cost of its trip
+19 decades or more. A faster comparator would buy the margin back at the cost of its trip
 currents, which hold `trip_rise` and `trip_fall` to 1 mV of their limits, so it is left as it is.
 
 ## Poly resistor noise in .noise
