@@ -47,11 +47,11 @@ The four corners of the sign-off are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), s
 The table below is written by `make datasheet` from the whole sign-off run that it names. Min,
 typical and max are over the four corners, and for a mismatch row the side its statistic judges.
 The source column tells whether a figure comes from the extracted core, a schematic or the model.
-The run is `bash .ci/run` on a fresh clone of commit 1784ca7 with an empty HOME, which ended
+The run is `bash .ci/run` on a fresh clone of commit 6459a8e with an empty HOME, which ended
 `SIGNOFF PASS` for both configurations. The plots below come from the same run.
 
 <!-- begin electrical: written by make datasheet -->
-Written by `make datasheet` from /tmp/ci/main/build/signoff/giliso (verdict PASS). The run records no commit; HEAD is 4eeb188, and all 31 tracked inputs of the run match it.
+Written by `make datasheet` from /tmp/ci/main/build/signoff/giliso (verdict PASS). The run records no commit; HEAD is 6459a8e, and all 31 tracked inputs of the run match it.
 
 | Row | Parameter | Limit | Min | Typ | Max | Source | State |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Written by `make datasheet` from /tmp/ci/main/build/signoff/giliso (verdict PASS
 | `sensitivity` | Smallest differential 2.8 GHz carrier (peak) at the receiver input that the output detects | ≤ 30 mV, mean + 3σ of 10 samples | 14.9 | 18.9 | 25.0 | extracted | met |
 | `no_false_detect` | Output rises with no carrier at the receiver input, plus an output still high 50 ns after the carrier stops, in every mismatch sample | ≤ 0 edges, every sample | 0 | 0 | 0 | extracted | met |
 | `power` | Both sides' supplies at 10 Mb/s with 50% data, 1.8 V, typical corner, on transistors | ≤ 12 mW | – | 8.44 | – | extracted | met |
-| `ber` | -log10 of the bit error rate at 10 Mb/s; noise is an estimate from .noise at detector and comparator | ≥ 12 decades | 13.0 | 37.4 | 71.5 | model | met |
+| `ber` | -log10 of the bit error rate at 10 Mb/s; noise is an estimate from .noise at detector and comparator | ≥ 12 decades | 13.2 | 36.7 | 69.9 | model | met |
 | `duty` | Worst \|output duty - input duty\| for 1 MHz PWM at 5, 30, 70 and 95% | ≤ 1 points | 0.128 | 0.130 | 0.379 | model | met |
 | `model_delay` | Model against transistors: larger of \|tPLH difference\| and \|tPHL difference\| at the same corner | ≤ 2 ns | 0.301 | 0.301 | 0.671 | model | met |
 | `delay_stretch` | Largest delay at the typical corner, extracted | ≤ 15 ns | – | 10.2 | – | extracted | met, stretch |
@@ -159,8 +159,8 @@ the whole chain and compares each edge with the model's, for the same seeds.
 | poly resistors' share at ap-an (%) | 10.4 | 10.1 | 11.0 | 11.0 |
 | noise at env-ref (uV rms) | 392 | 470 | 322 | 345 |
 | poly resistors' share at env-ref (%) | 22.6 | 20.6 | 22.1 | 23.9 |
-| -log10 bit error rate (estimate) | 37.4 | 20.0 | 13.0 | 71.5 |
-| log10 of start-up misses a bit | -37.1 | -19.7 | -12.7 | -71.2 |
+| -log10 bit error rate (estimate) | 36.7 | 19.8 | 13.2 | 69.9 |
+| log10 of start-up misses a bit | -36.4 | -19.5 | -12.9 | -69.6 |
 | log10 of false rises a bit | -485 | -486 | -442 | -572 |
 | worst duty error (points) | 0.130 | 0.273 | 0.379 | 0.128 |
 <!-- end model -->
