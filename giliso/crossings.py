@@ -393,15 +393,6 @@ def write_stimulus(folder=Path("benches/crossings")):
         print(f"wrote {path}")
 
 
-def post(bench):
-    """Print the figures of one run as name = number, for signoff sim."""
-    path = measure.run_file(bench)
-    print(f"reading {path}", file=sys.stderr)
-    vdd_ls, vdd_hs = measure.supply("SIGNOFF_VDD"), measure.supply("SIGNOFF_VDD_HS")
-    for name, value in BENCHES[bench](path, vdd_ls, vdd_hs):
-        print(f"{name} = {value:.6g}", flush=True)
-
-
 def main(argv):
     usage = ("usage: python3 -m giliso.crossings run [CASE ...] | report | stimulus | "
              "measure BENCH")
@@ -416,7 +407,7 @@ def main(argv):
     elif command == "stimulus" and not rest:
         write_stimulus()
     elif command == "measure" and len(rest) == 1 and rest[0] in BENCHES:
-        post(rest[0])
+        measure.print_figures(rest[0], BENCHES[rest[0]])
     else:
         raise SystemExit(usage)
 

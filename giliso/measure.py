@@ -164,16 +164,23 @@ def ready_time(time, data_in, data_out, level_in, level_out, max_delay_s):
     raise MeasureError("the output never follows the input to the end of the run")
 
 
+def first_edge(time, signal, level, sense, after_s=-np.inf, name="signal"):
+    """First crossing of level in one sense (+1 rising, -1 falling) after after_s."""
+    t_edge, d_edge = crossings(time, signal, level)
+    found = t_edge[(d_edge == sense) & (t_edge > after_s)]
+    if len(found) == 0:
+        word = "rises" if sense > 0 else "falls"
+        raise MeasureError(f"the {name} never {word} through {level:.3g} after "
+                           f"{after_s * 1e6:.3f} us")
+    return float(found[0])
+
+
 def carrier_at_edge(time, carrier, data_out, level_out, after_s, lag_s, window_s, sense):
     """Carrier envelope lag_s before the output's first edge of one sense after after_s, and
     that edge's time."""
-    t_out, d_out = crossings(time, data_out, level_out)
-    found = t_out[(d_out == sense) & (t_out > after_s)]
-    if len(found) == 0:
-        word = "rises" if sense > 0 else "falls"
-        raise MeasureError(f"the output never {word} after {after_s * 1e6:.3f} us")
+    edge = first_edge(time, data_out, level_out, sense, after_s, "output")
     peak = envelope(time, carrier, window_s)
-    return float(np.interp(found[0] - lag_s, time, peak)), float(found[0])
+    return float(np.interp(edge - lag_s, time, peak)), edge
 
 
 def carrier_at_rise(time, carrier, data_out, level_out, after_s, lag_s, window_s):
@@ -395,15 +402,19 @@ BENCHES = {
 }
 
 
+def print_figures(bench, figures):
+    """Print the figures of one run of a bench as name = number, each as soon as it is known."""
+    path = run_file(bench)
+    print(f"reading {path}", file=sys.stderr)
+    for name, value in figures(path, supply("SIGNOFF_VDD"), supply("SIGNOFF_VDD_HS")):
+        print(f"{name} = {value:.6g}", flush=True)
+
+
 def main(argv):
     """Print the figures of one bench's run as name = number, each as soon as it is known."""
     if len(argv) != 1 or argv[0] not in BENCHES:
         raise SystemExit(f"usage: python3 -m giliso.measure {{{','.join(BENCHES)}}}")
-    bench = argv[0]
-    path = run_file(bench)
-    print(f"reading {path}", file=sys.stderr)
-    for name, value in BENCHES[bench](path, supply("SIGNOFF_VDD"), supply("SIGNOFF_VDD_HS")):
-        print(f"{name} = {value:.6g}", flush=True)
+    print_figures(argv[0], BENCHES[argv[0]])
 
 
 if __name__ == "__main__":

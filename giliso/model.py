@@ -3,7 +3,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
-from giliso.measure import MeasureError, crossings
+from giliso.measure import MeasureError
 from giliso.stimulus import BOLTZMANN, PRIMARY_F, SECONDARY_F, SEED_KELVIN
 
 PERIOD_S = 1e-6
@@ -171,11 +171,10 @@ def peak_envelope(time, signal):
     if len(starts) < 3:
         raise MeasureError("the carrier has fewer than three half cycles")
     magnitude = np.abs(signal)
-    heights = np.maximum.reduceat(magnitude, starts)
     ends = np.append(starts[1:], len(signal))
     where = np.array([start + np.argmax(magnitude[start:end])
                       for start, end in zip(starts, ends)])
-    return time[where], heights
+    return time[where], magnitude[where]
 
 
 def level_time(times, heights, level, sense, after=-np.inf, before=np.inf):
@@ -198,16 +197,6 @@ def level_time(times, heights, level, sense, after=-np.inf, before=np.inf):
     t0, t1 = times[index], times[index + 1]
     h0, h1 = heights[index], heights[index + 1]
     return float(t0 + (t1 - t0) * np.log(level / h0) / np.log(h1 / h0))
-
-
-def first_edge(time, signal, level, sense, after=-np.inf):
-    """First crossing of `level` in one sense after `after`."""
-    t_edge, d_edge = crossings(time, signal, level)
-    found = t_edge[(d_edge == sense) & (t_edge > after)]
-    if len(found) == 0:
-        word = "rises" if sense > 0 else "falls"
-        raise MeasureError(f"the signal never {word} through {level:.3g} after {after * 1e9:.1f} ns")
-    return float(found[0])
 
 
 def fit_decay(times, heights, upper, lower, after):

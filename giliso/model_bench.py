@@ -7,8 +7,8 @@ import numpy as np
 
 from giliso import model, noise, spice
 from giliso.measure import (MeasureError, SENS_LAG_S, carrier_frequency, crossings, delays,
-                            load)
-from giliso.stimulus import CARRIER_HZ, EDGE_S, KEY_LAG_S, data_pwl, seed_pwl, seeds
+                            first_edge, load)
+from giliso.stimulus import EDGE_S, KEY_LAG_S, data_pwl, seed_sources, seeds
 
 # oscillator run: two 40 ns bursts, the second seeded ten times harder
 OSC_RISES_S = (20e-9, 110e-9)
@@ -44,17 +44,6 @@ def pulse_times(rises, widths):
     return np.array(times), np.array(senses)
 
 
-def seed_lines(kick_times, primary, secondary):
-    """The seed sources of a run, scaled to its temperature as the chain benches do."""
-    scale = "{seed_scale} * sqrt((temper + 273.15) / 300.15)"
-    return [
-        f"Vseed_primary seed_primary 0 pwl({seed_pwl(kick_times, primary)})",
-        f"Vseed_secondary seed_secondary 0 pwl({seed_pwl(kick_times, secondary)})",
-        f"Bseed_primary ln lp i = v(seed_primary) * {scale}",
-        f"Bseed_secondary sn sp i = v(seed_secondary) * {scale}",
-    ]
-
-
 def osc_stimulus(generator):
     """Data and seeds of the oscillator run; the second burst repeats the first's draws tenfold."""
     times, senses = pulse_times(OSC_RISES_S, [OSC_WIDTH_S] * 2)
@@ -65,7 +54,7 @@ def osc_stimulus(generator):
     primary = np.append(primary, OSC_SEED_GAIN * primary)
     secondary = np.append(secondary, OSC_SEED_GAIN * secondary)
     lines = [f"Vdata drive 0 pwl({data_pwl(times, senses)})"]
-    lines += seed_lines(kick_times, primary, secondary)
+    lines += seed_sources(kick_times, primary, secondary)
     return "\n".join(lines) + "\n", (primary[:2], secondary[:2])
 
 
@@ -74,7 +63,7 @@ def chain_stimulus(generator):
     times, senses = pulse_times(CHAIN_RISES_S, CHAIN_WIDTHS_S)
     kicks, primary, secondary = seeds(np.array(CHAIN_RISES_S), generator)
     lines = [f"Vdata drive 0 pwl({data_pwl(times, senses)})"]
-    lines += seed_lines(kicks, primary, secondary)
+    lines += seed_sources(kicks, primary, secondary)
     bursts = [(primary[2 * index:2 * index + 2], secondary[2 * index:2 * index + 2])
               for index in range(len(CHAIN_RISES_S))]
     return "\n".join(lines) + "\n", bursts
@@ -148,12 +137,11 @@ def rx_parameters(path, vdd_hs):
     idle = (time > RX_IDLE_S[0]) & (time < RX_IDLE_S[1])
     hold = (time > RX_HOLD_S[0]) & (time < RX_HOLD_S[1])
     found = {"spread_idle": float(np.mean(spread[idle])), "spread_on": float(np.mean(spread[hold])),
-             "amplitude_sp": float(np.median(sp[(sp_t > RX_HOLD_S[0]) & (sp_t < RX_HOLD_S[1])])),
              "amplitude_ap": float(np.median(ap[(ap_t > RX_HOLD_S[0]) & (ap_t < RX_HOLD_S[1])]))}
 
     # static trips on the slow ramp, read a detector lag before each output edge
-    ramp_rise = model.first_edge(time, waves["out"], level, 1, RX_RAMP_S[0])
-    ramp_fall = model.first_edge(time, waves["out"], level, -1, ramp_rise)
+    ramp_rise = first_edge(time, waves["out"], level, 1, RX_RAMP_S[0])
+    ramp_fall = first_edge(time, waves["out"], level, -1, ramp_rise)
     for name, edge in (("rise", ramp_rise), ("fall", ramp_fall)):
         found[f"trip_{name}"] = float(np.interp(edge - SENS_LAG_S, sp_t, sp))
         found[f"trip_{name}_ap"] = float(np.interp(edge - SENS_LAG_S, ap_t, ap))
@@ -162,12 +150,12 @@ def rx_parameters(path, vdd_hs):
     # lags of the burst, block by block
     rise = [model.level_time(sp_t, sp, found["trip_rise"], 1, RX_BURST_S, RX_HOLD_S[1]),
             model.level_time(ap_t, ap, found["trip_rise_ap"], 1, RX_BURST_S, RX_HOLD_S[1]),
-            model.first_edge(time, spread, found["spread_rise"], 1, RX_BURST_S),
-            model.first_edge(time, waves["out"], level, 1, RX_BURST_S)]
+            first_edge(time, spread, found["spread_rise"], 1, RX_BURST_S),
+            first_edge(time, waves["out"], level, 1, RX_BURST_S)]
     fall = [model.level_time(sp_t, sp, found["trip_fall"], -1, RX_HOLD_S[1], RX_RAMP_S[0]),
             model.level_time(ap_t, ap, found["trip_fall_ap"], -1, RX_HOLD_S[1], RX_RAMP_S[0]),
-            model.first_edge(time, spread, found["spread_fall"], -1, RX_HOLD_S[1]),
-            model.first_edge(time, waves["out"], level, -1, RX_HOLD_S[1])]
+            first_edge(time, spread, found["spread_fall"], -1, RX_HOLD_S[1]),
+            first_edge(time, waves["out"], level, -1, RX_HOLD_S[1])]
     for name, edges in (("rise", rise), ("fall", fall)):
         steps = np.diff(edges)
         found[f"pre_{name}"], found[f"det_{name}"], found[f"cmp_{name}"] = map(float, steps)

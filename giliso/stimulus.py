@@ -87,7 +87,11 @@ def seed_lines(rise_times):
     circuit temperature (temper, in C) and scales the waveform drawn at SEED_KELVIN.
     """
     generator = np.random.default_rng(RANDOM_SEED)
-    kick_times, primary, secondary = seeds(np.asarray(rise_times), generator)
+    return seed_sources(*seeds(np.asarray(rise_times), generator))
+
+
+def seed_sources(kick_times, primary, secondary):
+    """The two seed waveforms of given kicks and the sources that inject them into the tanks."""
     scale = f"{{seed_scale}} * sqrt((temper + 273.15) / {SEED_KELVIN})"
     return [
         f"Vseed_primary seed_primary 0 pwl({seed_pwl(kick_times, primary)})",

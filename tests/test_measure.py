@@ -262,3 +262,14 @@ def test_core_carrier_at_the_trip():
 def test_core_output_that_never_rises_fails():
     with pytest.raises(measure.MeasureError):
         dict(measure.core_figures(CASES / "core_dead.txt", 1.8, 1.2, 1 / 280e6))
+
+
+def test_first_edge_of_each_sense():
+    w = waves("known_delay.txt")
+    assert measure.first_edge(w["time"], w["out"], 0.9, 1) == pytest.approx(107e-9, abs=0.05e-9)
+    assert measure.first_edge(w["time"], w["out"], 0.9, -1) == pytest.approx(204e-9, abs=0.05e-9)
+    assert measure.first_edge(w["time"], w["out"], 0.9, 1, 150e-9) == pytest.approx(
+        407e-9, abs=0.05e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.first_edge(w["time"], w["out"], 0.9, 1, 450e-9)
+
