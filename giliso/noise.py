@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.special import log_ndtr, logsumexp
 
-from giliso import spice
+from giliso import measure, spice
 
 BIT_TIME = 100e-9
 POINTS_PER_DECADE = 50
@@ -93,12 +93,7 @@ def poly_types(netlist):
     return kinds
 
 
-# run ngspice
-
-def simulate(folder, name, text):
-    """Run one deck in folder and return its output, kept beside it as NAME.log."""
-    return spice.run(folder, name, text, timeout=TIMEOUT_S)
-
+# read ngspice's output
 
 def printed(output, name):
     """The value of a vector that ngspice printed as NAME = value."""
@@ -130,7 +125,7 @@ def poly_values(folder, header, kinds):
         lines += [f"noise v({node}) {source} lin 2 1meg 2meg 1", f"echo noise_of {node}",
                   "print inoise_total"]
     lines += [".endc", ".end"]
-    output = simulate(folder, "noise_poly", "\n".join(lines) + "\n")
+    output = spice.run(folder, "noise_poly", "\n".join(lines) + "\n", timeout=TIMEOUT_S)
 
     # read them back in order
     currents = dict(re.findall(r"^noise_of (\w+)\s*\ninoise_total = (\S+)\s*$", output,
@@ -171,17 +166,12 @@ def noise_deck(root, header, netlist):
 
 def read_spectrum(path):
     """Frequency (Hz) and noise power density (V^2/Hz) from a wrdata file of onoise_spectrum."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RuntimeError(f"{path}: {error}") from error
-    if data.shape[1] != 2 or data.shape[0] < 3:
-        raise RuntimeError(f"{path}: expected two columns and three rows at least, "
-                           f"got shape {data.shape}")
-    frequency, density = data[:, 0], data[:, 1]
-    if not (np.all(np.isfinite(data)) and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)
+    spectrum = measure.load(path, ["density"])
+    frequency, density = spectrum["time"], spectrum["density"]
+    if not (len(frequency) >= 3 and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)
             and np.all(density >= 0) and np.any(density > 0)):
-        raise RuntimeError(f"{path}: frequencies not positive and rising, or densities bad")
+        raise RuntimeError(f"{path}: fewer than three points, frequencies not positive and "
+                           f"rising, or densities bad")
     return frequency, density ** 2
 
 
@@ -279,7 +269,7 @@ def run(folder, root, header, netlist):
             raise RuntimeError(f"{kind} makes {noisy[kind]:.3f} of its thermal noise in .noise")
 
     # run both analyses
-    output = simulate(folder, "noise", noise_deck(root, header, netlist))
+    output = spice.run(folder, "noise", noise_deck(root, header, netlist), timeout=TIMEOUT_S)
     if printed(output, "v(out)") > printed(output, "v(vdd_hs)") / 2:
         raise RuntimeError("noise: out is high with no carrier, see noise.log")
 
