@@ -273,3 +273,18 @@ def test_first_edge_of_each_sense():
     with pytest.raises(measure.MeasureError):
         measure.first_edge(w["time"], w["out"], 0.9, 1, 450e-9)
 
+
+def test_duty_of_known_pulses():
+    figures = dict(measure.duty_figures(CASES / "duty.txt", 1.8, 1.8))
+    assert figures["in_duty_pct"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["out_duty_1_pct"] == pytest.approx(5.05, abs=1e-4)
+    assert figures["out_duty_2_pct"] == pytest.approx(5.10, abs=1e-4)
+    assert figures["duty_err_pts"] == pytest.approx(0.10, abs=1e-4)
+
+
+def test_duty_with_a_lost_pulse_or_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        dict(measure.duty_figures(CASES / "duty_lost.txt", 1.8, 1.8))
+    with pytest.raises(measure.MeasureError):
+        dict(measure.duty_figures(CASES / "garbled.txt", 1.8, 1.8))
+

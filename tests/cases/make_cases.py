@@ -146,6 +146,7 @@ def main():
     write_noise_logs()
     sheet_cases()
     crossing_cases()
+    duty_cases()
 
 
 NOISE_LOG = """\
@@ -409,6 +410,19 @@ def crossing_cases():
     out = np.interp(time, *steps(glitch + follow, 1.8, time))
     write("slow_ramp_glitch.txt", time, data, out, np.full_like(time, 20e-6),
           np.full_like(time, 10e-6))
+
+
+def duty_cases():
+    """Two 50 ns PWM pulses a microsecond apart, the outputs 0.5 and 1 ns wider."""
+    data = [50e-9, 100e-9, 1050e-9, 1100e-9]
+    out = [60e-9, 110.5e-9, 1060e-9, 1111e-9]
+    time = steps(data + out, 1.8, np.arange(0, 1.2e-6, 20e-9))[0]
+    write("duty.txt", time, np.interp(time, *steps(data, 1.8, time)),
+          np.interp(time, *steps(out, 1.8, time)))
+
+    # the second output pulse lost
+    write("duty_lost.txt", time, np.interp(time, *steps(data, 1.8, time)),
+          np.interp(time, *steps(out[:2], 1.8, time)))
 
 
 if __name__ == "__main__":
