@@ -117,6 +117,9 @@ ORDER_SHOWN = ["early_highs", "ready_us", "bias_ls_ua", "bias_hs_ua"]
 ORDER_LIMITS = {"early_highs": ("max", 0), "ready_us": ("max", 2), "bias_ls_ua": ("min", 1),
                 "bias_hs_ua": ("min", 1)}
 
+LINK_SHOWN = ["errors", "delay_ns", "pwd_ns", "carrier_ghz", "carrier_mv"]
+LINK_LIMITS = {"errors": ("max", 0), "delay_ns": ("max", 25), "pwd_ns": ("max", 6)}
+
 CASES = [
     Case("hs_only", "High side powered, low side dead",
          "vdd_ls is held at 0 V throughout while vdd_hs ramps from 0 to full in 1 us. The data "
@@ -141,14 +144,12 @@ CASES = [
     Case("ff_hot", "Fast process, hot, low supply",
          "The `link` bench (the 15-bit pattern at 10 Mb/s) at ff, 125 C and 1.62 V on both sides.",
          "link", ["ff_hot"],
-         ["errors", "delay_ns", "pwd_ns", "carrier_ghz", "carrier_mv"],
-         {"errors": ("max", 0), "delay_ns": ("max", 25), "pwd_ns": ("max", 6)}),
+         LINK_SHOWN, LINK_LIMITS),
     Case("q6_link", "Coil Q 6, slow and hot: pattern",
          "The `link` bench at ss, 125 C and 1.62 V with each coil half at 4.4 ohm (Q 6 at "
          "2.8 GHz) in place of 3.3 ohm (Q 8).",
          "link", ["ss_hot_q6"],
-         ["errors", "delay_ns", "pwd_ns", "carrier_ghz", "carrier_mv"],
-         {"errors": ("max", 0), "delay_ns": ("max", 25), "pwd_ns": ("max", 6)}),
+         LINK_SHOWN, LINK_LIMITS),
     Case("q6_sens", "Coil Q 6, slow and hot: sensitivity",
          "The `sens` bench at the same corner, one nominal sample without mismatch. The peak is "
          "the largest carrier that the bench reaches at the receiver input, which must lie "

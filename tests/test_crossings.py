@@ -11,6 +11,15 @@ def figures(function, name):
     return dict(function(CASES / name, 1.8, 1.8))
 
 
+def figures_before_failing(function, name):
+    """The figures a run yields before it must fail."""
+    found = {}
+    with pytest.raises(measure.MeasureError):
+        for key, value in function(CASES / name, 1.8, 1.8):
+            found[key] = value
+    return found
+
+
 def test_low_side_dead_known_answer():
     found = figures(crossings.hs_only_figures, "hs_only.txt")
     assert found["highs"] == 0
@@ -34,10 +43,7 @@ def test_supply_order_known_answer():
 
 
 def test_supply_order_that_never_follows_counts_then_fails():
-    found = {}
-    with pytest.raises(measure.MeasureError):
-        for name, value in crossings.order_figures(CASES / "order_never.txt", 1.8, 1.8):
-            found[name] = value
+    found = figures_before_failing(crossings.order_figures, "order_never.txt")
     assert found["early_highs"] == 0
 
 
@@ -52,10 +58,7 @@ def test_slow_ramp_known_answer():
 
 def test_slow_ramp_glitch_counts_then_fails():
     # the false pulse is counted first, then the pulse widths no longer pair up
-    found = {}
-    with pytest.raises(measure.MeasureError):
-        for name, value in crossings.slow_ramp_figures(CASES / "slow_ramp_glitch.txt", 1.8, 1.8):
-            found[name] = value
+    found = figures_before_failing(crossings.slow_ramp_figures, "slow_ramp_glitch.txt")
     assert found["ramp_highs"] == 1
 
 
