@@ -75,11 +75,11 @@ and `band` judge the schematic of `rx_pre` alone.
 | `rx_core`: `core_threshold`, smallest carrier that sets `out` | 30 mV | 22.4 mV (9.2 to 22.4) | ss_hot | met, extracted |
 | `rx_core`: `drc`, `lvs`, `pex` | | clean, matched, 969 fF of wiring | | met |
 
-Run: `bash .ci/run` on a fresh clone of commit 6459a8e, with an empty HOME and `../shared` beside
+Run: `bash .ci/run` on a fresh clone of commit cb7a030, with an empty HOME and `../shared` beside
 it. `signoff run signoff/giliso.toml` ended `SIGNOFF PASS` with all 24 rows met and the three
 faults caught, and `signoff run signoff/rx_core.toml` ended `SIGNOFF PASS`. The whole job took
-30 minutes on 8 cores (190 core-minutes of benches). The longest single runs were `powerup` at
-305 s and `link` at 260 s, and the `model` bench took at most 135 s a corner.
+29 minutes on 8 cores (187 core-minutes of benches). The longest single runs were `link` at
+281 s and `powerup` at 272 s, and the `model` bench took at most 136 s a corner.
 
 The planted faults are caught: a constant-gm loop drawn 1:1 instead of 4:1 fails `bias_ls_loop`
 (return ratio up to 24), the first stage's n-side source on the p-side node fails `band` (14.1 dB at

@@ -47,11 +47,11 @@ The four corners of the sign-off are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), s
 The table below is written by `make datasheet` from the whole sign-off run that it names. Min,
 typical and max are over the four corners, and for a mismatch row the side its statistic judges.
 The source column tells whether a figure comes from the extracted core, a schematic or the model.
-The run is `bash .ci/run` on a fresh clone of commit 6459a8e with an empty HOME, which ended
+The run is `bash .ci/run` on a fresh clone of commit cb7a030 with an empty HOME, which ended
 `SIGNOFF PASS` for both configurations. The plots below come from the same run.
 
 <!-- begin electrical: written by make datasheet -->
-Written by `make datasheet` from /tmp/ci/main/build/signoff/giliso (verdict PASS). The run records no commit; HEAD is 6459a8e, and all 31 tracked inputs of the run match it.
+Written by `make datasheet` from /tmp/ci/main/build/signoff/giliso (verdict PASS). The run records no commit; HEAD is cb7a030, and all 31 tracked inputs of the run match it.
 
 | Row | Parameter | Limit | Min | Typ | Max | Source | State |
 |---|---|---|---|---|---|---|---|
