@@ -187,3 +187,13 @@ whose poly resistors do make their thermal noise. The `model` bench measures eve
 type against a plain resistor before its noise runs and fails if one makes less than 80 % or more
 than 120 % of 4kT/R. The poly resistors give 10 to 11 % of the noise power at `ap`/`an` and 21 to 24
 % at `env`/`ref`.
+
+## The error rate's start-up window held the start term
+
+The first model bench gave the time a burst may take to grow from its seed as the delay limit
+less every other term of tPLH except `start`, the offset of the growth from the key edge, which
+also belongs to the growth's fixed part. The miss term then compared the growth term with a
+window too long by `start` (0.27 ns at tt) and too short at ss_cold, where `start` is -0.11 ns.
+The window is now the delay limit less the whole rising delay at the trip, with a test of its
+known answer. The `model` bench at ss_cold moved from 13.03 to 13.17 decades, and the full run
+of cb7a030 gives 13.2 to 69.9 decades over the corners.
