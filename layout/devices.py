@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import gdstk
 
@@ -53,6 +54,11 @@ RES_HALO = 420
 
 GRID = 5
 
+# wiring widths and ring sizes in um, for the leaves
+LINE = 0.32     # met2 line over a device's bars or gate pads
+TRACK = 0.4     # met3 track
+RING = 0.74     # tap ring width beyond its inner box, halo included
+
 MODELS = {
     "nfet_01v8": ("nsdm", False, False),
     "nfet_01v8_lvt": ("nsdm", True, False),
@@ -74,20 +80,16 @@ class Pin:
     def center(self):
         return ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
 
-    def moved(self, dx, dy, mirror_about=None):
-        x0, x1 = self.x0, self.x1
-        if mirror_about is not None:
-            x0, x1 = 2 * mirror_about - x1, 2 * mirror_about - x0
-        return Pin(self.layer, x0 + dx, self.y0 + dy, x1 + dx, self.y1 + dy)
+    @property
+    def x(self):
+        return self.center[0]
+
+    @property
+    def y(self):
+        return self.center[1]
 
 
-@dataclass
-class Device:
-    cell: gdstk.Cell
-    box: tuple
-    pins: dict
-    inner: tuple = None
-
+class _Boxed:
     @property
     def width(self):
         return self.box[2] - self.box[0]
@@ -96,15 +98,13 @@ class Device:
     def height(self):
         return self.box[3] - self.box[1]
 
-    def place(self, parent, x, y, mirror=False):
-        """Put the cell's origin at (x, y); mirror flips it left to right inside its own box."""
-        if mirror:
-            ox = x + self.box[0] + self.box[2]
-            parent.add(gdstk.Reference(self.cell, (ox, y), rotation=math.pi, x_reflection=True))
-            middle = (self.box[0] + self.box[2]) / 2
-            return {name: pin.moved(x, y, middle) for name, pin in self.pins.items()}
-        parent.add(gdstk.Reference(self.cell, (x, y)))
-        return {name: pin.moved(x, y) for name, pin in self.pins.items()}
+
+@dataclass
+class Device(_Boxed):
+    cell: gdstk.Cell
+    box: tuple
+    pins: dict
+    inner: tuple = None
 
 
 def nm(value):
@@ -114,6 +114,12 @@ def nm(value):
 
 def snap(value):
     return GRID * math.floor(value / GRID)
+
+
+def grid(value):
+    """Round um to the nearest point of the 5 nm grid."""
+    step = GRID / 1000
+    return round(round(value / step) * step, 3)
 
 
 def _name(*parts):
@@ -462,19 +468,96 @@ def via(bottom, top, width=0.5, height=0.5):
     return device
 
 
-def rect(cell, layer, x0, y0, x1, y1):
-    """Draw a rectangle in um on a named layer."""
-    number, datatype = LAYERS[layer]
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+class Leaf(_Boxed):
+    """A drawn cell in um on the 5 nm grid, about a horizontal axis at y = 0.
 
+    Devices and other leaves are placed by the lower-left corner of their box. Every shape can be
+    drawn again mirrored about the axis with both=True, which is how the differential halves are
+    drawn. Port pins are named with pin() and written as text with label().
+    """
 
-def label(cell, text, pin):
-    """Name a net with a text at the middle of a pin, on its metal's label layer."""
-    number, datatype = LABELS[pin.layer]
-    cell.add(gdstk.Label(text, pin.center, layer=number, texttype=datatype))
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.pins = {}
 
+    @property
+    def box(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return (x0, y0, x1, y1)
 
-def write_gds(top, path):
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    library.write_gds(path)
+    def put(self, device, x, y, flip=False, mirror=False, both=False):
+        """Place a device or a leaf with its box's lower-left corner at (x, y) and return its pins.
+
+        mirror turns it left to right and flip top to bottom, each inside its own box. both also
+        places its mirror image about the axis, whose pins are not returned.
+        """
+        bx0, by0, bx1, by1 = device.box
+        ox = grid(x + bx1 if mirror else x - bx0)
+        oy = grid(y + by1 if flip else y - by0)
+        self.cell.add(gdstk.Reference(device.cell, (ox, oy), rotation=math.pi if mirror else 0,
+                                      x_reflection=mirror != flip))
+        if both:
+            self.put(device, x, -y - (by1 - by0), not flip, mirror)
+        pins = {}
+        for name, pin in device.pins.items():
+            xs = sorted((ox - pin.x0, ox - pin.x1) if mirror else (ox + pin.x0, ox + pin.x1))
+            ys = sorted((oy - pin.y0, oy - pin.y1) if flip else (oy + pin.y0, oy + pin.y1))
+            pins[name] = Pin(pin.layer, grid(xs[0]), grid(ys[0]), grid(xs[1]), grid(ys[1]))
+        return pins
+
+    def ring(self, kind, x0, y0, x1, y1):
+        """Place a tap ring around the inner box (x0, y0)-(x1, y1) and return its tap pin."""
+        ring = tap_ring(kind, grid(x1 - x0), grid(y1 - y0))
+        return self.put(ring, x0 + ring.box[0], y0 + ring.box[1])["tap"]
+
+    def via(self, bottom, top, x, y, width=0.5, height=None, both=False):
+        """Place a via stack centred on (x, y)."""
+        height = width if height is None else height
+        stack = via(bottom, top, width, height)
+        # Place the lower copy unflipped, because a stack's cuts can sit up to 2.5 nm off its middle.
+        for sign in ((1, -1) if both else (1,)):
+            self.put(stack, x - width / 2, sign * y - height / 2)
+
+    def contact(self, x, y, both=False):
+        """Place a met1 to met2 via one line wide, centred on (x, y) over a device's bar or pad."""
+        self.via("met1", "met2", x, y, LINE, both=both)
+
+    def rect(self, layer, x0, y0, x1, y1, both=False):
+        """Draw a rectangle on a named layer, corners in any order."""
+        number, datatype = LAYERS[layer]
+        (left, right), (low, high) = sorted((grid(x0), grid(x1))), sorted((grid(y0), grid(y1)))
+        self.cell.add(gdstk.rectangle((left, low), (right, high), layer=number, datatype=datatype))
+        if both:
+            self.cell.add(gdstk.rectangle((left, -high), (right, -low), layer=number, datatype=datatype))
+
+    def hline(self, layer, x0, x1, y, width, both=False):
+        self.rect(layer, x0, y - width / 2, x1, y + width / 2, both)
+
+    def vline(self, layer, x, y0, y1, width, both=False):
+        self.rect(layer, x - width / 2, y0, x + width / 2, y1, both)
+
+    def pin(self, name, layer, x0, y0, x1, y1, draw=False):
+        """Name a port on metal, drawing the metal too with draw=True."""
+        if draw:
+            self.rect(layer, x0, y0, x1, y1)
+        xs = sorted((grid(x0), grid(x1)))
+        ys = sorted((grid(y0), grid(y1)))
+        self.pins[name] = Pin(layer, xs[0], ys[0], xs[1], ys[1])
+        return self.pins[name]
+
+    def label(self, names=None):
+        """Write each port's name at the middle of its pin, on its metal's label layer."""
+        for name in names or self.pins:
+            pin = self.pins[name]
+            number, datatype = LABELS[pin.layer]
+            self.cell.add(gdstk.Label(name, pin.center, layer=number, texttype=datatype))
+
+    def write(self, path, names=None):
+        """Label the ports and write the cell with every cell under it to a GDS file."""
+        self.label(names)
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell, *self.cell.dependencies(True))
+        library.write_gds(str(path))
+        print(f"wrote {path}, {self.width:.1f} x {self.height:.1f} um")

@@ -1,20 +1,13 @@
 # Schmitt comparator leaf
 
-import math
-import sys
 from pathlib import Path
 
-import gdstk
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices as dv
+from devices import LINE, RING, TRACK
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["env", "ref", "rdy", "out", "nb", "vdd", "vss"]
 
-LINE = 0.32     # met2 line over a device's bars or gate pads
-TRACK = 0.4     # met3 track
-RING = 0.74     # tap ring width beyond its inner box, halo included
 WELL_GAP = 1.27 # n-well to an n-well on another net
 PIN = 0.6
 
@@ -36,75 +29,8 @@ CHANNEL = (0.9, 0.1, -0.7)
 LOWER_CHANNEL = (-13.4, -14.2)
 
 
-def grid(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-class Leaf:
-    """Shapes in um about a horizontal axis at y = 0, moved at the end so the corner sits at the origin."""
-
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def put(self, device, x, y, flip=False, mirror=False):
-        """Place a device with its box's lower-left corner at (x, y), mirrored left to right or flipped top to bottom."""
-        bx0, by0, bx1, by1 = device.box
-        ox = grid(x + bx1 if mirror else x - bx0)
-        oy = grid(y + by1 if flip else y - by0)
-        self.cell.add(gdstk.Reference(device.cell, (ox, oy), rotation=math.pi if mirror else 0,
-                                      x_reflection=mirror != flip))
-        pins = {}
-        for name, pin in device.pins.items():
-            xs = sorted((ox - pin.x0, ox - pin.x1) if mirror else (ox + pin.x0, ox + pin.x1))
-            ys = sorted((oy - pin.y0, oy - pin.y1) if flip else (oy + pin.y0, oy + pin.y1))
-            pins[name] = dv.Pin(pin.layer, grid(xs[0]), grid(ys[0]), grid(xs[1]), grid(ys[1]))
-        return pins
-
-    def ring(self, kind, x0, y0, x1, y1):
-        """A tap ring around the inner box (x0, y0)-(x1, y1)."""
-        ring = dv.tap_ring(kind, grid(x1 - x0), grid(y1 - y0))
-        return self.put(ring, x0 - RING, y0 - RING)["tap"]
-
-    def rect(self, layer, x0, y0, x1, y1, both=False):
-        xs = sorted((grid(x0), grid(x1)))
-        ys = sorted((grid(y0), grid(y1)))
-        dv.rect(self.cell, layer, xs[0], ys[0], xs[1], ys[1])
-        if both:
-            dv.rect(self.cell, layer, xs[0], -ys[1], xs[1], -ys[0])
-
-    def via(self, bottom, top, x, y, size=0.5, both=False):
-        """A via stack centred on (x, y)."""
-        stack = dv.via(bottom, top, size, size)
-        for sign in ((1, -1) if both else (1,)):
-            stack.place(self.cell, grid(x - size / 2), grid(sign * y - size / 2))
-
-    def hline(self, layer, x0, x1, y, width, both=False):
-        self.rect(layer, x0, y - width / 2, x1, y + width / 2, both)
-
-    def vline(self, layer, x, y0, y1, width, both=False):
-        self.rect(layer, x - width / 2, y0, x + width / 2, y1, both)
-
-    def contact(self, x, y, both=False):
-        """A met1 to met2 via on a device bar or pad."""
-        self.via("met1", "met2", x, y, LINE, both)
-
-    def shift(self, dx, dy):
-        for polygon in self.cell.polygons:
-            polygon.translate(dx, dy)
-        for reference in self.cell.references:
-            reference.origin = (grid(reference.origin[0] + dx), grid(reference.origin[1] + dy))
-
-
-def middle(pin):
-    return pin.center[1]
-
-
-def centre(pin):
-    return pin.center[0]
-
-
 def draw():
-    leaf = Leaf("rx_cmp")
+    leaf = dv.Leaf("rx_cmp")
 
     # make the devices
     half = dv.mosfet("pfet_01v8", 72, 0.15, 3)
@@ -159,32 +85,32 @@ def draw():
     # tie each source bar to the ring on its own side
     for pins, sign in sides:
         s = pins["s"]
-        leaf.rect("met1", s.x0, middle(s), s.x1, -sign * (row + 0.4))
+        leaf.rect("met1", s.x0, s.y, s.x1, -sign * (row + 0.4))
 
     # end the row with dummies tied to the well
     for x, mirrored in ((qx, False), (qx + quad_width - dummy.width, True)):
         pins = leaf.put(dummy, x, -row, mirror=mirrored)
         g, d, s = pins["g"], pins["d"], pins["s"]
         leaf.rect("met1", min(g.x0, d.x0), g.y0, max(g.x1, d.x1), row + 0.4)
-        leaf.rect("met1", s.x0, -row - 0.4, s.x1, middle(s))
+        leaf.rect("met1", s.x0, -row - 0.4, s.x1, s.y)
 
     # take the A drains up to y1 and the B drains down to y2
     for pins, sign in sides:
-        x = centre(pins["d"])
-        leaf.contact(x, middle(pins["d"]))
-        leaf.vline("met2", x, middle(pins["d"]), sign * Y1_TRACK, LINE)
+        x = pins["d"].x
+        leaf.contact(x, pins["d"].y)
+        leaf.vline("met2", x, pins["d"].y, sign * Y1_TRACK, LINE)
         leaf.via("met2", "met3", x, sign * Y1_TRACK)
 
     # bring env in to the A gates and ref to the B gates
     # Both lines run on to the far A gate, so env and ref carry the same wire.
-    x_far = centre(halves[3]["g"])
+    x_far = halves[3]["g"].x
     leaf.rect("met2", 0, GATE_IN - PIN / 2, PIN, GATE_IN + PIN / 2, both=True)
     leaf.via("met2", "met3", PIN / 2, GATE_IN, both=True)
     leaf.hline("met3", PIN / 2, x_far + 0.25, GATE_IN, TRACK, both=True)
     for pins, sign in sides:
-        x = centre(pins["g"])
-        leaf.contact(x, middle(pins["g"]))
-        leaf.vline("met2", x, sign * GATE_IN, middle(pins["g"]), LINE)
+        x = pins["g"].x
+        leaf.contact(x, pins["g"].y)
+        leaf.vline("met2", x, sign * GATE_IN, pins["g"].y, LINE)
         leaf.via("met2", "met3", x, sign * GATE_IN)
 
     # ring the loads with substrate taps, Rl1 above and Rl2 flipped below
@@ -194,12 +120,11 @@ def draw():
     rl2 = leaf.put(load, rx + load.width, -span, flip=True)
     leaf.rect("met1", rl1["r0"].x0, -span - 0.3, rl1["r0"].x1, rl1["r0"].y0 + 0.1)
     leaf.rect("met1", rl2["r0"].x0, rl2["r0"].y1 - 0.1, rl2["r0"].x1, span + 0.3)
-    leaf.via("met1", "met3", centre(rl1["r1"]), Y1_TRACK)
-    leaf.via("met1", "met3", centre(rl2["r1"]), -Y1_TRACK)
+    leaf.via("met1", "met3", rl1["r1"].x, Y1_TRACK)
+    leaf.via("met1", "met3", rl2["r1"].x, -Y1_TRACK)
 
     # stack Mo and Mh1 above the axis, Mh2 and Mh below, in a vdd well
-    mh1 = leaf.put(small_p, x4, 0)
-    leaf.put(small_p, x4, -small_p.height, flip=True)
+    mh1 = leaf.put(small_p, x4, 0, both=True)
     mo = leaf.put(offset, x4, small_p.height, flip=True)
     mh = leaf.put(hyst, x4, -small_p.height - hyst.height)
     hyst_top = small_p.height + offset.height
@@ -209,55 +134,53 @@ def draw():
     leaf.rect("met1", mh["s"].x0, hyst_bottom - 0.3, mh["s"].x1, mh["s"].y1)
 
     # run y1 and y2 on to the Mh1 and Mh2 drains, Mo's drain beside Mh1's
-    x_c4 = centre(mh1["d"])
+    x_c4 = mh1["d"].x
     leaf.rect("met1", mh1["d"].x0, mh1["d"].y0, mh1["d"].x1, mo["d"].y1)
-    x_left = centre(halves[0]["d"])
+    x_left = halves[0]["d"].x
     leaf.hline("met3", x_left, x_c4, Y1_TRACK, TRACK, both=True)
     leaf.via("met2", "met3", x_c4, Y1_TRACK, both=True)
-    leaf.vline("met2", x_c4, middle(mh1["d"]), Y1_TRACK, LINE, both=True)
-    leaf.contact(x_c4, middle(mh1["d"]), both=True)
+    leaf.vline("met2", x_c4, mh1["d"].y, Y1_TRACK, LINE, both=True)
+    leaf.contact(x_c4, mh1["d"].y, both=True)
 
     # join the Mh1 and Mh2 sources on the axis and take Mh's drain up to them
     x_hyst = x4 + 2.2
     leaf.rect("met1", mh1["s"].x0, -0.7, x_hyst + 0.4, 0.7)
-    leaf.contact(x_hyst, middle(mh["d"]))
+    leaf.contact(x_hyst, mh["d"].y)
     leaf.contact(x_hyst, 0)
-    leaf.vline("met2", x_hyst, middle(mh["d"]), 0, LINE)
+    leaf.vline("met2", x_hyst, mh["d"].y, 0, LINE)
 
     # bring out to Mh1's gate and nd to Mh2's
-    x_gate = centre(mh1["g"])
-    leaf.contact(x_gate, middle(mh1["g"]), both=True)
-    leaf.vline("met2", x_gate, middle(mh1["g"]), FEEDBACK, LINE, both=True)
+    x_gate = mh1["g"].x
+    leaf.contact(x_gate, mh1["g"].y, both=True)
+    leaf.vline("met2", x_gate, mh1["g"].y, FEEDBACK, LINE, both=True)
     leaf.via("met2", "met3", x_gate, FEEDBACK, both=True)
 
     # place the second stage pair in a tail2 well, Ma above and Mb flipped below
-    ma = leaf.put(pair2, x5, 0)
-    leaf.put(pair2, x5, -pair2.height, flip=True)
+    ma = leaf.put(pair2, x5, 0, both=True)
     leaf.ring("n", x5, -pair2.height, x5 + pair2.width, pair2.height)
     leaf.rect("met1", x5 - 0.5, -0.7, x5 + pair2.width + 0.5, 0.7)
-    leaf.via("met1", "met3", centre(ma["g"]), STAGE2_GATE, both=True)
-    leaf.hline("met3", x_c4, centre(ma["g"]), STAGE2_GATE, TRACK, both=True)
+    leaf.via("met1", "met3", ma["g"].x, STAGE2_GATE, both=True)
+    leaf.hline("met3", x_c4, ma["g"].x, STAGE2_GATE, TRACK, both=True)
     leaf.via("met2", "met3", x_c4, STAGE2_GATE, both=True)
 
     # place the nmos mirror, Mc above and Md flipped below, sources on the axis
-    mc = leaf.put(mirror, x6, 0)
-    leaf.put(mirror, x6, -mirror.height, flip=True)
+    mc = leaf.put(mirror, x6, 0, both=True)
     leaf.ring("p", x6, -mirror.height, x6 + mirror.width, mirror.height)
     leaf.rect("met1", x6 - 0.5, -0.7, x6 + mirror.width + 0.5, 0.7)
     g, d = mc["g"], mc["d"]
-    leaf.rect("met1", g.x1 - 0.2, middle(g), d.x0 + 0.3, middle(d) + 0.05)
-    leaf.contact(centre(g), middle(g), both=True)
-    leaf.vline("met2", centre(g), -middle(g), middle(g), LINE)
+    leaf.rect("met1", g.x1 - 0.2, g.y, d.x0 + 0.3, d.y + 0.05)
+    leaf.contact(g.x, g.y, both=True)
+    leaf.vline("met2", g.x, -g.y, g.y, LINE)
 
     # join da and z from the pair's drains to the mirror's
     x_da = ma["d"].x1 - 0.5
     x_z = x6 + 2.4
-    y_da = middle(ma["d"])
+    y_da = ma["d"].y
     leaf.contact(x_da, y_da, both=True)
     leaf.hline("met2", x_da, x_z, y_da, LINE, both=True)
-    leaf.contact(x_z, middle(mc["d"]), both=True)
-    leaf.vline("met2", x_z, middle(mc["d"]), y_da, LINE)
-    leaf.vline("met2", x_z, -y_da, -middle(mc["d"]), LINE)
+    leaf.contact(x_z, mc["d"].y, both=True)
+    leaf.vline("met2", x_z, mc["d"].y, y_da, LINE)
+    leaf.vline("met2", x_z, -y_da, -mc["d"].y, LINE)
 
     # set the logic rings: tier A on the axis with the tails above it, tier B below, the MIMs at the right
     tier_a = [(reference_p, square_n, False), (source_p, source_n, False), (small_p, small_n, False),
@@ -300,8 +223,8 @@ def draw():
     # The tail line runs along the top edge, clear of every y1 and y2 wire, so that it couples to both alike.
     x_riser = mt["d"].x0 + 0.5
     x_drop = qx + quad_width - 0.25
-    leaf.contact(x_riser, middle(mt["d"]))
-    leaf.vline("met2", x_riser, middle(mt["d"]), TAIL_TRACK, LINE)
+    leaf.contact(x_riser, mt["d"].y)
+    leaf.vline("met2", x_riser, mt["d"].y, TAIL_TRACK, LINE)
     leaf.via("met2", "met3", x_riser, TAIL_TRACK)
     leaf.hline("met3", x_drop, x_riser, TAIL_TRACK, TRACK)
     leaf.via("met2", "met3", x_drop, TAIL_TRACK)
@@ -309,8 +232,8 @@ def draw():
     leaf.contact(x_drop, row + 0.27)
     x_riser = mt2["d"].x0 + 0.5
     x_drop = x5 + 1.2
-    leaf.contact(x_riser, middle(mt2["d"]))
-    leaf.vline("met2", x_riser, middle(mt2["d"]), TAIL2_TRACK, LINE)
+    leaf.contact(x_riser, mt2["d"].y)
+    leaf.vline("met2", x_riser, mt2["d"].y, TAIL2_TRACK, LINE)
     leaf.via("met2", "met3", x_riser, TAIL2_TRACK)
     leaf.hline("met3", x_drop, x_riser, TAIL2_TRACK, TRACK)
     leaf.via("met2", "met3", x_drop, TAIL2_TRACK)
@@ -335,18 +258,18 @@ def draw():
         """A met2 line joining a pfet's and an nfet's drain bars; returns its x."""
         if x is None:
             x = (max(p_pins["d"].x0, n_pins["d"].x0) + min(p_pins["d"].x1, n_pins["d"].x1)) / 2
-        x = grid(x)
-        leaf.contact(x, middle(p_pins["d"]))
-        leaf.contact(x, middle(n_pins["d"]))
-        leaf.vline("met2", x, middle(n_pins["d"]), middle(p_pins["d"]), LINE)
+        x = dv.grid(x)
+        leaf.contact(x, p_pins["d"].y)
+        leaf.contact(x, n_pins["d"].y)
+        leaf.vline("met2", x, n_pins["d"].y, p_pins["d"].y, LINE)
         return x
 
     def gates(p_pins, n_pins):
         """A met2 line joining a pfet's and an nfet's gate pads; returns its x."""
-        x = centre(p_pins["g"])
-        leaf.contact(x, middle(p_pins["g"]))
-        leaf.contact(x, middle(n_pins["g"]))
-        leaf.vline("met2", x, middle(n_pins["g"]), middle(p_pins["g"]), LINE)
+        x = p_pins["g"].x
+        leaf.contact(x, p_pins["g"].y)
+        leaf.contact(x, n_pins["g"].y)
+        leaf.vline("met2", x, n_pins["g"].y, p_pins["g"].y, LINE)
         return x
 
     def track(y, x0, x1):
@@ -357,22 +280,22 @@ def draw():
 
     # square up z into zb
     x_zb = drains(mzp, mzn)
-    y = middle(mzn["g"])
-    leaf.vline("met2", x_z, -middle(mc["d"]), y, LINE)
+    y = mzn["g"].y
+    leaf.vline("met2", x_z, -mc["d"].y, y, LINE)
     leaf.via("met2", "met3", x_z, y)
-    leaf.via("met1", "met3", centre(mzn["g"]), y)
-    leaf.hline("met3", x_z, centre(mzn["g"]), y, TRACK)
+    leaf.via("met1", "met3", mzn["g"].x, y)
+    leaf.hline("met3", x_z, mzn["g"].x, y, TRACK)
 
     # filter zb through the current-starved inverter into filt
     x_f = gates(mfp, mfn)
     track(CHANNEL[1], x_zb, x_f)
     x_jog = mfcp["d"].x1 - 0.315
     for source, sink in ((mfcp, mfp), (mfcn, mfn)):
-        y = middle(sink["s"])
-        leaf.contact(x_jog, middle(source["d"]))
-        leaf.vline("met2", x_jog, middle(source["d"]), y, LINE)
-        leaf.hline("met2", x_jog, centre(sink["s"]), y, LINE)
-        leaf.contact(centre(sink["s"]), y)
+        y = sink["s"].y
+        leaf.contact(x_jog, source["d"].y)
+        leaf.vline("met2", x_jog, source["d"].y, y, LINE)
+        leaf.hline("met2", x_jog, sink["s"].x, y, LINE)
+        leaf.contact(sink["s"].x, y)
     x_filt = drains(mfp, mfn)
 
     # invert filt into det
@@ -385,24 +308,24 @@ def draw():
     track(CHANNEL[1], x_det, x_n1)
     x_nd = drains(mp1, mn1)
     leaf.rect("met1", mp1["d"].x0, mp1["d"].y0, mp2["d"].x1, mp1["d"].y1)
-    x_settled = centre(mp2["g"])
-    leaf.contact(x_settled, middle(mp2["g"]))
-    leaf.contact(x_settled, middle(mn2["g"]))
-    leaf.vline("met2", x_settled, LOWER_CHANNEL[0], middle(mp2["g"]), LINE)
-    x_nx = centre(mn2["d"])
-    leaf.contact(x_nx, middle(mn2["d"]))
-    leaf.vline("met2", x_nx, middle(mn1["s"]), middle(mn2["d"]), LINE)
-    leaf.hline("met2", centre(mn1["s"]), x_nx, middle(mn1["s"]), LINE)
-    leaf.contact(centre(mn1["s"]), middle(mn1["s"]))
+    x_settled = mp2["g"].x
+    leaf.contact(x_settled, mp2["g"].y)
+    leaf.contact(x_settled, mn2["g"].y)
+    leaf.vline("met2", x_settled, LOWER_CHANNEL[0], mp2["g"].y, LINE)
+    x_nx = mn2["d"].x
+    leaf.contact(x_nx, mn2["d"].y)
+    leaf.vline("met2", x_nx, mn1["s"].y, mn2["d"].y, LINE)
+    leaf.hline("met2", mn1["s"].x, x_nx, mn1["s"].y, LINE)
+    leaf.contact(mn1["s"].x, mn1["s"].y)
 
     # drive out from nd
-    x_o = centre(mop["g"])
-    leaf.contact(x_o, middle(mop["g"]))
-    leaf.contact(x_o, middle(mon["g"]))
-    leaf.vline("met2", x_o, -FEEDBACK, middle(mop["g"]), LINE)
+    x_o = mop["g"].x
+    leaf.contact(x_o, mop["g"].y)
+    leaf.contact(x_o, mon["g"].y)
+    leaf.vline("met2", x_o, -FEEDBACK, mop["g"].y, LINE)
     track(CHANNEL[2], x_nd, x_o)
     x_out = drains(mop, mon)
-    leaf.vline("met2", x_out, middle(mop["d"]), FEEDBACK, LINE)
+    leaf.vline("met2", x_out, mop["d"].y, FEEDBACK, LINE)
     leaf.via("met2", "met3", x_out, FEEDBACK)
     leaf.via("met2", "met3", x_o, -FEEDBACK)
 
@@ -417,54 +340,54 @@ def draw():
     # hang Cfilt on filt, its bottom plate on the p ring's middle strip
     # Both top plates are reached on met4 from vias outside the MIM boxes, because no other met3 may run inside them.
     cf = leaf.put(filter_cap, a_end, LOGIC_N - filter_cap.height)
-    x_top = centre(cf["c0"])
+    x_top = cf["c0"].x
     leaf.hline("met3", x_filt, x_top, CHANNEL[0], TRACK)
     leaf.via("met3", "met4", x_top, CHANNEL[0])
-    leaf.vline("met4", x_top, middle(cf["c0"]), CHANNEL[0], 0.6)
+    leaf.vline("met4", x_top, cf["c0"].y, CHANNEL[0], 0.6)
     y_ear = cf["c1"].y0 + 0.6
-    leaf.via("met1", "met3", centre(cf["c1"]), y_ear)
-    leaf.vline("met1", centre(cf["c1"]), row_a, y_ear, 0.5)
+    leaf.via("met1", "met3", cf["c1"].x, y_ear)
+    leaf.vline("met1", cf["c1"].x, row_a, y_ear, 0.5)
 
     # connect Mbp as a diode on Mbn and bring nb up to Mbn and Mfcn
     g, d = mbp["g"], mbp["d"]
-    leaf.rect("met1", g.x1 - 0.2, middle(g), d.x0 + 0.3, middle(d))
+    leaf.rect("met1", g.x1 - 0.2, g.y, d.x0 + 0.3, d.y)
     x_bias = drains(mbp, mbn)
     bottom = ring_b_bottom - RING
     leaf.vline("met2", x_nb, bottom, CHANNEL[2], LINE)
     leaf.via("met2", "met3", x_nb, CHANNEL[2])
-    leaf.hline("met3", x_nb, centre(mfcn["g"]), CHANNEL[2], TRACK)
-    leaf.via("met2", "met3", centre(mfcn["g"]), CHANNEL[2])
-    leaf.vline("met2", centre(mfcn["g"]), middle(mfcn["g"]), CHANNEL[2], LINE)
-    leaf.contact(centre(mfcn["g"]), middle(mfcn["g"]))
-    leaf.via("met2", "met3", x_nb, middle(mbn["g"]))
-    leaf.hline("met3", x_nb, centre(mbn["g"]), middle(mbn["g"]), TRACK)
-    leaf.via("met1", "met3", centre(mbn["g"]), middle(mbn["g"]))
+    leaf.hline("met3", x_nb, mfcn["g"].x, CHANNEL[2], TRACK)
+    leaf.via("met2", "met3", mfcn["g"].x, CHANNEL[2])
+    leaf.vline("met2", mfcn["g"].x, mfcn["g"].y, CHANNEL[2], LINE)
+    leaf.contact(mfcn["g"].x, mfcn["g"].y)
+    leaf.via("met2", "met3", x_nb, mbn["g"].y)
+    leaf.hline("met3", x_nb, mbn["g"].x, mbn["g"].y, TRACK)
+    leaf.via("met1", "met3", mbn["g"].x, mbn["g"].y)
 
     # run pbias down the channel to every pmos source gate
-    leaf.vline("met2", x_pbias, LOWER_CHANNEL[1], middle(mt["g"]), LINE)
-    for y in (middle(mt["g"]), BIAS_SIDE, -BIAS_SIDE, middle(mzp["g"]), LOWER_CHANNEL[1]):
+    leaf.vline("met2", x_pbias, LOWER_CHANNEL[1], mt["g"].y, LINE)
+    for y in (mt["g"].y, BIAS_SIDE, -BIAS_SIDE, mzp["g"].y, LOWER_CHANNEL[1]):
         leaf.via("met2", "met3", x_pbias, y)
-    leaf.hline("met3", x_pbias, centre(mt2["g"]), middle(mt["g"]), TRACK)
+    leaf.hline("met3", x_pbias, mt2["g"].x, mt["g"].y, TRACK)
     for pins in (mt, mt2):
-        leaf.via("met1", "met3", centre(pins["g"]), middle(pins["g"]))
-    leaf.hline("met3", centre(mo["g"]), x_pbias, BIAS_SIDE, TRACK, both=True)
-    leaf.via("met1", "met3", centre(mo["g"]), BIAS_SIDE, both=True)
-    leaf.hline("met3", x_pbias, centre(mfcp["g"]), middle(mzp["g"]), TRACK)
+        leaf.via("met1", "met3", pins["g"].x, pins["g"].y)
+    leaf.hline("met3", mo["g"].x, x_pbias, BIAS_SIDE, TRACK, both=True)
+    leaf.via("met1", "met3", mo["g"].x, BIAS_SIDE, both=True)
+    leaf.hline("met3", x_pbias, mfcp["g"].x, mzp["g"].y, TRACK)
     for pins in (mzp, mfcp):
-        leaf.via("met1", "met3", centre(pins["g"]), middle(pins["g"]))
-    leaf.hline("met3", x_pbias, centre(mcharge["g"]), LOWER_CHANNEL[1], TRACK)
+        leaf.via("met1", "met3", pins["g"].x, pins["g"].y)
+    leaf.hline("met3", x_pbias, mcharge["g"].x, LOWER_CHANNEL[1], TRACK)
     leaf.via("met2", "met3", x_bias, LOWER_CHANNEL[1])
-    leaf.via("met2", "met3", centre(mcharge["g"]), LOWER_CHANNEL[1])
-    leaf.vline("met2", centre(mcharge["g"]), middle(mcharge["g"]), LOWER_CHANNEL[1], LINE)
-    leaf.contact(centre(mcharge["g"]), middle(mcharge["g"]))
+    leaf.via("met2", "met3", mcharge["g"].x, LOWER_CHANNEL[1])
+    leaf.vline("met2", mcharge["g"].x, mcharge["g"].y, LOWER_CHANNEL[1], LINE)
+    leaf.contact(mcharge["g"].x, mcharge["g"].y)
 
     # invert rdy into rdyb, which clears rdyc while Mcharge charges it
     x_rdy = gates(mrp, mrn)
-    leaf.vline("met2", x_rdy, bottom, middle(mrp["g"]), LINE)
+    leaf.vline("met2", x_rdy, bottom, mrp["g"].y, LINE)
     x_rdyb = drains(mrp, mrn)
-    x_clear = centre(mclear["g"])
-    leaf.contact(x_clear, middle(mclear["g"]))
-    leaf.vline("met2", x_clear, LOWER_CHANNEL[0], middle(mclear["g"]), LINE)
+    x_clear = mclear["g"].x
+    leaf.contact(x_clear, mclear["g"].y)
+    leaf.vline("met2", x_clear, LOWER_CHANNEL[0], mclear["g"].y, LINE)
     track(LOWER_CHANNEL[0], x_rdyb, x_clear)
     x_rdyc = drains(mcharge, mclear)
 
@@ -479,14 +402,14 @@ def draw():
 
     # hang Cdelay on rdyc
     cd = leaf.put(delay_cap, x7 + logic_width - delay_cap.width, row_b)
-    x_top = centre(cd["c0"])
+    x_top = cd["c0"].x
     leaf.via("met2", "met3", x_rdyc, LOWER_CHANNEL[1])
     leaf.hline("met3", x_rdyc, x_top, LOWER_CHANNEL[1], TRACK)
     leaf.via("met3", "met4", x_top, LOWER_CHANNEL[1])
-    leaf.vline("met4", x_top, LOWER_CHANNEL[1], middle(cd["c0"]), 0.6)
+    leaf.vline("met4", x_top, LOWER_CHANNEL[1], cd["c0"].y, 0.6)
     y_ear = cd["c1"].y1 - 0.6
-    leaf.via("met1", "met3", centre(cd["c1"]), y_ear)
-    leaf.vline("met1", centre(cd["c1"]), y_ear, row_a, 0.5)
+    leaf.via("met1", "met3", cd["c1"].x, y_ear)
+    leaf.vline("met1", cd["c1"].x, y_ear, row_a, 0.5)
 
     # tie the vss rings together and to the pin under the loads
     x_ring = rx + 2 * load.width + 0.27
@@ -517,36 +440,19 @@ def draw():
     leaf.vline("met2", x_vdd, hyst_top + 0.27, top, 0.5)
 
     # put the ports on met2 at the edges
-    pins = {
-        "env": dv.Pin("met2", 0, GATE_IN - PIN / 2, PIN, GATE_IN + PIN / 2),
-        "ref": dv.Pin("met2", 0, -GATE_IN - PIN / 2, PIN, -GATE_IN + PIN / 2),
-        "out": dv.Pin("met2", right - PIN, FEEDBACK - PIN / 2, right, FEEDBACK + PIN / 2),
-        "rdy": dv.Pin("met2", x_rdy - 0.25, bottom, x_rdy + 0.25, bottom + PIN),
-        "nb": dv.Pin("met2", x_nb - 0.25, bottom, x_nb + 0.25, bottom + PIN),
-        "vdd": dv.Pin("met2", x_vdd - 0.25, top - PIN, x_vdd + 0.25, top),
-        "vss": dv.Pin("met2", x_vss - 0.25, bottom, x_vss + 0.25, bottom + PIN),
-    }
-    for name in ("rdy", "nb"):
-        pin = pins[name]
-        leaf.rect("met2", pin.x0, pin.y0, pin.x1, pin.y1)
-
-    # move the lower left corner to the origin
-    leaf.shift(0, -bottom)
-    moved = {}
-    for name, pin in pins.items():
-        moved[name] = dv.Pin(pin.layer, *(grid(value) for value in (pin.x0, pin.y0 - bottom, pin.x1, pin.y1 - bottom)))
-    return leaf.cell, moved
+    leaf.pin("env", "met2", 0, GATE_IN - PIN / 2, PIN, GATE_IN + PIN / 2)
+    leaf.pin("ref", "met2", 0, -GATE_IN - PIN / 2, PIN, -GATE_IN + PIN / 2)
+    leaf.pin("out", "met2", right - PIN, FEEDBACK - PIN / 2, right, FEEDBACK + PIN / 2)
+    leaf.pin("rdy", "met2", x_rdy - 0.25, bottom, x_rdy + 0.25, bottom + PIN, draw=True)
+    leaf.pin("nb", "met2", x_nb - 0.25, bottom, x_nb + 0.25, bottom + PIN, draw=True)
+    leaf.pin("vdd", "met2", x_vdd - 0.25, top - PIN, x_vdd + 0.25, top)
+    leaf.pin("vss", "met2", x_vss - 0.25, bottom, x_vss + 0.25, bottom + PIN)
+    return leaf
 
 
 if __name__ == "__main__":
-    cell, pins = draw()
+    leaf = draw()
+    leaf.write(ROOT / "build" / "gds" / "rx_cmp.gds", PORTS)
     for name in PORTS:
-        dv.label(cell, name, pins[name])
-    path = ROOT / "build" / "gds" / "rx_cmp.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    dv.write_gds(cell, str(path))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"wrote {path.relative_to(ROOT)}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
-    for name in PORTS:
-        pin = pins[name]
+        pin = leaf.pins[name]
         print(f"  {name:4s} {pin.layer} ({pin.x0:.3f}, {pin.y0:.3f}) - ({pin.x1:.3f}, {pin.y1:.3f})")
