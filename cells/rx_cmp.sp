@@ -1,62 +1,67 @@
-* Schmitt comparator with output gate
+* Schmitt comparator with pulse filter and output gate
 .subckt rx_cmp env ref rdy out nb vdd vss
 
 * mirror the 20 uA unit into a pmos reference
 XMbn pbias nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* input pair, 80 uA tail
+* input pair, 480 uA tail
 * The kit's pmos threshold climbs to about 1 V at L 1 um. L 0.15 um keeps the
 * tail in saturation with env at 0.5 V down to 1.62 V and -40 C.
-* 22 um2 each for 1.8 mV of offset, in weak inversion for gm
-* (gm/ID 15 at 0.28 uA/um, tables/gmid_pfet_01v8_tt.csv)
-XMt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XMi1 y1 env tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32
-XMi2 y2 ref tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32
+* 22 um2 each for 1.8 mV of offset; the tail's current density, not the area, sets the speed
+XMt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=1 nf=24 ad=27.84 as=30.16 pd=199 ps=215.5
+XMi1 y1 env tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=6 ad=20.88 as=27.84 pd=145.7 ps=194.3
+XMi2 y2 ref tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=6 ad=20.88 as=27.84 pd=145.7 ps=194.3
 
 * trip points
 * The pair flips where its differential current balances the two currents below,
 * so env - ref trips at (Io + Ih)/gm rising and (Io - Ih)/gm falling. Both scale
 * with the tail, and the trips at ap/an go as the square root of each current.
 * Keep L at 1 um, as in the tail, so that both currents track the tail over corners.
-* offset current Io into the env side, about 13 uA
-* Io - Ih sets the falling trip well clear of the 2.3 mV sigma of env - ref, so no
-* sample holds out high after a burst.
-XMo y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=1 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
-* hysteresis current Ih, about 3.5 uA, steered to the side the output holds
-XMh hyst pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMh1 y1 out hyst vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMh2 y2 nd hyst vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* offset current Io into the env side, about 51 uA
+XMo y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20.3 L=1 nf=3 ad=3.925 as=3.925 pd=28.23 ps=28.23
+* hysteresis current Ih, about 17 uA, steered to the side the output holds
+XMh hyst pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6.8 L=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+XMh1 y1 out hyst vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh2 y2 nd hyst vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* poly loads, about 10 kohm for a 0.45 V common mode
-XRl1 y1 vss vss sky130_fd_pr__res_high_po w=1 l=31
-XRl2 y2 vss vss sky130_fd_pr__res_high_po w=1 l=31
+* poly loads, about 1.8 kohm for a 0.45 V common mode
+XRl1 y1 vss vss sky130_fd_pr__res_high_po w=1 l=5.6
+XRl2 y2 vss vss sky130_fd_pr__res_high_po w=1 l=5.6
 
-* second stage, 80 uA
-XMt2 tail2 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XMa da y1 tail2 tail2 sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=24.58 ps=36.87
-XMb z y2 tail2 tail2 sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=24.58 ps=36.87
-XMc da da vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMd z da vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* second stage, 360 uA
+XMt2 tail2 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=1 nf=18 ad=20.88 as=23.2 pd=149.2 ps=165.8
+XMa da y1 tail2 tail2 sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMb z y2 tail2 tail2 sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMc da da vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMd z da vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* square up z, low while the carrier is on
+* square up z, high while the carrier is on
 * A current-source load at the mirror's own density puts this stage's threshold at
 * the mirror diode's voltage, where z sits at balance. An inverter here would trip
 * near half the supply, above what z reaches at ff and 1.98 V.
-XMzn zb z vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMzp zb pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMzn zb z vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMzp zb pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-* filter pulses shorter than about 3 ns
-* A ground slew rings the pair's upper mode for a nanosecond or two at each corner of
-* the ramp, which the detector passes like a short burst. Equal 10 uA currents charge
-* and discharge 35 fF through half the supply, so both edges are delayed alike.
-XMfcp fcp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfp filt zb fcp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMfn filt zb fcn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMfcn fcn nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCfilt filt vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XMgn det filt vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgp det filt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* filter pulses shorter than the longest false pulse of a ground slew
+* Two complementary RC nodes cross at half the supply after RC ln 2 on either edge, whatever
+* the thresholds of the inverters, so both edges are delayed alike.
+XMan fdrva zb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMap fdrva zb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbn2 fdrvb fdrva vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbp2 fdrvb fdrva vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRfa fdrva fa vss sky130_fd_pr__res_high_po w=0.35 l=41
+XRfb fdrvb fb vss sky130_fd_pr__res_high_po w=0.35 l=41
+XCfa fa vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCfb fb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* compare the two RC nodes
+XMft ftail nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMf1 fm fa ftail vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMf2 fo fb ftail vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMf3 fm fm vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMf4 fo fm vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgn det fo vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgp det fo vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold rdy back until the comparator has settled
 * rdy rises as soon as the bias loop runs, a few ns before this tail and the detector's
