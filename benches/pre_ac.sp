@@ -1,4 +1,4 @@
-* rx_pre gain and input tank
+* rx_pre gain and input tank, inside the drawn core
 .param vdd_hs=1.8
 
 * supplies
@@ -16,23 +16,19 @@ XRvb vbs 0 0 sky130_fd_pr__res_high_po w=1 l=40
 * drive sp/sn differentially
 Vsp sp 0 dc 0 ac 0.5
 Vsn sn 0 dc 0 ac -0.5
-Xgain sp sn ap an vb nb vddhs 0 rx_pre
-Cap ap 0 50f
-Can an 0 50f
+* the core as drawn, so ap/an carry the detector's own load and the extracted wiring
+.include top/rx_core.sp
+Xgain sp sn gout vb nb vddhs vddhs 0 rx_core
 
 * feed the pair with 0.89 pF across lp/ln
 Ctank lp ln 0.89p
 Xpair lp ln vdd tsp tsn 0 resonator_pair
-Xtank tsp tsn tap tan vb nb vddhs 0 rx_pre
-Ctap tap 0 50f
-Ctan tan 0 50f
+Xtank tsp tsn tout vb nb vddhs vddhs 0 rx_core
 Iin ln lp dc 0 ac 1
 
 * drive a third copy single-ended for noise, sn held at ground as by the centre tap
 Vnoise np 0 dc 0 ac 1
-Xnoise np 0 nap nan vb nb vddhs 0 rx_pre
-Cnap nap 0 50f
-Cnan nan 0 50f
+Xnoise np 0 nout vb nb vddhs vddhs 0 rx_core
 
 .include channel/resonator_pair.sp
 
@@ -41,11 +37,11 @@ set num_threads=1
 
 * log the operating point
 op
-print v(vb) v(xgain.s1p) v(xgain.o1p) v(xgain.s2p) v(xgain.s3p) v(ap)
+print v(vb) v(xgain.ap) v(xgain.an) v(xgain.env) v(xgain.ref)
 
 * gain from sp/sn to ap/an over the carrier's band, 2.5 to 3.1 GHz
 ac lin 7 2.5g 3.1g
-let gain = db(v(ap) - v(an))
+let gain = db(v(xgain.ap) - v(xgain.an))
 let gain_db_min = vecmin(gain)
 let gain_db_2g8 = gain[3]
 print gain_db_min gain_db_2g8
@@ -63,7 +59,7 @@ print f_lower_ghz f_upper_ghz
 
 * find the band edges and the rejection under the band
 ac dec 40 10meg 40g
-let gain = db(v(ap) - v(an))
+let gain = db(v(xgain.ap) - v(xgain.an))
 meas ac gain_db_300m find gain at=300meg
 meas ac gain_db_carrier find gain at=2.8g
 meas ac gain_db_peak max gain
@@ -77,7 +73,7 @@ let f_high_ghz = f_high / 1e9
 print reject_db f_low_ghz f_high_ghz
 
 * find the input-referred noise of the preamplifier alone over the carrier band
-noise v(nap, nan) Vnoise lin 41 2.6g 3.0g
+noise v(xnoise.ap, xnoise.an) Vnoise lin 41 2.6g 3.0g
 let noise_uv_rms = inoise_total * 1e6
 print noise_uv_rms
 setplot previous

@@ -148,7 +148,7 @@ def stage(leaf, sx, enter, capacitor, rail):
 
 def draw():
     leaf = dv.Leaf("rx_pre")
-    tune, couple, degenerate = dv.mim(13.4, 13.4), dv.mim(10, 10), dv.mim(7.5, 7.5)
+    tune, couple, degenerate = dv.mim(13.4, 13.4), dv.mim(10, 10), dv.mim(7.0, 7.0)
     bias, load = dv.resistor(0.35, 100, 10), dv.resistor(1, 1.7)
 
     # Run nb over the rings' lower band and end the pins at the rings' outer edge, so that the
