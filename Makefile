@@ -4,7 +4,7 @@ BENCH ?= link
 CORNER ?= tt
 RUN ?= build/signoff/giliso
 
-.PHONY: check ac sim tables stimulus cases link-plot layout layout-plot datasheet crossings
+.PHONY: check ac sim tables stimulus cases link-plot layout layout-plot datasheet crossings pulses
 
 # run the measurement tests
 check:
@@ -51,3 +51,10 @@ datasheet: layout-plot
 # run the crossings outside the locked corners and write doc/crossings.md
 crossings: layout
 	python3 -m giliso.crossings run
+
+# print the longest false pulse at the filter's input for 1 kV slews in 5 ns at each corner
+pulses: layout
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	  signoff sim signoff/giliso.toml cmti_pulse --corner $$corner --at data=0,1 --at dir=-1,1 \
+	    --at skew_pct=0,5 --out build/pulses/$$corner || exit 1; \
+	done

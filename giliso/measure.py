@@ -287,6 +287,39 @@ def cmti_figures(path, vdd_ls, vdd_hs):
     yield "toggles", toggles(time, waves["out"], level_out, start, end + 100e-9)
 
 
+def excursions(time, signal, level, held_high, t_from, t_to):
+    """Widths of every excursion of signal to the side opposite its held state within a window.
+
+    An excursion still open at either end of the window counts from or up to that end, so a
+    signal stuck on the wrong side is never shorter than it looks.
+    """
+    inside = (time >= t_from) & (time <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the window holds fewer than two samples")
+    t, v = time[inside], signal[inside]
+    wrong_sense = -1 if held_high else 1
+    times, senses = crossings(t, v, level)
+    starts = list(times[senses == wrong_sense])
+    ends = list(times[senses != wrong_sense])
+    if (v[0] > level) != held_high:
+        starts.insert(0, t[0])
+    if (v[-1] > level) != held_high:
+        ends.append(t[-1])
+    return np.array(ends) - np.array(starts)
+
+
+def cmti_pulse_figures(path, vdd_ls, vdd_hs):
+    """The longest false pulse at the filter's input during a slew, and the output's edges."""
+    waves = load(path, ["in", "out", "slew", "filter_in"])
+    time, level_in, level_out = waves["time"], vdd_ls / 2, vdd_hs / 2
+    start, end = slew_window(time, waves["slew"])
+    data_high = bool(np.interp(start, time, waves["in"]) > level_in)
+    widths = excursions(time, waves["filter_in"], level_out, data_high, start, end + 100e-9)
+    yield "pulses", len(widths)
+    yield "longest_ns", float(widths.max()) * 1e9 if len(widths) else 0.0
+    yield "toggles", toggles(time, waves["out"], level_out, start, end + 100e-9)
+
+
 POWERUP_BIAS_S = 2e-6
 
 
@@ -393,6 +426,7 @@ def duty_figures(path, vdd_ls, vdd_hs):
 BENCHES = {
     "link": link_figures,
     "cmti": cmti_figures,
+    "cmti_pulse": cmti_pulse_figures,
     "powerup": powerup_figures,
     "powerup_held": powerup_held_figures,
     "sens": sens_figures,

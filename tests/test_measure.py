@@ -143,6 +143,31 @@ def test_cmti_counts_only_the_window():
     assert figures["toggles"] == 2
 
 
+def test_pulse_longest_with_data_low():
+    figures = dict(measure.cmti_pulse_figures(CASES / "pulse_low.txt", 1.8, 1.8))
+    assert figures["pulses"] == 2
+    assert figures["longest_ns"] == pytest.approx(1.7, abs=0.01)
+    assert figures["toggles"] == 0
+
+
+def test_pulse_longest_with_data_high_reads_dropouts():
+    figures = dict(measure.cmti_pulse_figures(CASES / "pulse_high.txt", 1.8, 1.8))
+    assert figures["pulses"] == 2
+    assert figures["longest_ns"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_excursion_open_at_the_window_end_counts_to_it():
+    time = np.linspace(0, 10e-9, 1001)
+    stuck = np.where(time > 4e-9, 1.8, 0.0)
+    widths = measure.excursions(time, stuck, 0.9, False, 2e-9, 8e-9)
+    assert widths == pytest.approx([4e-9], abs=0.02e-9)
+
+
+def test_pulse_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        dict(measure.cmti_pulse_figures(CASES / "garbled.txt", 1.8, 1.8))
+
+
 def test_cmti_fails_when_the_data_is_not_carried():
     with pytest.raises(measure.MeasureError):
         dict(measure.cmti_figures(CASES / "cmti_dead.txt", 1.8, 1.8))

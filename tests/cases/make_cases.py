@@ -81,6 +81,15 @@ def main():
     write("cmti_glitch.txt", time, held, glitched, slew)
     write("cmti_dead.txt", time, held, np.zeros_like(time), slew)
 
+    # the filter's input during a 5 ns slew from 300 ns: data low with pulses of 1.2 and 1.7 ns
+    # and one after the window; data high with dropouts of 1.4 and 0.8 ns, the longer first
+    fast = np.clip((time - 300e-9) / 5e-9, 0, 1) * 1000.0
+    low = np.zeros_like(time)
+    pulsed = square(time, [301e-9, 302.2e-9, 320e-9, 321.7e-9, 450e-9, 455e-9], 1.8)
+    write("pulse_low.txt", time, low, low, fast, pulsed)
+    dropped = held - square(time, [302e-9, 303.4e-9, 330e-9, 330.8e-9], 1.8)
+    write("pulse_high.txt", time, held, held, fast, dropped)
+
     # 1 MHz PWM during power-up: a false pulse at 0.3 us, following from 1.0 us with 10 ns delay
     slow = np.arange(0, 3e-6, 1e-9)
     pwm_edges = np.arange(0, 3e-6, 0.5e-6) + 0.1e-6
