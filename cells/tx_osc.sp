@@ -29,6 +29,17 @@ XMtail sink tailbias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 nf=40 ad=58 as=60
 XMquenchp lp key ln vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMquenchn ln key lp vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
+* start-up kick
+* Each rising key edge steps kickp up and kickn down through a 1 um MIM (2.8 fF, the kit's
+* smallest) on each tank node, about 5e-15 C differential, 80 times the primary's kT/C charge,
+* with a fixed sign. Two inverters put the step on lp about as the quench lets go.
+XMkick1 kickn key vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMkick2 kickn key vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMkick3 kickp kickn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMkick4 kickp kickn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xkickp lp kickp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xkickn ln kickn sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
 * tank capacitor
 * 0.80 pF, sized for a 2.80 GHz carrier at tt with about 0.1 pF of devices and wiring
 Xtank lp ln sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9

@@ -2,6 +2,8 @@
 from dataclasses import dataclass, fields
 
 import numpy as np
+from scipy.special import i0e, logsumexp
+from scipy.stats import rice
 
 from giliso.measure import MeasureError
 from giliso.stimulus import BOLTZMANN, PRIMARY_F, SECONDARY_F, SEED_KELVIN
@@ -15,12 +17,14 @@ DELAY_LIMIT_S = 25e-9
 class Parameters:
     """Block figures at one corner, in volts and seconds.
 
-    Trips and amplitudes are carrier peaks at sp-sn unless named for ap-an or env-ref.
+    Trips and amplitudes are carrier peaks at sp-sn unless named for ap-an or env-ref. `kick`
+    is the seed that the designed start-up kick alone leaves in the growing mode.
     """
     key_rise: float
     key_fall: float
     start: float
     tau_g: float
+    kick: float
     amplitude: float
     ratio: float
     stop: float
@@ -43,16 +47,19 @@ class Parameters:
         for name in ("tau_g", "tau_d", "amplitude", "trip_rise", "trip_fall"):
             if getattr(self, name) <= 0:
                 raise MeasureError(f"model parameter {name} must be positive")
+        if self.kick < 0:
+            raise MeasureError("model parameter kick must not be negative")
 
 
 # start-up seed
 
-def seed_amplitude(primary_charges, secondary_charges, ratio, temperature_c):
-    """Carrier peak at sp-sn that the two quadrature kicks of one burst leave in the growing mode.
+def seed_phasor(primary_charges, secondary_charges, ratio, temperature_c):
+    """Phasor at sp-sn that the two quadrature kicks of one burst leave in the growing mode.
 
     The kicks are charges drawn at SEED_KELVIN and scaled to the run's temperature, as the
     benches do. A mode with sp-sn at `ratio` times lp-ln takes (qp + ratio qs) / (Cp + ratio^2 Cs)
-    of each kick at lp-ln; the two kicks a quarter period apart add in quadrature.
+    of each kick at lp-ln. The first kick is the real part and the one a quarter period later
+    the imaginary part, so the burst's carrier goes as the real part of conj(phasor) exp(j w t).
     """
     scale = np.sqrt((temperature_c + 273.15) / SEED_KELVIN)
     primary = np.asarray(primary_charges, dtype=float) * scale
@@ -60,13 +67,51 @@ def seed_amplitude(primary_charges, secondary_charges, ratio, temperature_c):
     if primary.shape != (2,) or secondary.shape != (2,):
         raise MeasureError("a burst's seed is two kicks on each tank")
     projection = (primary + ratio * secondary) / (PRIMARY_F + ratio ** 2 * SECONDARY_F)
-    return abs(ratio) * float(np.hypot(*projection))
+    return complex(ratio * projection[0], ratio * projection[1])
+
+
+def seed_amplitude(primary_charges, secondary_charges, ratio, temperature_c, kick=0j):
+    """Carrier peak at sp-sn that one burst starts from: its kT/C kicks plus the designed kick.
+
+    `kick` is the designed kick's phasor at sp-sn, as kick_phasor reads it from the block run.
+    """
+    return abs(seed_phasor(primary_charges, secondary_charges, ratio, temperature_c) + kick)
 
 
 def seed_sigma(ratio, temperature_c):
-    """Per-quadrature sigma at sp-sn of the Rayleigh seed amplitude, from the tanks' kT/C."""
+    """Per-quadrature sigma at sp-sn of the seed's kT/C part, from the tanks' kT/C."""
     kelvin = temperature_c + 273.15
     return abs(ratio) * np.sqrt(BOLTZMANN * kelvin / (PRIMARY_F + ratio ** 2 * SECONDARY_F))
+
+
+def log_seed_below(log_level, kick, sigma):
+    """Natural log of the chance that a burst's seed is under exp(log_level).
+
+    The seed is |kick + n| with n complex Gaussian of `sigma` a quadrature, so its amplitude is
+    Rice distributed. With no kick this is log(1 - exp(-y)), y = level^2 / (2 sigma^2). With a
+    kick the Rice density is integrated in logs, since the chance is far below what a double
+    holds as a number.
+    """
+    if not (np.isfinite(log_level) and np.isfinite(kick) and kick >= 0 and sigma > 0):
+        raise MeasureError(f"seed chance of level e^{log_level}, kick {kick}, sigma {sigma}")
+    log_y = 2 * (log_level - np.log(sigma)) - np.log(2)
+    if kick == 0:
+        if log_y < -30:
+            return float(log_y)
+        return float(np.log(-np.expm1(-np.exp(min(log_y, 700.0)))))
+    level = np.exp(log_level)
+
+    # sample the density finely near zero, under the level, and across the kick's peak
+    steps = np.geomspace(1e-12, 1.0, 1500)
+    radii = np.concatenate([level * steps, level * (1 - steps),
+                            np.linspace(kick - 12 * sigma, kick + 12 * sigma, 1500)])
+    radii = np.unique(radii[(radii > 0) & (radii <= level)])
+    log_density = (np.log(radii / sigma ** 2) + np.log(i0e(radii * kick / sigma ** 2))
+                   - (radii - kick) ** 2 / (2 * sigma ** 2))
+
+    # add the trapezoids in logs
+    pairs = np.logaddexp(log_density[1:], log_density[:-1]) - np.log(2)
+    return float(min(logsumexp(pairs + np.log(np.diff(radii))), 0.0))
 
 
 # edge delays
@@ -124,9 +169,17 @@ def duty_errors(p, seeds, duties_pct=DUTIES_PCT, period=PERIOD_S):
             for pct in duties_pct}
 
 
-def rayleigh_seeds(p, count, generator):
-    """Seed amplitudes at sp-sn of `count` bursts, Rayleigh from the tanks' kT/C."""
-    return generator.rayleigh(seed_sigma(p.ratio, p.temperature_c), count)
+def burst_seeds(p, count, generator):
+    """Seed amplitudes at sp-sn of `count` bursts: the kick plus a kT/C draw, Rice distributed."""
+    sigma = seed_sigma(p.ratio, p.temperature_c)
+    draws = generator.normal(0.0, sigma, (count, 2))
+    return np.hypot(p.kick + draws[:, 0], draws[:, 1])
+
+
+def seed_median(p):
+    """Median seed amplitude at sp-sn, the kick with its kT/C jitter."""
+    sigma = seed_sigma(p.ratio, p.temperature_c)
+    return float(rice.median(p.kick / sigma, scale=sigma))
 
 
 def start_window(p):
@@ -211,3 +264,56 @@ def fit_decay(times, heights, upper, lower, after):
     if slope >= 0:
         raise MeasureError("the carrier does not decay")
     return -1.0 / slope
+
+
+def fit_growth(times, heights, lower, upper, after, before):
+    """Time constant of the exponential growth from `lower` to `upper`, by a line through log heights."""
+    keep = (times > after) & (times < before) & (heights >= lower) & (heights <= upper)
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError("fewer than three carrier peaks in the growth")
+    slope = np.polyfit(times[keep], np.log(heights[keep]), 1)[0]
+    if slope <= 0:
+        raise MeasureError("the carrier does not grow")
+    return 1.0 / slope
+
+
+def kick_phasor(time, alone, calibrated, calibration, carrier_hz, tau_g, window):
+    """The designed kick's phasor at sp-sn, from two bursts that differ by a known seed.
+
+    `alone` is a burst started by the kick alone and `calibrated` the same burst with a known
+    seed of phasor `calibration` added, both on one time axis from their key edges. While the
+    carrier is small the pair is linear, so their difference is the burst of the known seed
+    alone. Over `window` each burst is fitted as exp(t / tau_g) (a cos wt + b sin wt), and
+    a + jb goes as the burst's phasor, so the ratio of the fits scales the known phasor. The
+    ratio is read on each half of the window too, and must agree to 10 % in size and 0.3 rad in
+    phase, else the bursts were not linear there or the known seed had not settled into the
+    growing mode.
+    """
+    time, alone, calibrated = (np.asarray(a, dtype=float) for a in (time, alone, calibrated))
+    if not (time.shape == alone.shape == calibrated.shape) or abs(calibration) == 0:
+        raise MeasureError("the kick needs two bursts on one time axis and a known seed")
+    start, end = window
+    middle = (start + end) / 2
+
+    def ratio(t_from, t_to):
+        keep = (time >= t_from) & (time < t_to)
+        if np.count_nonzero(keep) < 8:
+            raise MeasureError("too few points in the kick's window")
+        t = time[keep]
+        growth = np.exp((t - t_from) / tau_g)
+        basis = np.column_stack([growth * np.cos(2 * np.pi * carrier_hz * t),
+                                 growth * np.sin(2 * np.pi * carrier_hz * t)])
+        fits = np.linalg.lstsq(basis, np.column_stack([alone[keep], calibrated[keep] - alone[keep]]),
+                               rcond=None)[0]
+        kick, known = complex(*fits[:, 0]), complex(*fits[:, 1])
+        if abs(known) == 0:
+            raise MeasureError("the calibrated burst does not differ from the kick alone")
+        return kick / known
+
+    whole, first, second = ratio(start, end), ratio(start, middle), ratio(middle, end)
+    drift = second / first
+    if abs(abs(drift) - 1) > 0.1 or abs(np.angle(drift)) > 0.3:
+        raise MeasureError(f"the kick's ratio to the known seed moves from {abs(first):.3g} at "
+                           f"{np.angle(first):.2f} rad to {abs(second):.3g} at "
+                           f"{np.angle(second):.2f} rad over the window, so the bursts do not add")
+    return complex(whole * calibration)

@@ -8,13 +8,16 @@ import numpy as np
 from giliso import model, noise, spice
 from giliso.measure import (MeasureError, SENS_LAG_S, carrier_frequency, crossings, delays,
                             first_edge, load)
-from giliso.stimulus import EDGE_S, KEY_LAG_S, data_pwl, seed_sources, seeds
+from giliso.stimulus import (CARRIER_HZ, EDGE_S, KEY_LAG_S, RANDOM_SEED, data_pwl, edges, prbs4,
+                             seed_sources, seeds)
 
-# oscillator run: two 40 ns bursts, the second seeded ten times harder
+# oscillator run: two 40 ns bursts, the first from the kick alone, the second with a known seed
 OSC_RISES_S = (20e-9, 110e-9)
 OSC_WIDTH_S = 40e-9
-OSC_SEED_GAIN = 10.0
-GROWTH_LEVEL_V = 10e-3
+CALIBRATION_C = 2e-15
+SETTLE_S = 0.3e-9
+ADDING_FRACTION = 0.1
+GROWTH_FRACTION = 0.25
 
 # receiver run: idle, one burst, then a slow ramp up and down
 RX_IDLE_S = (30e-9, 50e-9)
@@ -44,18 +47,20 @@ def pulse_times(rises, widths):
     return np.array(times), np.array(senses)
 
 
-def osc_stimulus(generator):
-    """Data and seeds of the oscillator run; the second burst repeats the first's draws tenfold."""
+def osc_stimulus():
+    """Data and seeds of the oscillator run, and the second burst's known seed on each tank.
+
+    The first burst has no kT/C seed, so the designed kick alone starts it. The second adds
+    CALIBRATION_C on the primary at the key edge, in the benches' first quadrature.
+    """
     times, senses = pulse_times(OSC_RISES_S, [OSC_WIDTH_S] * 2)
-    kicks, primary, secondary = seeds(np.array(OSC_RISES_S[:1]), generator)
-    quarter = kicks[1] - kicks[0]
-    second = OSC_RISES_S[1] + EDGE_S / 2 + KEY_LAG_S
-    kick_times = np.append(kicks, [second, second + quarter])
-    primary = np.append(primary, OSC_SEED_GAIN * primary)
-    secondary = np.append(secondary, OSC_SEED_GAIN * secondary)
+    key_edges = np.array(OSC_RISES_S) + EDGE_S / 2 + KEY_LAG_S
+    kick_times = np.sort(np.concatenate([key_edges, key_edges + 0.25 / CARRIER_HZ]))
+    primary = np.array([0.0, 0.0, CALIBRATION_C, 0.0])
+    secondary = np.zeros(4)
     lines = [f"Vdata drive 0 pwl({data_pwl(times, senses)})"]
     lines += seed_sources(kick_times, primary, secondary)
-    return "\n".join(lines) + "\n", (primary[:2], secondary[:2])
+    return "\n".join(lines) + "\n", (primary[2:], secondary[2:])
 
 
 def chain_stimulus(generator):
@@ -85,8 +90,16 @@ def rx_shape(amplitude, tau_g, tau_d):
     return " ".join(f"{t * 1e12:.1f}p {v:.6e}" for t, v in points)
 
 
-def osc_parameters(path, vdd, p_seed, temperature_c):
-    """Key delays, growth, amplitude and decay of the transmitter into the pair."""
+def pattern_bursts():
+    """Each burst's kT/C kicks on each tank in the link bench's pattern."""
+    times, senses = edges(prbs4())
+    _, primary, secondary = seeds(times[senses > 0], np.random.default_rng(RANDOM_SEED))
+    return [(primary[index:index + 2], secondary[index:index + 2])
+            for index in range(0, len(primary), 2)]
+
+
+def osc_parameters(path, vdd, calibration, temperature_c):
+    """Key delays, growth, amplitude, decay and the kick of the transmitter into the pair."""
     waves = load(path, ["in", "key", "primary", "secondary"])
     time = waves["time"]
     t_in, d_in = crossings(time, waves["in"], vdd / 2)
@@ -107,12 +120,26 @@ def osc_parameters(path, vdd, p_seed, temperature_c):
                  carrier_hz=carrier_frequency(time[steady], waves["secondary"][steady]),
                  peaks=(peaks_t, peaks))
 
-    # growth constant from the tenfold seed's lead at one level
-    first = model.level_time(peaks_t, peaks, GROWTH_LEVEL_V, 1, t_in[0], t_in[1])
-    second = model.level_time(peaks_t, peaks, GROWTH_LEVEL_V, 1, t_in[2], t_in[3])
-    found["tau_g"] = ((first - t_in[0]) - (second - t_in[2])) / np.log(OSC_SEED_GAIN)
+    # align the second burst on the first by the data edges, one sample grid for both
+    step = time[1] - time[0]
+    shift = int(round((OSC_RISES_S[1] - OSC_RISES_S[0]) / step))
+    if not np.allclose(np.diff(time), step, rtol=1e-6, atol=1e-15) or shift >= len(time):
+        raise MeasureError("the oscillator run is not on an even time grid")
+    alone = waves["secondary"][:-shift]
+    calibrated = waves["secondary"][shift:]
+
+    # growth of the kick alone, and the kick from both bursts while they are small enough to
+    # add, both once the known seed has settled into the growing mode
+    settled = OSC_RISES_S[0] + EDGE_S / 2 + KEY_LAG_S + SETTLE_S
+    found["tau_g"] = model.fit_growth(peaks_t, peaks, 0, GROWTH_FRACTION * amplitude, settled,
+                                      t_in[1])
+    end = min(model.level_time(*model.peak_envelope(time[:-shift], burst),
+                               ADDING_FRACTION * amplitude, 1, settled, t_in[1])
+              for burst in (alone, calibrated))
+    known = model.seed_phasor(*calibration, found["ratio"], temperature_c)
+    found["kick"] = model.kick_phasor(time[:-shift], alone, calibrated, known, found["carrier_hz"],
+                                      found["tau_g"], (settled, end))
     found["tau_d"] = model.fit_decay(peaks_t, peaks, amplitude / 2, amplitude / 50, t_key[1])
-    found["seed"] = model.seed_amplitude(*p_seed, found["ratio"], temperature_c)
     return found
 
 
@@ -121,7 +148,7 @@ def osc_times(osc, trip_rise, trip_fall):
     peaks_t, peaks = osc["peaks"]
     t_in, t_key = osc["in_edges"], osc["key_edges"]
     crossing = model.level_time(peaks_t, peaks, trip_rise, 1, t_in[0], t_in[1])
-    start = crossing - t_key[0] - osc["tau_g"] * np.log(trip_rise / osc["seed"])
+    start = crossing - t_key[0] - osc["tau_g"] * np.log(trip_rise / abs(osc["kick"]))
     release = model.level_time(peaks_t, peaks, trip_fall, -1, t_key[1], t_in[2])
     stop = release - t_key[1] - osc["tau_d"] * np.log(osc["amplitude"] / trip_fall)
     return float(start), float(stop)
@@ -202,10 +229,13 @@ class Run:
 
 def parameters(run):
     """The model's parameters from the transmitter and receiver runs."""
-    stimulus, p_seed = osc_stimulus(run.generator)
-    osc = osc_parameters(run.simulate("model_osc", stimulus), run.vdd, p_seed, run.temperature_c)
+    stimulus, calibration = osc_stimulus()
+    osc = osc_parameters(run.simulate("model_osc", stimulus), run.vdd, calibration,
+                         run.temperature_c)
     print(f"oscillator: tau_g {osc['tau_g'] * 1e9:.3f} ns, tau_d {osc['tau_d'] * 1e9:.3f} ns, "
-          f"{osc['amplitude'] * 1e3:.0f} mV at sp-sn, ratio {osc['ratio']:.3f}", file=sys.stderr)
+          f"{osc['amplitude'] * 1e3:.0f} mV at sp-sn, ratio {osc['ratio']:.3f}, kick "
+          f"{abs(osc['kick']) * 1e3:.3f} mV at {np.degrees(np.angle(osc['kick'])):.0f} degrees",
+          file=sys.stderr)
 
     # receiver on a burst of the same shape
     shape = rx_shape(osc["amplitude"], osc["tau_g"], osc["tau_d"])
@@ -215,7 +245,7 @@ def parameters(run):
     start, stop = osc_times(osc, rx["trip_rise"], rx["trip_fall"])
     p = model.Parameters(
         key_rise=osc["key_rise"], key_fall=osc["key_fall"], start=start, tau_g=osc["tau_g"],
-        amplitude=osc["amplitude"], ratio=osc["ratio"], stop=stop, tau_d=osc["tau_d"],
+        kick=abs(osc["kick"]), amplitude=osc["amplitude"], ratio=osc["ratio"], stop=stop, tau_d=osc["tau_d"],
         trip_rise=rx["trip_rise"], trip_fall=rx["trip_fall"],
         pre_rise=rx["pre_rise"], pre_fall=rx["pre_fall"], det_rise=rx["det_rise"],
         det_fall=rx["det_fall"], cmp_rise=rx["cmp_rise"], cmp_fall=rx["cmp_fall"],
@@ -223,11 +253,11 @@ def parameters(run):
     return p, osc, rx
 
 
-def compare(run, p):
+def compare(run, p, kick):
     """Each chain burst's delays, from the transistors and from the model with the same seeds."""
     stimulus, bursts = chain_stimulus(run.generator)
     tplh, tphl = chain_delays(run.simulate("model_chain", stimulus), run.vdd, run.vdd_hs)
-    seeds_sp = np.array([model.seed_amplitude(*burst, p.ratio, run.temperature_c)
+    seeds_sp = np.array([model.seed_amplitude(*burst, p.ratio, run.temperature_c, kick)
                          for burst in bursts])
     model_plh = model.rise_delay(p, seeds_sp)
     model_phl = model.fall_delay(p, model.peak_reached(p, seeds_sp, np.array(CHAIN_WIDTHS_S)))
@@ -241,7 +271,7 @@ def compare(run, p):
 def main():
     run = Run()
     p, osc, rx = parameters(run)
-    (tplh, tphl), (model_plh, model_phl) = compare(run, p)
+    (tplh, tphl), (model_plh, model_phl) = compare(run, p, osc["kick"])
     error = max(np.max(np.abs(model_plh - tplh)), np.max(np.abs(model_phl - tphl)))
     print_figure("delay_err_ns", error * 1e9)
 
@@ -257,16 +287,16 @@ def main():
         fall_trip_ap=rx["trip_fall_ap"], rise_step_cmp=rx["spread_rise"] - rx["spread_idle"],
         fall_step_cmp=rx["spread_on"] - rx["spread_fall"], sigma_seed=sigma,
         growth_time=p.tau_g, available_time=model.start_window(p), rise_trip_in=p.trip_rise,
-        bit_time=BIT_S)
+        kick_seed=p.kick, bit_time=BIT_S)
     print("ber_decades is an estimate: its noise is from .noise at the receiver's idle "
           "operating point", file=sys.stderr)
     print_figure("ber_decades", -log10_ber)
-    duty = model.duty_errors(p, model.rayleigh_seeds(p, DUTY_BURSTS,
-                                                     np.random.default_rng(DUTY_SEED)))
+    duty = model.duty_errors(p, model.burst_seeds(p, DUTY_BURSTS,
+                                                  np.random.default_rng(DUTY_SEED)))
     print_figure("duty_err_pts", max(duty.values()))
 
     # details for the datasheet
-    seed_median = sigma * np.sqrt(2 * np.log(2))
+    seed_median = model.seed_median(p)
     table = model.budget_table(p, seed_median, run.corner)
     (run.folder / "model_budget.txt").write_text(table + "\n")
     print(table, file=sys.stderr)
@@ -284,6 +314,13 @@ def main():
     for name, (rise, fall) in model.budget(p, seed_median).items():
         print_figure(f"{name}_rise_ns", rise * 1e9)
         print_figure(f"{name}_fall_ns", fall * 1e9)
+    # the kick against kT/C, and the growth at the link pattern's smallest seed
+    seed_worst = min(model.seed_amplitude(*burst, p.ratio, run.temperature_c, osc["kick"])
+                     for burst in pattern_bursts())
+    print_figure("kick_mv", p.kick * 1e3)
+    print_figure("kick_sigmas", p.kick / sigma)
+    print_figure("build_median_ns", model.build_time(p, seed_median) * 1e9)
+    print_figure("build_worst_ns", model.build_time(p, seed_worst) * 1e9)
     for name in ("tau_g", "tau_d", "start", "stop"):
         print_figure(f"{name}_ns", getattr(p, name) * 1e9)
     for name in ("amplitude", "trip_rise", "trip_fall"):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.special import log_ndtr, logsumexp
 
-from giliso import measure, spice
+from giliso import measure, model, spice
 
 BIT_TIME = 100e-9
 POINTS_PER_DECADE = 50
@@ -297,19 +297,9 @@ def run(folder, root, header, netlist):
 
 # estimate the bit error rate
 
-def log_rayleigh_below(log_level, sigma):
-    """Natural log of the chance that a Rayleigh amplitude of sigma per quadrature is below
-    exp(log_level), as log(1 - exp(-y)) with y = level^2 / (2 sigma^2)."""
-    log_y = 2 * (log_level - math.log(sigma)) - math.log(2)
-    if log_y < -30:
-        return log_y
-    y = math.exp(min(log_y, 700.0))
-    return math.log(-math.expm1(-y))
-
-
 def log10_bit_error_rate(*, sigma_ap, bandwidth_ap, sigma_cmp, rate_cmp, peak_ap, rise_trip_ap,
                          fall_trip_ap, rise_step_cmp, fall_step_cmp, sigma_seed, growth_time,
-                         available_time, rise_trip_in, bit_time=BIT_TIME):
+                         available_time, rise_trip_in, kick_seed=0.0, bit_time=BIT_TIME):
     """Log10 of the error rate per bit, and {term: log10} of every term behind it.
 
     Volts, seconds and hertz throughout. At ap-an: noise rms sigma_ap with rms bandwidth
@@ -317,14 +307,17 @@ def log10_bit_error_rate(*, sigma_ap, bandwidth_ap, sigma_cmp, rate_cmp, peak_ap
     trips. At env-ref: noise rms sigma_cmp with Rice's rate rate_cmp; rise_step_cmp is env-ref
     at the rising trip less env-ref at zero carrier, fall_step_cmp env-ref at full carrier
     less env-ref at the falling trip. Start-up: the seed's sigma per quadrature at sp/sn, the
-    growth time constant, the time a burst has to reach the rising trip at sp/sn.
+    designed kick's own seed at sp/sn (zero for none), the growth time constant, the time a
+    burst has to reach the rising trip at sp/sn.
     """
     arguments = dict(locals())
     for name, value in arguments.items():
         if not math.isfinite(value):
             raise ValueError(f"{name} = {value} is not finite")
-        if not name.endswith("_step_cmp") and value <= 0:
+        if not name.endswith("_step_cmp") and name != "kick_seed" and value <= 0:
             raise ValueError(f"{name} = {value} must be positive")
+    if kick_seed < 0:
+        raise ValueError(f"kick_seed = {kick_seed} must not be negative")
 
     # count crossings of a level over one bit, and the chance of starting above it
     def envelope_rate(level, sigma):
@@ -349,8 +342,8 @@ def log10_bit_error_rate(*, sigma_ap, bandwidth_ap, sigma_cmp, rate_cmp, peak_ap
         "false_fall_envelope_start": tail(fall_margin_ap, sigma_ap),
         "false_fall_cmp_crossing": log_bit + gaussian_rate(fall_step_cmp, sigma_cmp, rate_cmp),
         "false_fall_cmp_start": tail(fall_step_cmp, sigma_cmp),
-        "miss_startup": log_rayleigh_below(math.log(rise_trip_in) - available_time / growth_time,
-                                           sigma_seed),
+        "miss_startup": model.log_seed_below(math.log(rise_trip_in) - available_time / growth_time,
+                                             kick_seed, sigma_seed),
         "miss_envelope": tail(peak_ap - rise_trip_ap, sigma_ap),
     }
 

@@ -5,6 +5,8 @@ import pytest
 
 from giliso import model
 from giliso.measure import MeasureError
+from scipy.stats import ncx2
+
 from giliso.stimulus import BOLTZMANN, PRIMARY_F, SECONDARY_F, SEED_KELVIN
 
 ROOM_C = SEED_KELVIN - 273.15
@@ -12,7 +14,8 @@ ROOM_C = SEED_KELVIN - 273.15
 
 def parameters(**changes):
     """A corner with round numbers: 1 ns from the data edge to the burst's growth, 20 mV trips."""
-    values = dict(key_rise=0.5e-9, key_fall=0.5e-9, start=1e-9, tau_g=0.5e-9, amplitude=0.4,
+    values = dict(key_rise=0.5e-9, key_fall=0.5e-9, start=1e-9, tau_g=0.5e-9, kick=0.0,
+                  amplitude=0.4,
                   ratio=0.8, stop=0.2e-9, tau_d=0.3e-9, trip_rise=20e-3, trip_fall=5e-3,
                   pre_rise=0.1e-9, pre_fall=0.1e-9, det_rise=0.5e-9, det_fall=1.5e-9,
                   cmp_rise=3e-9, cmp_fall=3e-9, temperature_c=ROOM_C)
@@ -118,6 +121,8 @@ def test_garbled_parameters_fail():
         model.output_duty(parameters(), 1.5, [1e-5])
     with pytest.raises(MeasureError):
         model.seed_amplitude([1e-16], [0, 0], 0.8, ROOM_C)
+    with pytest.raises(MeasureError):
+        parameters(kick=-1e-3)
 
 
 def test_envelope_of_a_known_carrier():
@@ -153,3 +158,115 @@ def test_budget_table_lists_every_block():
     for name in model.BUDGET_ROWS + ("total",):
         assert name in table
     assert [field.name for field in dataclasses.fields(p)][0] == "key_rise"
+
+
+# the designed kick
+
+def test_kick_adds_to_the_seed_as_a_phasor():
+    charge = 1e-16
+    first = model.seed_phasor([charge, 0], [0, 0], 0.8, ROOM_C)
+    second = model.seed_phasor([0, charge], [0, 0], 0.8, ROOM_C)
+    assert first.real > 0 and first.imag == 0
+    assert second == pytest.approx(1j * first)
+
+    # a kick in phase with the first quadrature adds, one in the second adds in quadrature
+    kick = 10 * first
+    assert model.seed_amplitude([charge, 0], [0, 0], 0.8, ROOM_C, kick) == pytest.approx(11 * abs(first))
+    assert model.seed_amplitude([0, charge], [0, 0], 0.8, ROOM_C, kick) == pytest.approx(
+        np.sqrt(101) * abs(first))
+    assert model.seed_amplitude([-charge, 0], [0, 0], 0.8, ROOM_C, kick) == pytest.approx(9 * abs(first))
+
+
+def test_kick_phasor_from_two_known_bursts():
+    # two bursts grow in one mode, the kick 3 mV at 40 degrees and the known seed 1 mV at 0
+    carrier, tau = 2.8e9, 0.4e-9
+    time = np.arange(0, 6e-9, 2e-12)
+    growth = np.exp(time / tau)
+
+    def burst(phasor):
+        return growth * np.real(np.conj(phasor) * np.exp(2j * np.pi * carrier * time))
+
+    kick = 3e-3 * np.exp(1j * np.radians(40))
+    known = 1e-3
+    alone, calibrated = burst(kick), burst(kick + known)
+    found = model.kick_phasor(time, alone, calibrated, known, carrier, tau, (1e-9, 3e-9))
+    assert abs(found) == pytest.approx(3e-3, rel=0.01)
+    assert np.degrees(np.angle(found)) == pytest.approx(40, abs=1)
+
+    # the known seed's own phase carries over, so a kick in the opposite sense reads 180 off
+    flipped = model.kick_phasor(time, burst(-kick), burst(-kick + known), known, carrier, tau,
+                                (1e-9, 3e-9))
+    assert np.degrees(np.angle(flipped)) == pytest.approx(-140, abs=1)
+
+
+def test_kick_phasor_rejects_bursts_that_do_not_add():
+    carrier = 2.8e9
+    time = np.arange(0, 6e-9, 2e-12)
+    alone = np.exp(time / 0.4e-9) * np.cos(2 * np.pi * carrier * time)
+    with pytest.raises(MeasureError):
+        model.kick_phasor(time, alone, alone, 1e-3, carrier, 0.4e-9, (1e-9, 3e-9))
+
+    # a calibrated burst that grows faster is not the same mode plus a known seed
+    faster = np.exp(time / 0.2e-9) * np.cos(2 * np.pi * carrier * time)
+    with pytest.raises(MeasureError):
+        model.kick_phasor(time, alone, alone + faster * 1e-3, 1e-3, carrier, 0.4e-9, (1e-9, 3e-9))
+    with pytest.raises(MeasureError):
+        model.kick_phasor(time, alone, alone[:-1], 1e-3, carrier, 0.4e-9, (1e-9, 3e-9))
+
+
+def test_growth_constant_known_answer():
+    times = np.arange(0, 5e-9, 0.18e-9)
+    heights = 1e-4 * np.exp(times / 0.4e-9)
+    assert model.fit_growth(times, heights, 0, 10e-3, 0, 5e-9) == pytest.approx(0.4e-9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        model.fit_growth(times, heights[::-1], 0, 10e-3, 0, 5e-9)
+    with pytest.raises(MeasureError):
+        model.fit_growth(times, heights, 0, 10e-3, 6e-9, 7e-9)
+
+
+def test_seed_chance_without_kick_is_rayleigh():
+    sigma, level = 50e-6, 30e-6
+    rayleigh = np.log(-np.expm1(-level ** 2 / (2 * sigma ** 2)))
+    assert model.log_seed_below(np.log(level), 0.0, sigma) == pytest.approx(rayleigh, rel=1e-9)
+    assert model.log_seed_below(np.log(level), 1e-12, sigma) == pytest.approx(rayleigh, rel=1e-3)
+
+
+def test_seed_chance_with_kick_known_answers():
+    # near the kick, against the noncentral chi-square of two degrees of freedom
+    sigma, kick = 50e-6, 150e-6
+    for level in (60e-6, 140e-6, 250e-6):
+        expected = ncx2.logcdf((level / sigma) ** 2, 2, (kick / sigma) ** 2)
+        assert model.log_seed_below(np.log(level), kick, sigma) == pytest.approx(expected,
+                                                                                  abs=1e-3)
+
+    # far under a kick of 60 sigma, exp(-K^2 / 2 sigma^2) of the Rayleigh chance
+    kick, level = 3e-3, 1e-12
+    expected = -(kick / sigma) ** 2 / 2 + np.log(level ** 2 / (2 * sigma ** 2))
+    assert model.log_seed_below(np.log(level), kick, sigma) == pytest.approx(expected, rel=1e-6)
+    assert model.log_seed_below(np.log(10.0), kick, sigma) == pytest.approx(0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        model.log_seed_below(np.log(level), -kick, sigma)
+    with pytest.raises(MeasureError):
+        model.log_seed_below(float("nan"), kick, sigma)
+
+
+def test_burst_seeds_centre_on_the_kick():
+    p = parameters(kick=2e-3)
+    sigma = model.seed_sigma(p.ratio, p.temperature_c)
+    draws = model.burst_seeds(p, 20000, np.random.default_rng(3))
+    assert np.mean(draws) == pytest.approx(2e-3, rel=0.01)
+    assert np.std(draws) == pytest.approx(sigma, rel=0.05)
+    assert model.seed_median(p) == pytest.approx(np.median(draws), rel=0.01)
+    assert model.seed_median(parameters()) == pytest.approx(sigma * np.sqrt(2 * np.log(2)))
+
+
+def test_kick_shortens_the_duty_error():
+    # a kick of 100 sigma leaves a spread of about tau_g / 100 in the rising delay
+    p = parameters()
+    sigma = model.seed_sigma(p.ratio, p.temperature_c)
+    kicked = parameters(kick=100 * sigma)
+    seeds = model.burst_seeds(kicked, 2000, np.random.default_rng(4))
+    spread = np.ptp(model.rise_delay(kicked, seeds))
+    assert spread < 0.1 * p.tau_g
+    free = model.burst_seeds(p, 2000, np.random.default_rng(4))
+    assert np.ptp(model.rise_delay(p, free)) > 2 * p.tau_g
