@@ -97,11 +97,15 @@ meas tran ap_an max va from=40n to=55n
 let carrier_mv = carrier * 1000
 let ap_an_mv = ap_an * 1000
 
-* growth constant from 1 mV to 10 mV at sp-sn
+* growth constant from 10 mV to 30 mV at sp-sn
+* Below 10 mV the kick is still passing from the primary to the secondary, so the growth
+* is read above it and under a tenth of the carrier.
 meas tran t_1mv when vs_abs=1m cross=1 from=5n
 meas tran t_10mv when vs_abs=10m cross=1 from=5n
-let tau_g_ns = (t_10mv - t_1mv) / ln(10) / 1e-9
+meas tran t_30mv when vs_abs=30m cross=1 from=5n
+let tau_g_ns = (t_30mv - t_10mv) / ln(3) / 1e-9
 let start_ns = (t_1mv - 5.05n) / 1e-9
+let build_ns = (t_10mv - 5.05n) / 1e-9
 
 * start-up, key edge to 90% at ap-an
 let ap_an_90 = 0.9 * ap_an
@@ -124,7 +128,7 @@ meas tran power_hs avg p_hs from=100n to=200n
 let osc_mw = power_ls * 1000
 let pre_mw = power_hs * 1000
 
-print carrier_ghz carrier_mv ap_an_mv tau_g_ns start_ns rise_ns rise2_ns decay_ns decay2_ns osc_mw pre_mw
+print carrier_ghz carrier_mv ap_an_mv tau_g_ns start_ns build_ns rise_ns rise2_ns decay_ns decay2_ns osc_mw pre_mw
 * the run folder is the working directory
 wrdata rf_block.txt vs va v(key)
 .endc

@@ -30,9 +30,11 @@ XMquenchp lp key ln vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.32
 XMquenchn ln key lp vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * start-up kick
-* Each rising key edge steps kickp up and kickn down through a 1 um MIM (2.8 fF, the kit's
-* smallest) on each tank node, about 5e-15 C differential, 80 times the primary's kT/C charge,
-* with a fixed sign. Two inverters put the step on lp about as the quench lets go.
+* A rising key edge steps kickn down and kickp up, each through a 1 um MIM (2.8 fF, the kit's
+* smallest) onto the tank, so every burst starts from about 5e-15 C of differential charge of
+* one sign, 80 times the primary's kT/C charge.
+* The steps land 50 and 90 ps after the middle of the key edge at tt, as the quench lets go.
+* The steps back at the falling edge land in the quench and do not slow the decay.
 XMkick1 kickn key vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMkick2 kickn key vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMkick3 kickp kickn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

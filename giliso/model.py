@@ -70,6 +70,14 @@ def seed_phasor(primary_charges, secondary_charges, ratio, temperature_c):
     return complex(ratio * projection[0], ratio * projection[1])
 
 
+def primary_charges(phasor, ratio, temperature_c):
+    """The two quadrature kicks on the primary alone that leave `phasor` at sp-sn, as drawn at
+    SEED_KELVIN: seed_phasor turned round."""
+    scale = np.sqrt((temperature_c + 273.15) / SEED_KELVIN)
+    charge = complex(phasor) * (PRIMARY_F + ratio ** 2 * SECONDARY_F) / (ratio * scale)
+    return np.array([charge.real, charge.imag])
+
+
 def seed_amplitude(primary_charges, secondary_charges, ratio, temperature_c, kick=0j):
     """Carrier peak at sp-sn that one burst starts from: its kT/C kicks plus the designed kick.
 

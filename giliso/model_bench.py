@@ -27,9 +27,11 @@ RX_RAMP_S = (170e-9, 320e-9, 470e-9)
 RX_RAMP_TOP_V = 40e-3
 RX_START_FRACTION = 1e-4
 
-# chain run: a 100 ns and a 50 ns burst
+# chain run: a 100 ns and a 50 ns burst, the second with four fifths of the kick taken away
+# so that its growth from a small seed is compared too
 CHAIN_RISES_S = (30e-9, 230e-9)
 CHAIN_WIDTHS_S = (100e-9, 50e-9)
+CHAIN_CANCEL = 0.8
 
 # fixed draws of the model's own runs and of its duty streams
 RUN_SEED = 2029
@@ -63,10 +65,14 @@ def osc_stimulus():
     return "\n".join(lines) + "\n", (primary[2:], secondary[2:])
 
 
-def chain_stimulus(generator):
-    """Data and seeds of the chain run, and each burst's two kicks on each tank."""
+def chain_stimulus(generator, counter):
+    """Data and seeds of the chain run, and each burst's two kicks on each tank.
+
+    `counter` is a pair of primary charges added to the second burst's kT/C draw.
+    """
     times, senses = pulse_times(CHAIN_RISES_S, CHAIN_WIDTHS_S)
     kicks, primary, secondary = seeds(np.array(CHAIN_RISES_S), generator)
+    primary[2:4] += counter
     lines = [f"Vdata drive 0 pwl({data_pwl(times, senses)})"]
     lines += seed_sources(kicks, primary, secondary)
     bursts = [(primary[2 * index:2 * index + 2], secondary[2 * index:2 * index + 2])
@@ -255,14 +261,15 @@ def parameters(run):
 
 def compare(run, p, kick):
     """Each chain burst's delays, from the transistors and from the model with the same seeds."""
-    stimulus, bursts = chain_stimulus(run.generator)
+    counter = model.primary_charges(-CHAIN_CANCEL * kick, p.ratio, run.temperature_c)
+    stimulus, bursts = chain_stimulus(run.generator, counter)
     tplh, tphl = chain_delays(run.simulate("model_chain", stimulus), run.vdd, run.vdd_hs)
     seeds_sp = np.array([model.seed_amplitude(*burst, p.ratio, run.temperature_c, kick)
                          for burst in bursts])
     model_plh = model.rise_delay(p, seeds_sp)
     model_phl = model.fall_delay(p, model.peak_reached(p, seeds_sp, np.array(CHAIN_WIDTHS_S)))
     for index in range(len(bursts)):
-        print(f"burst {index + 1}: tPLH {tplh[index] * 1e9:.2f} ns against "
+        print(f"burst {index + 1}: seed {seeds_sp[index] * 1e3:.3f} mV, tPLH {tplh[index] * 1e9:.2f} ns against "
               f"{model_plh[index] * 1e9:.2f} ns, tPHL {tphl[index] * 1e9:.2f} ns against "
               f"{model_phl[index] * 1e9:.2f} ns", file=sys.stderr)
     return (tplh, tphl), (model_plh, model_phl)

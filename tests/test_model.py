@@ -177,6 +177,17 @@ def test_kick_adds_to_the_seed_as_a_phasor():
     assert model.seed_amplitude([-charge, 0], [0, 0], 0.8, ROOM_C, kick) == pytest.approx(9 * abs(first))
 
 
+def test_primary_charges_leave_the_phasor_asked_for():
+    phasor = 2e-3 * np.exp(1j * np.radians(-150))
+    for temperature in (-40, ROOM_C, 125):
+        charges = model.primary_charges(phasor, 0.8, temperature)
+        assert model.seed_phasor(charges, [0, 0], 0.8, temperature) == pytest.approx(phasor)
+
+    # 1 mV in the first quadrature at 300.15 K is a known charge on the primary
+    charges = model.primary_charges(1e-3, 0.8, ROOM_C)
+    assert charges == pytest.approx([1e-3 * (PRIMARY_F + 0.64 * SECONDARY_F) / 0.8, 0])
+
+
 def test_kick_phasor_from_two_known_bursts():
     # two bursts grow in one mode, the kick 3 mV at 40 degrees and the known seed 1 mV at 0
     carrier, tau = 2.8e9, 0.4e-9

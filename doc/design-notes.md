@@ -197,3 +197,70 @@ window too long by `start` (0.27 ns at tt) and too short at ss_cold, where `star
 The window is now the delay limit less the whole rising delay at the trip, with a test of its
 known answer. The `model` bench at ss_cold moved from 13.03 to 13.17 decades, and the full run
 of cb7a030 gives 13.2 to 69.9 decades over the corners.
+
+## The growth from kT/C set the rising delay and its jitter
+
+Every burst grew from the tanks' kT/C state alone, so the build-up to the receiver's rising trip
+took 2.42 ns at tt and 3.50 ns at ss_cold at the median seed (`model`), and a small
+seed added more (tPLH 17.4 ns at ss_cold in `link`). `tx_osc` now kicks the tank at every rising
+key edge. An inverter on `key` steps `kickn` down and a second one steps `kickp` up, each through
+a 1 um MIM (2.8 fF, the kit's smallest) onto `ln` and `lp`, which is a differential charge of about
+5e-15 C with a fixed sign, 80 times the primary's kT/C charge. `kickn` falls 50 ps and `kickp`
+87 ps after the midpoint of `key` at tt, once `key` has passed three quarters of its swing, near
+where the quench pfets turn off (a copy of `rf_block` at tt that saves both nodes, schematic).
+
+The kick's seed at sp-sn is 5.17 mV at tt and 2.04 mV at ss_cold, 117 and 52 times the sigma of
+the kT/C part (`model`). The build-up is now 0.61 ns at tt and 0.88 ns at ss_cold at the median
+seed and 0.89 ns at ss_cold at the smallest seed of the `link` pattern (`model`). `link` gives
+tPLH 7.58 ns at tt (was 10.18 ns) and 13.06 ns at ss_cold (was 17.38 ns) on the extracted core.
+The carrier loses 0.5 % of its amplitude or less and 0.05 % of its frequency at all four corners
+(`rf_block`, schematic).
+
+## The falling key edge seemed to slow the decay
+
+With the kick, the quenched decay to 3 mV at sp-sn looked up to 0.17 ns slower in a copy of
+`rf_block` at tt. Each key fall also steps the kick nodes back, so the return kick was suspected.
+It is not the cause. Holding the kick drivers' input high through the fall moved the decay by
+under 3 ps at four fall instants a quarter period apart. The decay depends on the carrier's phase
+at the key fall, which the kick now fixes, and it spans 1.19 to 1.52 ns to 10 mV over those four
+instants without the kick and 1.24 to 1.44 ns with it. Slow return edges (pull-ups and
+pull-downs at L = 2 and 4 um) were tried and dropped. `rf_block` gives a decay of 1.20, 1.06,
+1.12 and 1.56 ns at tt, ss_hot, ss_cold and ff_cold (was 1.16 to 1.23, 1.06 to 1.11, 1.08 to
+1.13 and 1.52 to 1.55 ns over its two bursts). The worst tPHL of `link` is 10.21 ns at tt
+(was 10.18 ns) and 15.43 ns at ss_cold, as before.
+
+## The model could not read the growth from a tenfold seed
+
+The model read tau_g from the lead of a second burst seeded ten times harder than the first.
+With the kick in every burst a tenfold kT/C draw no longer scales the seed, and the first `model`
+run at tt stopped because the kicked burst passed 10 mV within the first nanosecond. The
+oscillator run now keys a burst with no kT/C seed, which the kick alone starts, and a burst with
+a known 2e-15 C kick on the primary added. While both are small the pair is linear, so their
+difference is the burst of the known seed alone, and the ratio of their components at the
+carrier scales the known seed's phasor into the kick's. Each chain burst's seed is then the
+phasor sum of that kick and the burst's kT/C draw.
+
+At ss_cold the ratio drifted from 1.94 to 2.05 across the first window, because the pair
+compresses from about a twentieth of its 223 mV carrier there. The window now ends at a tenth of
+the carrier, and the two halves of the window must agree to 10 % in size and 0.3 rad in phase.
+
+## The kick hid the model's planted growth fault
+
+With every seed near the kick, the growth term tau_g ln(Vth/Vseed) is small. The planted fault
+that turns its log upside down then moved the chain's rising delays by only 0.8 ns at tt and
+1.8 ns at ss_cold, under the 2 ns of `model_delay`, so the row no longer caught it. The chain
+run's second burst now has four fifths of the kick taken away by a counter-seed, so it starts
+from 1.02 mV at tt and 0.43 mV at ss_cold. It checks the growth law where the kick does not hide
+it, and the chain and the model agree to 0.11 ns at tt and 0.01 ns at ss_cold on that burst
+(`model`). The planted fault then misses that burst by 3.4 ns at ss_cold, worked out from the
+same run.
+
+## The kick turned the pulse-width distortion round
+
+Before the kick the build-up (2.4 to 3.5 ns with its jitter) offset the detector's slow release
+(1.40 ns at tt, 2.00 ns at ss_cold) and the quenched decay. Now the fall is the longer edge, and
+`link` gives a PWD of 2.63 ns at tt and 2.40 ns at ss_cold (was 1.09 and 2.00 ns), with tPHL the
+worst delay at both corners. The `model` budget puts tx_osc at -0.64 ns and rx_det at -1.26 ns of
+PWD at tt. Taking the growth back would bring the jitter back with it, so the kick is kept. The
+PWD is met (limit 6 ns), and it can be centred by the detector's release or by a matched delay
+of the rising key edge, which costs no worst delay while tPHL is the longer edge.
