@@ -1,12 +1,12 @@
 * model_osc: transmitter start-up and quench into the receiver
-.param seed_scale=1 skew_pct=0 slew_v=0 slew_t0=10 slew_ns=20
+.param skew_pct=0 slew_v=0 slew_t0=10 slew_ns=20
 
 * supply each side on its own ground
 Vls vdd_ls 0 {vdd}
 Vhs vdd_hs vss_hs {vdd_hs}
 Vgnd vss_hs 0 0
 
-* key two bursts, the second seeded ten times harder with the same draws
+* key two bursts with no kT/C seed, so the kick alone starts each
 * The stimulus is written into the run folder by the model bench.
 .include model_osc_stimulus.inc
 .include benches/channel.inc

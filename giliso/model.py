@@ -285,43 +285,27 @@ def fit_growth(times, heights, lower, upper, after, before):
     return 1.0 / slope
 
 
-def kick_phasor(time, alone, calibrated, calibration, carrier_hz, tau_g, window):
-    """The designed kick's phasor at sp-sn, from two bursts that differ by a known seed.
+def mode_phasor(time, primary, secondary, ratio, carrier_hz, tau_g, reference, window):
+    """Phasor at sp-sn, in the seeds' quadratures at `reference`, of the growing mode of a burst.
 
-    `alone` is a burst started by the kick alone and `calibrated` the same burst with a known
-    seed of phasor `calibration` added, both on one time axis from their key edges. While the
-    carrier is small the pair is linear, so their difference is the burst of the known seed
-    alone. Over `window` each burst is fitted as exp(t / tau_g) (a cos wt + b sin wt), and
-    a + jb goes as the burst's phasor, so the ratio of the fits scales the known phasor. The
-    ratio is read on each half of the window too, and must agree to 10 % in size and 0.3 rad in
-    phase, else the bursts were not linear there or the known seed had not settled into the
-    growing mode.
+    The mode is taken out of lp-ln and sp-sn with the tanks' capacitances as weights, which
+    leaves out the other mode of the pair, and fitted over `window` as
+    exp((t - t0) / tau_g) (a cos w(t - t0) + b sin w(t - t0)) with t0 = `reference`, so a + jb
+    is the phasor that a seed at t0 would need to start the same burst.
     """
-    time, alone, calibrated = (np.asarray(a, dtype=float) for a in (time, alone, calibrated))
-    if not (time.shape == alone.shape == calibrated.shape) or abs(calibration) == 0:
-        raise MeasureError("the kick needs two bursts on one time axis and a known seed")
-    start, end = window
-    middle = (start + end) / 2
-
-    def ratio(t_from, t_to):
-        keep = (time >= t_from) & (time < t_to)
-        if np.count_nonzero(keep) < 8:
-            raise MeasureError("too few points in the kick's window")
-        t = time[keep]
-        growth = np.exp((t - t_from) / tau_g)
-        basis = np.column_stack([growth * np.cos(2 * np.pi * carrier_hz * t),
-                                 growth * np.sin(2 * np.pi * carrier_hz * t)])
-        fits = np.linalg.lstsq(basis, np.column_stack([alone[keep], calibrated[keep] - alone[keep]]),
-                               rcond=None)[0]
-        kick, known = complex(*fits[:, 0]), complex(*fits[:, 1])
-        if abs(known) == 0:
-            raise MeasureError("the calibrated burst does not differ from the kick alone")
-        return kick / known
-
-    whole, first, second = ratio(start, end), ratio(start, middle), ratio(middle, end)
-    drift = second / first
-    if abs(abs(drift) - 1) > 0.1 or abs(np.angle(drift)) > 0.3:
-        raise MeasureError(f"the kick's ratio to the known seed moves from {abs(first):.3g} at "
-                           f"{np.angle(first):.2f} rad to {abs(second):.3g} at "
-                           f"{np.angle(second):.2f} rad over the window, so the bursts do not add")
-    return complex(whole * calibration)
+    time, primary, secondary = (np.asarray(a, dtype=float) for a in (time, primary, secondary))
+    if not (time.shape == primary.shape == secondary.shape):
+        raise MeasureError("the mode needs both tanks on one time axis")
+    keep = (time >= window[0]) & (time < window[1])
+    if np.count_nonzero(keep) < 8 or window[1] - window[0] < 0.25 / carrier_hz:
+        raise MeasureError("the growing mode's window is shorter than a quarter period")
+    mode = ratio * (PRIMARY_F * primary + ratio * SECONDARY_F * secondary) / (
+        PRIMARY_F + ratio ** 2 * SECONDARY_F)
+    since = time[keep] - reference
+    growth = np.exp(since / tau_g)
+    basis = np.column_stack([growth * np.cos(2 * np.pi * carrier_hz * since),
+                             growth * np.sin(2 * np.pi * carrier_hz * since)])
+    fit, residual = np.linalg.lstsq(basis, mode[keep], rcond=None)[:2]
+    if residual.size and residual[0] > 0.05 * np.sum(mode[keep] ** 2):
+        raise MeasureError("the burst does not grow as one mode over the window")
+    return complex(*fit)

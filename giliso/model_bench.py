@@ -8,15 +8,14 @@ import numpy as np
 from giliso import model, noise, spice
 from giliso.measure import (MeasureError, SENS_LAG_S, carrier_frequency, crossings, delays,
                             first_edge, load)
-from giliso.stimulus import (CARRIER_HZ, EDGE_S, KEY_LAG_S, RANDOM_SEED, data_pwl, edges, prbs4,
+from giliso.stimulus import (EDGE_S, KEY_LAG_S, RANDOM_SEED, data_pwl, edges, prbs4,
                              seed_sources, seeds)
 
-# oscillator run: two 40 ns bursts, the first from the kick alone, the second with a known seed
+# oscillator run: two 40 ns bursts from the kick alone
 OSC_RISES_S = (20e-9, 110e-9)
 OSC_WIDTH_S = 40e-9
-CALIBRATION_C = 2e-15
-SETTLE_S = 0.3e-9
-ADDING_FRACTION = 0.1
+KICK_LANDED_S = 0.15e-9
+MODE_FRACTION = 0.1
 GROWTH_FRACTION = 0.25
 
 # receiver run: idle, one burst, then a slow ramp up and down
@@ -50,19 +49,9 @@ def pulse_times(rises, widths):
 
 
 def osc_stimulus():
-    """Data and seeds of the oscillator run, and the second burst's known seed on each tank.
-
-    The first burst has no kT/C seed, so the designed kick alone starts it. The second adds
-    CALIBRATION_C on the primary at the key edge, in the benches' first quadrature.
-    """
+    """Data of the oscillator run. No burst has a kT/C seed, so the designed kick alone starts it."""
     times, senses = pulse_times(OSC_RISES_S, [OSC_WIDTH_S] * 2)
-    key_edges = np.array(OSC_RISES_S) + EDGE_S / 2 + KEY_LAG_S
-    kick_times = np.sort(np.concatenate([key_edges, key_edges + 0.25 / CARRIER_HZ]))
-    primary = np.array([0.0, 0.0, CALIBRATION_C, 0.0])
-    secondary = np.zeros(4)
-    lines = [f"Vdata drive 0 pwl({data_pwl(times, senses)})"]
-    lines += seed_sources(kick_times, primary, secondary)
-    return "\n".join(lines) + "\n", (primary[2:], secondary[2:])
+    return f"Vdata drive 0 pwl({data_pwl(times, senses)})\n"
 
 
 def chain_stimulus(generator, counter):
@@ -104,7 +93,7 @@ def pattern_bursts():
             for index in range(0, len(primary), 2)]
 
 
-def osc_parameters(path, vdd, calibration, temperature_c):
+def osc_parameters(path, vdd):
     """Key delays, growth, amplitude, decay and the kick of the transmitter into the pair."""
     waves = load(path, ["in", "key", "primary", "secondary"])
     time = waves["time"]
@@ -126,25 +115,26 @@ def osc_parameters(path, vdd, calibration, temperature_c):
                  carrier_hz=carrier_frequency(time[steady], waves["secondary"][steady]),
                  peaks=(peaks_t, peaks))
 
-    # align the second burst on the first by the data edges, one sample grid for both
-    step = time[1] - time[0]
-    shift = int(round((OSC_RISES_S[1] - OSC_RISES_S[0]) / step))
-    if not np.allclose(np.diff(time), step, rtol=1e-6, atol=1e-15) or shift >= len(time):
-        raise MeasureError("the oscillator run is not on an even time grid")
-    alone = waves["secondary"][:-shift]
-    calibrated = waves["secondary"][shift:]
-
-    # growth of the kick alone, and the kick from both bursts while they are small enough to
-    # add, both once the known seed has settled into the growing mode
-    settled = OSC_RISES_S[0] + EDGE_S / 2 + KEY_LAG_S + SETTLE_S
-    found["tau_g"] = model.fit_growth(peaks_t, peaks, 0, GROWTH_FRACTION * amplitude, settled,
+    # growth, then the kick as the seed it stands for at the benches' seed instant, once it has
+    # landed and while the mode is small
+    # Both bursts must give one kick, since each starts from the state the last one left.
+    landed = t_key[0] + KICK_LANDED_S
+    found["tau_g"] = model.fit_growth(peaks_t, peaks, 0, GROWTH_FRACTION * amplitude, landed,
                                       t_in[1])
-    end = min(model.level_time(*model.peak_envelope(time[:-shift], burst),
-                               ADDING_FRACTION * amplitude, 1, settled, t_in[1])
-              for burst in (alone, calibrated))
-    known = model.seed_phasor(*calibration, found["ratio"], temperature_c)
-    found["kick"] = model.kick_phasor(time[:-shift], alone, calibrated, known, found["carrier_hz"],
-                                      found["tau_g"], (settled, end))
+    kicks = []
+    for index, rise in enumerate(OSC_RISES_S):
+        reference = rise + EDGE_S / 2 + KEY_LAG_S
+        begin = max(reference, t_key[2 * index] + KICK_LANDED_S)
+        end = model.level_time(peaks_t, peaks, MODE_FRACTION * amplitude, 1, begin,
+                               t_in[2 * index + 1])
+        kicks.append(model.mode_phasor(time, waves["primary"], waves["secondary"], found["ratio"],
+                                       found["carrier_hz"], found["tau_g"], reference,
+                                       (begin, end)))
+    change = kicks[1] / kicks[0]
+    if abs(abs(change) - 1) > 0.05 or abs(np.angle(change)) > 0.1:
+        raise MeasureError(f"the kick reads {abs(kicks[0]) * 1e3:.3g} and "
+                           f"{abs(kicks[1]) * 1e3:.3g} mV on the two bursts")
+    found["kick"] = kicks[0]
     found["tau_d"] = model.fit_decay(peaks_t, peaks, amplitude / 2, amplitude / 50, t_key[1])
     return found
 
@@ -235,9 +225,7 @@ class Run:
 
 def parameters(run):
     """The model's parameters from the transmitter and receiver runs."""
-    stimulus, calibration = osc_stimulus()
-    osc = osc_parameters(run.simulate("model_osc", stimulus), run.vdd, calibration,
-                         run.temperature_c)
+    osc = osc_parameters(run.simulate("model_osc", osc_stimulus()), run.vdd)
     print(f"oscillator: tau_g {osc['tau_g'] * 1e9:.3f} ns, tau_d {osc['tau_d'] * 1e9:.3f} ns, "
           f"{osc['amplitude'] * 1e3:.0f} mV at sp-sn, ratio {osc['ratio']:.3f}, kick "
           f"{abs(osc['kick']) * 1e3:.3f} mV at {np.degrees(np.angle(osc['kick'])):.0f} degrees",

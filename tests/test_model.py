@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from giliso import model
+from giliso import model, model_bench
 from giliso.measure import MeasureError
 from scipy.stats import ncx2
 
@@ -188,41 +188,47 @@ def test_primary_charges_leave_the_phasor_asked_for():
     assert charges == pytest.approx([1e-3 * (PRIMARY_F + 0.64 * SECONDARY_F) / 0.8, 0])
 
 
-def test_kick_phasor_from_two_known_bursts():
-    # two bursts grow in one mode, the kick 3 mV at 40 degrees and the known seed 1 mV at 0
-    carrier, tau = 2.8e9, 0.4e-9
-    time = np.arange(0, 6e-9, 2e-12)
-    growth = np.exp(time / tau)
+def two_mode_burst(time, phasor, reference, tau_g, ratio=0.8, carrier=2.8e9):
+    """lp-ln and sp-sn of a growing mode of `phasor` at `reference`, plus a decaying other mode.
 
-    def burst(phasor):
-        return growth * np.real(np.conj(phasor) * np.exp(2j * np.pi * carrier * time))
+    The other mode has sp-sn at -Cp / (ratio Cs) of lp-ln, as it must to be orthogonal in the
+    tanks' capacitances, and starts at twice the growing mode.
+    """
+    since = time - reference
+    grow = np.exp(since / tau_g) * np.real(np.conj(phasor) * np.exp(2j * np.pi * carrier * since))
+    other = 2 * abs(phasor) * np.exp(-since / 0.2e-9) * np.cos(2 * np.pi * 3.8e9 * since)
+    primary = grow / ratio + other
+    secondary = grow + other * (-PRIMARY_F / (ratio * SECONDARY_F))
+    return primary, secondary
 
+
+def test_mode_phasor_known_answer():
+    time = np.arange(20e-9, 23e-9, 5e-12)
     kick = 3e-3 * np.exp(1j * np.radians(40))
-    known = 1e-3
-    alone, calibrated = burst(kick), burst(kick + known)
-    found = model.kick_phasor(time, alone, calibrated, known, carrier, tau, (1e-9, 3e-9))
+    primary, secondary = two_mode_burst(time, kick, 21e-9, 0.4e-9)
+    found = model.mode_phasor(time, primary, secondary, 0.8, 2.8e9, 0.4e-9, 21e-9,
+                              (21.1e-9, 22e-9))
     assert abs(found) == pytest.approx(3e-3, rel=0.01)
     assert np.degrees(np.angle(found)) == pytest.approx(40, abs=1)
 
-    # the known seed's own phase carries over, so a kick in the opposite sense reads 180 off
-    flipped = model.kick_phasor(time, burst(-kick), burst(-kick + known), known, carrier, tau,
-                                (1e-9, 3e-9))
-    assert np.degrees(np.angle(flipped)) == pytest.approx(-140, abs=1)
+    # a seed instant a quarter period later reads the same burst 90 degrees behind
+    later = model.mode_phasor(time, primary, secondary, 0.8, 2.8e9, 0.4e-9, 21e-9 + 0.25 / 2.8e9,
+                              (21.1e-9, 22e-9))
+    assert abs(later) == pytest.approx(3e-3 * np.exp(0.25 / 2.8e9 / 0.4e-9), rel=0.01)
+    assert np.degrees(np.angle(later)) == pytest.approx(40 - 90, abs=1)
 
 
-def test_kick_phasor_rejects_bursts_that_do_not_add():
-    carrier = 2.8e9
-    time = np.arange(0, 6e-9, 2e-12)
-    alone = np.exp(time / 0.4e-9) * np.cos(2 * np.pi * carrier * time)
+def test_mode_phasor_rejects_a_short_window_or_a_burst_of_no_mode():
+    time = np.arange(20e-9, 23e-9, 5e-12)
+    primary, secondary = two_mode_burst(time, 3e-3, 21e-9, 0.4e-9)
     with pytest.raises(MeasureError):
-        model.kick_phasor(time, alone, alone, 1e-3, carrier, 0.4e-9, (1e-9, 3e-9))
-
-    # a calibrated burst that grows faster is not the same mode plus a known seed
-    faster = np.exp(time / 0.2e-9) * np.cos(2 * np.pi * carrier * time)
+        model.mode_phasor(time, primary, secondary, 0.8, 2.8e9, 0.4e-9, 21e-9, (21.1e-9, 21.12e-9))
     with pytest.raises(MeasureError):
-        model.kick_phasor(time, alone, alone + faster * 1e-3, 1e-3, carrier, 0.4e-9, (1e-9, 3e-9))
+        model.mode_phasor(time, primary, secondary[:-1], 0.8, 2.8e9, 0.4e-9, 21e-9,
+                          (21.1e-9, 22e-9))
+    noise = np.random.default_rng(5).normal(0, 1e-3, len(time))
     with pytest.raises(MeasureError):
-        model.kick_phasor(time, alone, alone[:-1], 1e-3, carrier, 0.4e-9, (1e-9, 3e-9))
+        model.mode_phasor(time, noise, noise, 0.8, 2.8e9, 0.4e-9, 21e-9, (21.1e-9, 22e-9))
 
 
 def test_growth_constant_known_answer():
@@ -281,3 +287,50 @@ def test_kick_shortens_the_duty_error():
     assert spread < 0.1 * p.tau_g
     free = model.burst_seeds(p, 2000, np.random.default_rng(4))
     assert np.ptp(model.rise_delay(p, free)) > 2 * p.tau_g
+
+
+# the oscillator run as the model bench reads it
+
+def oscillator_run(path, kicks, tau_g=0.4e-9, tau_d=0.3e-9, amplitude=0.4, ratio=0.8):
+    """A model_osc file of two bursts that grow in one mode from the given kicks, with each
+    envelope limited sharply at the amplitude and quenched after the key falls."""
+    carrier = 2.8e9
+    time = np.arange(0, 200e-9, 10e-12)
+    data = np.zeros_like(time)
+    key = np.zeros_like(time)
+    secondary = np.zeros_like(time)
+    for rise, phasor in zip(model_bench.OSC_RISES_S, kicks):
+        fall = rise + model_bench.OSC_WIDTH_S
+        data += np.clip((time - rise) / 1e-9, 0, 1) - np.clip((time - fall) / 1e-9, 0, 1)
+        key += (np.clip((time - rise - 0.3e-9) / 0.1e-9, 0, 1)
+                - np.clip((time - fall - 0.3e-9) / 0.1e-9, 0, 1))
+        seeded = rise + 1e-9
+        linear = abs(phasor) * np.exp(np.clip((time - seeded) / tau_g, -60, 60))
+        size = linear / (1 + (linear / amplitude) ** 8) ** (1 / 8)
+        size *= np.exp(-np.clip(time - fall - 0.4e-9, 0, None) / tau_d)
+        burst = (time > rise) & (time < rise + 90e-9)
+        turn = np.conj(phasor) * np.exp(2j * np.pi * carrier * (time - seeded))
+        secondary += np.where(burst, size * np.real(turn) / abs(phasor), 0.0)
+    columns = [data * 1.8, key * 1.8, secondary / ratio, secondary]
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+def test_oscillator_run_gives_the_kick_known_answer(tmp_path):
+    kick = 3e-3 * np.exp(1j * np.radians(40))
+    oscillator_run(tmp_path / "model_osc.txt", (kick, kick))
+    osc = model_bench.osc_parameters(tmp_path / "model_osc.txt", 1.8)
+    assert abs(osc["kick"]) == pytest.approx(3e-3, rel=0.03)
+    assert np.degrees(np.angle(osc["kick"])) == pytest.approx(40, abs=3)
+    assert osc["tau_g"] == pytest.approx(0.4e-9, rel=0.05)
+    assert osc["amplitude"] == pytest.approx(0.4, rel=0.02)
+    assert osc["ratio"] == pytest.approx(0.8, rel=0.01)
+
+
+def test_oscillator_run_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.osc_parameters(tmp_path / "absent.txt", 1.8)
+
+    # a second burst kicked half as hard is not the same kick
+    oscillator_run(tmp_path / "model_osc.txt", (3e-3, 1.5e-3))
+    with pytest.raises(MeasureError):
+        model_bench.osc_parameters(tmp_path / "model_osc.txt", 1.8)

@@ -201,18 +201,19 @@ of cb7a030 gives 13.2 to 69.9 decades over the corners.
 ## The growth from kT/C set the rising delay and its jitter
 
 Every burst grew from the tanks' kT/C state alone, so the build-up to the receiver's rising trip
-took 2.42 ns at tt and 3.50 ns at ss_cold at the median seed (`model`), and a small
-seed added more (tPLH 17.4 ns at ss_cold in `link`). `tx_osc` now kicks the tank at every rising
+took 2.42 ns at tt and 3.50 ns at ss_cold at the median seed (`model`), and a small seed added
+more (tPLH 17.4 ns at ss_cold in `link`). `tx_osc` now kicks the tank at every rising
 key edge. An inverter on `key` steps `kickn` down and a second one steps `kickp` up, each through
 a 1 um MIM (2.8 fF, the kit's smallest) onto `ln` and `lp`, which is a differential charge of about
 5e-15 C with a fixed sign, 80 times the primary's kT/C charge. `kickn` falls 50 ps and `kickp`
 87 ps after the midpoint of `key` at tt, once `key` has passed three quarters of its swing, near
 where the quench pfets turn off (a copy of `rf_block` at tt that saves both nodes, schematic).
 
-The kick's seed at sp-sn is 5.17 mV at tt and 2.04 mV at ss_cold, 117 and 52 times the sigma of
-the kT/C part (`model`). The build-up is now 0.61 ns at tt and 0.88 ns at ss_cold at the median
-seed and 0.89 ns at ss_cold at the smallest seed of the `link` pattern (`model`). `link` gives
-tPLH 7.58 ns at tt (was 10.18 ns) and 13.06 ns at ss_cold (was 17.38 ns) on the extracted core.
+The kick stands for a seed at sp-sn of 4.62, 1.89, 1.81 and 18.4 mV at tt, ss_hot, ss_cold and
+ff_cold, 104, 37, 46 and 471 times the sigma of the kT/C part (`model`). The build-up is now
+0.61 ns at tt and 0.88 ns at ss_cold at the median seed, and 0.88 ns at ss_cold at the smallest
+seed of the `link` pattern (`model`). `link` gives tPLH 7.58 ns at tt (was 10.18 ns) and
+13.06 ns at ss_cold (was 17.38 ns) on the extracted core.
 The carrier loses 0.5 % of its amplitude or less and 0.05 % of its frequency at all four corners
 (`rf_block`, schematic).
 
@@ -233,34 +234,46 @@ pull-downs at L = 2 and 4 um) were tried and dropped. `rf_block` gives a decay o
 
 The model read tau_g from the lead of a second burst seeded ten times harder than the first.
 With the kick in every burst a tenfold kT/C draw no longer scales the seed, and the first `model`
-run at tt stopped because the kicked burst passed 10 mV within the first nanosecond. The
-oscillator run now keys a burst with no kT/C seed, which the kick alone starts, and a burst with
-a known 2e-15 C kick on the primary added. While both are small the pair is linear, so their
-difference is the burst of the known seed alone, and the ratio of their components at the
-carrier scales the known seed's phasor into the kick's. Each chain burst's seed is then the
-phasor sum of that kick and the burst's kT/C draw.
+run at tt stopped because the kicked burst passed 10 mV within the first nanosecond.
 
-At ss_cold the ratio drifted from 1.94 to 2.05 across the first window, because the pair
-compresses from about a twentieth of its 223 mV carrier there. The window now ends at a tenth of
-the carrier, and the two halves of the window must agree to 10 % in size and 0.3 rad in phase.
+The next version keyed one burst with no kT/C seed and one with a known 2e-15 C seed added, and
+read the kick from the ratio of the two bursts while the pair stays linear. At ss_cold it first
+failed its own check, since the ratio drifted from 1.94 to 2.05 as the pair began to compress at
+about a twentieth of its 223 mV carrier. With a shorter window it agreed with the chain to
+0.11 ns at tt and 0.01 ns at ss_cold, but at ff_cold the kicked burst reaches a tenth of the
+carrier 0.55 ns after the key edge. The known seed lands at the benches' seed instant, 0.31 ns
+after the key edge there, and had not settled into the growing mode by then, so there was no
+window to read it in (`model` at ff_cold).
+
+The oscillator run now keys two bursts with no kT/C seed. The growing mode is taken out of lp-ln
+and sp-sn with the tanks' capacitances as weights, which leaves out the pair's other mode, and
+fitted as a growing carrier from the benches' seed instant. That gives the kick as the seed it
+stands for at that instant, and both bursts must give the same kick to 5 % and 0.1 rad. Each
+chain burst's seed is the phasor sum of the kick and the burst's kT/C draw, and `model_delay` is
+0.19, 0.08, 0.07 and 0.35 ns at tt, ss_hot, ss_cold and ff_cold.
 
 ## The kick hid the model's planted growth fault
 
 With every seed near the kick, the growth term tau_g ln(Vth/Vseed) is small. The planted fault
-that turns its log upside down then moved the chain's rising delays by only 0.8 ns at tt and
-1.8 ns at ss_cold, under the 2 ns of `model_delay`, so the row no longer caught it. The chain
-run's second burst now has four fifths of the kick taken away by a counter-seed, so it starts
-from 1.02 mV at tt and 0.43 mV at ss_cold. It checks the growth law where the kick does not hide
-it, and the chain and the model agree to 0.11 ns at tt and 0.01 ns at ss_cold on that burst
-(`model`). The planted fault then misses that burst by 3.4 ns at ss_cold, worked out from the
-same run.
+that turns its log upside down then moves the model's rising delays by only 0.7 ns at tt and
+1.5 ns at ss_cold, under the 2 ns of `model_delay`, so the row no longer caught it. The chain
+run's second burst now has four fifths of the kick taken away by a counter-seed on the primary,
+so that the growth law is compared where the kick does not hide it. That burst starts from
+0.88, 0.42 and 0.39 mV at tt, ss_hot and ss_cold, and the chain and the model agree on it to
+0.19, 0.04 and 0.05 ns (`model`). Worked out from the same runs, the planted fault misses it by
+1.4 ns at tt, 3.4 ns at ss_hot and 2.6 ns at ss_cold, so the row fails at the two slow corners.
+The faults check itself was not run. At ff_cold the counter-seed does not move the chain's
+rising edge at all (6.32 ns on both bursts), because the kicked burst crosses the rising trip
+about 0.1 ns after the benches' seed instant, and the model's 0.35 ns error there comes from that
+burst.
 
 ## The kick turned the pulse-width distortion round
 
 Before the kick the build-up (2.4 to 3.5 ns with its jitter) offset the detector's slow release
 (1.40 ns at tt, 2.00 ns at ss_cold) and the quenched decay. Now the fall is the longer edge, and
 `link` gives a PWD of 2.63 ns at tt and 2.40 ns at ss_cold (was 1.09 and 2.00 ns), with tPHL the
-worst delay at both corners. The `model` budget puts tx_osc at -0.64 ns and rx_det at -1.26 ns of
-PWD at tt. Taking the growth back would bring the jitter back with it, so the kick is kept. The
-PWD is met (limit 6 ns), and it can be centred by the detector's release or by a matched delay
-of the rising key edge, which costs no worst delay while tPHL is the longer edge.
+worst delay at both corners. The `model` budget puts tx_osc at -0.64 ns and rx_det at -1.20 ns of
+PWD at tt, and -0.46 and -1.78 ns at ss_cold. Taking the growth back would bring the jitter
+back with it, so the kick is kept. The PWD is met (limit 6 ns), and it can be centred by the
+detector's release or by a matched delay of the rising key edge, which costs no worst delay while
+tPHL is the longer edge.
