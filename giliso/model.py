@@ -81,7 +81,7 @@ def primary_charges(phasor, ratio, temperature_c):
 def seed_amplitude(primary_charges, secondary_charges, ratio, temperature_c, kick=0j):
     """Carrier peak at sp-sn that one burst starts from: its kT/C kicks plus the designed kick.
 
-    `kick` is the designed kick's phasor at sp-sn, as kick_phasor reads it from the block run.
+    `kick` is the designed kick's phasor at sp-sn, as mode_phasor reads it from the block run.
     """
     return abs(seed_phasor(primary_charges, secondary_charges, ratio, temperature_c) + kick)
 
@@ -275,7 +275,7 @@ def fit_decay(times, heights, upper, lower, after):
 
 
 def fit_growth(times, heights, lower, upper, after, before):
-    """Time constant of the exponential growth from `lower` to `upper`, by a line through log heights."""
+    """Time constant of the growth from `lower` to `upper`, by a line through log heights."""
     keep = (times > after) & (times < before) & (heights >= lower) & (heights <= upper)
     if np.count_nonzero(keep) < 3:
         raise MeasureError("fewer than three carrier peaks in the growth")

@@ -49,7 +49,7 @@ def pulse_times(rises, widths):
 
 
 def osc_stimulus():
-    """Data of the oscillator run. No burst has a kT/C seed, so the designed kick alone starts it."""
+    """Data of the oscillator run. No burst has a kT/C seed, so the kick alone starts each."""
     times, senses = pulse_times(OSC_RISES_S, [OSC_WIDTH_S] * 2)
     return f"Vdata drive 0 pwl({data_pwl(times, senses)})\n"
 
@@ -239,7 +239,8 @@ def parameters(run):
     start, stop = osc_times(osc, rx["trip_rise"], rx["trip_fall"])
     p = model.Parameters(
         key_rise=osc["key_rise"], key_fall=osc["key_fall"], start=start, tau_g=osc["tau_g"],
-        kick=abs(osc["kick"]), amplitude=osc["amplitude"], ratio=osc["ratio"], stop=stop, tau_d=osc["tau_d"],
+        kick=abs(osc["kick"]), amplitude=osc["amplitude"], ratio=osc["ratio"], stop=stop,
+        tau_d=osc["tau_d"],
         trip_rise=rx["trip_rise"], trip_fall=rx["trip_fall"],
         pre_rise=rx["pre_rise"], pre_fall=rx["pre_fall"], det_rise=rx["det_rise"],
         det_fall=rx["det_fall"], cmp_rise=rx["cmp_rise"], cmp_fall=rx["cmp_fall"],
@@ -257,8 +258,9 @@ def compare(run, p, kick):
     model_plh = model.rise_delay(p, seeds_sp)
     model_phl = model.fall_delay(p, model.peak_reached(p, seeds_sp, np.array(CHAIN_WIDTHS_S)))
     for index in range(len(bursts)):
-        print(f"burst {index + 1}: seed {seeds_sp[index] * 1e3:.3f} mV, tPLH {tplh[index] * 1e9:.2f} ns against "
-              f"{model_plh[index] * 1e9:.2f} ns, tPHL {tphl[index] * 1e9:.2f} ns against "
+        print(f"burst {index + 1}: seed {seeds_sp[index] * 1e3:.3f} mV, "
+              f"tPLH {tplh[index] * 1e9:.2f} ns against {model_plh[index] * 1e9:.2f} ns, "
+              f"tPHL {tphl[index] * 1e9:.2f} ns against "
               f"{model_phl[index] * 1e9:.2f} ns", file=sys.stderr)
     return (tplh, tphl), (model_plh, model_phl)
 

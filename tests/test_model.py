@@ -171,10 +171,11 @@ def test_kick_adds_to_the_seed_as_a_phasor():
 
     # a kick in phase with the first quadrature adds, one in the second adds in quadrature
     kick = 10 * first
-    assert model.seed_amplitude([charge, 0], [0, 0], 0.8, ROOM_C, kick) == pytest.approx(11 * abs(first))
+    unit = abs(first)
+    assert model.seed_amplitude([charge, 0], [0, 0], 0.8, ROOM_C, kick) == pytest.approx(11 * unit)
     assert model.seed_amplitude([0, charge], [0, 0], 0.8, ROOM_C, kick) == pytest.approx(
-        np.sqrt(101) * abs(first))
-    assert model.seed_amplitude([-charge, 0], [0, 0], 0.8, ROOM_C, kick) == pytest.approx(9 * abs(first))
+        np.sqrt(101) * unit)
+    assert model.seed_amplitude([-charge, 0], [0, 0], 0.8, ROOM_C, kick) == pytest.approx(9 * unit)
 
 
 def test_primary_charges_leave_the_phasor_asked_for():
@@ -277,7 +278,7 @@ def test_burst_seeds_centre_on_the_kick():
     assert model.seed_median(parameters()) == pytest.approx(sigma * np.sqrt(2 * np.log(2)))
 
 
-def test_kick_shortens_the_duty_error():
+def test_kick_shrinks_the_start_up_jitter():
     # a kick of 100 sigma leaves a spread of about tau_g / 100 in the rising delay
     p = parameters()
     sigma = model.seed_sigma(p.ratio, p.temperature_c)
