@@ -2,6 +2,8 @@
 from dataclasses import dataclass, fields
 
 import numpy as np
+from scipy.special import i0e, logsumexp
+from scipy.stats import rice
 
 from giliso.measure import MeasureError
 from giliso.stimulus import BOLTZMANN, PRIMARY_F, SECONDARY_F, SEED_KELVIN
@@ -15,12 +17,14 @@ DELAY_LIMIT_S = 25e-9
 class Parameters:
     """Block figures at one corner, in volts and seconds.
 
-    Trips and amplitudes are carrier peaks at sp-sn unless named for ap-an or env-ref.
+    Trips and amplitudes are carrier peaks at sp-sn unless named for ap-an or env-ref. `kick`
+    is the seed that the designed start-up kick alone leaves in the growing mode.
     """
     key_rise: float
     key_fall: float
     start: float
     tau_g: float
+    kick: float
     amplitude: float
     ratio: float
     stop: float
@@ -43,16 +47,19 @@ class Parameters:
         for name in ("tau_g", "tau_d", "amplitude", "trip_rise", "trip_fall"):
             if getattr(self, name) <= 0:
                 raise MeasureError(f"model parameter {name} must be positive")
+        if self.kick < 0:
+            raise MeasureError("model parameter kick must not be negative")
 
 
 # start-up seed
 
-def seed_amplitude(primary_charges, secondary_charges, ratio, temperature_c):
-    """Carrier peak at sp-sn that the two quadrature kicks of one burst leave in the growing mode.
+def seed_phasor(primary_charges, secondary_charges, ratio, temperature_c):
+    """Phasor at sp-sn that the two quadrature kicks of one burst leave in the growing mode.
 
     The kicks are charges drawn at SEED_KELVIN and scaled to the run's temperature, as the
     benches do. A mode with sp-sn at `ratio` times lp-ln takes (qp + ratio qs) / (Cp + ratio^2 Cs)
-    of each kick at lp-ln; the two kicks a quarter period apart add in quadrature.
+    of each kick at lp-ln. The first kick is the real part and the one a quarter period later
+    the imaginary part, so the burst's carrier goes as the real part of conj(phasor) exp(j w t).
     """
     scale = np.sqrt((temperature_c + 273.15) / SEED_KELVIN)
     primary = np.asarray(primary_charges, dtype=float) * scale
@@ -60,13 +67,59 @@ def seed_amplitude(primary_charges, secondary_charges, ratio, temperature_c):
     if primary.shape != (2,) or secondary.shape != (2,):
         raise MeasureError("a burst's seed is two kicks on each tank")
     projection = (primary + ratio * secondary) / (PRIMARY_F + ratio ** 2 * SECONDARY_F)
-    return abs(ratio) * float(np.hypot(*projection))
+    return complex(ratio * projection[0], ratio * projection[1])
+
+
+def primary_charges(phasor, ratio, temperature_c):
+    """The two quadrature kicks on the primary alone that leave `phasor` at sp-sn, as drawn at
+    SEED_KELVIN: seed_phasor turned round."""
+    scale = np.sqrt((temperature_c + 273.15) / SEED_KELVIN)
+    charge = complex(phasor) * (PRIMARY_F + ratio ** 2 * SECONDARY_F) / (ratio * scale)
+    return np.array([charge.real, charge.imag])
+
+
+def seed_amplitude(primary_charges, secondary_charges, ratio, temperature_c, kick=0j):
+    """Carrier peak at sp-sn that one burst starts from: its kT/C kicks plus the designed kick.
+
+    `kick` is the designed kick's phasor at sp-sn, as mode_phasor reads it from the block run.
+    """
+    return abs(seed_phasor(primary_charges, secondary_charges, ratio, temperature_c) + kick)
 
 
 def seed_sigma(ratio, temperature_c):
-    """Per-quadrature sigma at sp-sn of the Rayleigh seed amplitude, from the tanks' kT/C."""
+    """Per-quadrature sigma at sp-sn of the seed's kT/C part, from the tanks' kT/C."""
     kelvin = temperature_c + 273.15
     return abs(ratio) * np.sqrt(BOLTZMANN * kelvin / (PRIMARY_F + ratio ** 2 * SECONDARY_F))
+
+
+def log_seed_below(log_level, kick, sigma):
+    """Natural log of the chance that a burst's seed is under exp(log_level).
+
+    The seed is |kick + n| with n complex Gaussian of `sigma` a quadrature, so its amplitude is
+    Rice distributed. With no kick this is log(1 - exp(-y)), y = level^2 / (2 sigma^2). With a
+    kick the Rice density is integrated in logs, since the chance is far below what a double
+    holds as a number.
+    """
+    if not (np.isfinite(log_level) and np.isfinite(kick) and kick >= 0 and sigma > 0):
+        raise MeasureError(f"seed chance of level e^{log_level}, kick {kick}, sigma {sigma}")
+    log_y = 2 * (log_level - np.log(sigma)) - np.log(2)
+    if kick == 0:
+        if log_y < -30:
+            return float(log_y)
+        return float(np.log(-np.expm1(-np.exp(min(log_y, 700.0)))))
+    level = np.exp(log_level)
+
+    # sample the density finely near zero, under the level, and across the kick's peak
+    steps = np.geomspace(1e-12, 1.0, 1500)
+    radii = np.concatenate([level * steps, level * (1 - steps),
+                            np.linspace(kick - 12 * sigma, kick + 12 * sigma, 1500)])
+    radii = np.unique(radii[(radii > 0) & (radii <= level)])
+    log_density = (np.log(radii / sigma ** 2) + np.log(i0e(radii * kick / sigma ** 2))
+                   - (radii - kick) ** 2 / (2 * sigma ** 2))
+
+    # add the trapezoids in logs
+    pairs = np.logaddexp(log_density[1:], log_density[:-1]) - np.log(2)
+    return float(min(logsumexp(pairs + np.log(np.diff(radii))), 0.0))
 
 
 # edge delays
@@ -124,9 +177,17 @@ def duty_errors(p, seeds, duties_pct=DUTIES_PCT, period=PERIOD_S):
             for pct in duties_pct}
 
 
-def rayleigh_seeds(p, count, generator):
-    """Seed amplitudes at sp-sn of `count` bursts, Rayleigh from the tanks' kT/C."""
-    return generator.rayleigh(seed_sigma(p.ratio, p.temperature_c), count)
+def burst_seeds(p, count, generator):
+    """Seed amplitudes at sp-sn of `count` bursts: the kick plus a kT/C draw, Rice distributed."""
+    sigma = seed_sigma(p.ratio, p.temperature_c)
+    draws = generator.normal(0.0, sigma, (count, 2))
+    return np.hypot(p.kick + draws[:, 0], draws[:, 1])
+
+
+def seed_median(p):
+    """Median seed amplitude at sp-sn, the kick with its kT/C jitter."""
+    sigma = seed_sigma(p.ratio, p.temperature_c)
+    return float(rice.median(p.kick / sigma, scale=sigma))
 
 
 def start_window(p):
@@ -211,3 +272,40 @@ def fit_decay(times, heights, upper, lower, after):
     if slope >= 0:
         raise MeasureError("the carrier does not decay")
     return -1.0 / slope
+
+
+def fit_growth(times, heights, lower, upper, after, before):
+    """Time constant of the growth from `lower` to `upper`, by a line through log heights."""
+    keep = (times > after) & (times < before) & (heights >= lower) & (heights <= upper)
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError("fewer than three carrier peaks in the growth")
+    slope = np.polyfit(times[keep], np.log(heights[keep]), 1)[0]
+    if slope <= 0:
+        raise MeasureError("the carrier does not grow")
+    return 1.0 / slope
+
+
+def mode_phasor(time, primary, secondary, ratio, carrier_hz, tau_g, reference, window):
+    """Phasor at sp-sn, in the seeds' quadratures at `reference`, of the growing mode of a burst.
+
+    The mode is taken out of lp-ln and sp-sn with the tanks' capacitances as weights, which
+    leaves out the other mode of the pair, and fitted over `window` as
+    exp((t - t0) / tau_g) (a cos w(t - t0) + b sin w(t - t0)) with t0 = `reference`, so a + jb
+    is the phasor that a seed at t0 would need to start the same burst.
+    """
+    time, primary, secondary = (np.asarray(a, dtype=float) for a in (time, primary, secondary))
+    if not (time.shape == primary.shape == secondary.shape):
+        raise MeasureError("the mode needs both tanks on one time axis")
+    keep = (time >= window[0]) & (time < window[1])
+    if np.count_nonzero(keep) < 8 or window[1] - window[0] < 0.25 / carrier_hz:
+        raise MeasureError("the growing mode's window is shorter than a quarter period")
+    mode = ratio * (PRIMARY_F * primary + ratio * SECONDARY_F * secondary) / (
+        PRIMARY_F + ratio ** 2 * SECONDARY_F)
+    since = time[keep] - reference
+    growth = np.exp(since / tau_g)
+    basis = np.column_stack([growth * np.cos(2 * np.pi * carrier_hz * since),
+                             growth * np.sin(2 * np.pi * carrier_hz * since)])
+    fit, residual = np.linalg.lstsq(basis, mode[keep], rcond=None)[:2]
+    if residual.size and residual[0] > 0.05 * np.sum(mode[keep] ** 2):
+        raise MeasureError("the burst does not grow as one mode over the window")
+    return complex(*fit)

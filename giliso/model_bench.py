@@ -8,13 +8,15 @@ import numpy as np
 from giliso import model, noise, spice
 from giliso.measure import (MeasureError, SENS_LAG_S, carrier_frequency, crossings, delays,
                             first_edge, load)
-from giliso.stimulus import EDGE_S, KEY_LAG_S, data_pwl, seed_sources, seeds
+from giliso.stimulus import (EDGE_S, KEY_LAG_S, RANDOM_SEED, data_pwl, edges, prbs4,
+                             seed_sources, seeds)
 
-# oscillator run: two 40 ns bursts, the second seeded ten times harder
+# oscillator run: two 40 ns bursts from the kick alone
 OSC_RISES_S = (20e-9, 110e-9)
 OSC_WIDTH_S = 40e-9
-OSC_SEED_GAIN = 10.0
-GROWTH_LEVEL_V = 10e-3
+KICK_LANDED_S = 0.15e-9
+MODE_FRACTION = 0.1
+GROWTH_FRACTION = 0.25
 
 # receiver run: idle, one burst, then a slow ramp up and down
 RX_IDLE_S = (30e-9, 50e-9)
@@ -24,9 +26,11 @@ RX_RAMP_S = (170e-9, 320e-9, 470e-9)
 RX_RAMP_TOP_V = 40e-3
 RX_START_FRACTION = 1e-4
 
-# chain run: a 100 ns and a 50 ns burst
+# chain run: a 100 ns and a 50 ns burst, the second with four fifths of the kick taken away
+# so that its growth from a small seed is compared too
 CHAIN_RISES_S = (30e-9, 230e-9)
 CHAIN_WIDTHS_S = (100e-9, 50e-9)
+CHAIN_CANCEL = 0.8
 
 # fixed draws of the model's own runs and of its duty streams
 RUN_SEED = 2029
@@ -44,24 +48,20 @@ def pulse_times(rises, widths):
     return np.array(times), np.array(senses)
 
 
-def osc_stimulus(generator):
-    """Data and seeds of the oscillator run; the second burst repeats the first's draws tenfold."""
+def osc_stimulus():
+    """Data of the oscillator run. No burst has a kT/C seed, so the kick alone starts each."""
     times, senses = pulse_times(OSC_RISES_S, [OSC_WIDTH_S] * 2)
-    kicks, primary, secondary = seeds(np.array(OSC_RISES_S[:1]), generator)
-    quarter = kicks[1] - kicks[0]
-    second = OSC_RISES_S[1] + EDGE_S / 2 + KEY_LAG_S
-    kick_times = np.append(kicks, [second, second + quarter])
-    primary = np.append(primary, OSC_SEED_GAIN * primary)
-    secondary = np.append(secondary, OSC_SEED_GAIN * secondary)
-    lines = [f"Vdata drive 0 pwl({data_pwl(times, senses)})"]
-    lines += seed_sources(kick_times, primary, secondary)
-    return "\n".join(lines) + "\n", (primary[:2], secondary[:2])
+    return f"Vdata drive 0 pwl({data_pwl(times, senses)})\n"
 
 
-def chain_stimulus(generator):
-    """Data and seeds of the chain run, and each burst's two kicks on each tank."""
+def chain_stimulus(generator, counter):
+    """Data and seeds of the chain run, and each burst's two kicks on each tank.
+
+    `counter` is a pair of primary charges added to the second burst's kT/C draw.
+    """
     times, senses = pulse_times(CHAIN_RISES_S, CHAIN_WIDTHS_S)
     kicks, primary, secondary = seeds(np.array(CHAIN_RISES_S), generator)
+    primary[2:4] += counter
     lines = [f"Vdata drive 0 pwl({data_pwl(times, senses)})"]
     lines += seed_sources(kicks, primary, secondary)
     bursts = [(primary[2 * index:2 * index + 2], secondary[2 * index:2 * index + 2])
@@ -85,8 +85,16 @@ def rx_shape(amplitude, tau_g, tau_d):
     return " ".join(f"{t * 1e12:.1f}p {v:.6e}" for t, v in points)
 
 
-def osc_parameters(path, vdd, p_seed, temperature_c):
-    """Key delays, growth, amplitude and decay of the transmitter into the pair."""
+def pattern_bursts():
+    """Each burst's kT/C kicks on each tank in the link bench's pattern."""
+    times, senses = edges(prbs4())
+    _, primary, secondary = seeds(times[senses > 0], np.random.default_rng(RANDOM_SEED))
+    return [(primary[index:index + 2], secondary[index:index + 2])
+            for index in range(0, len(primary), 2)]
+
+
+def osc_parameters(path, vdd):
+    """Key delays, growth, amplitude, decay and the kick of the transmitter into the pair."""
     waves = load(path, ["in", "key", "primary", "secondary"])
     time = waves["time"]
     t_in, d_in = crossings(time, waves["in"], vdd / 2)
@@ -107,12 +115,27 @@ def osc_parameters(path, vdd, p_seed, temperature_c):
                  carrier_hz=carrier_frequency(time[steady], waves["secondary"][steady]),
                  peaks=(peaks_t, peaks))
 
-    # growth constant from the tenfold seed's lead at one level
-    first = model.level_time(peaks_t, peaks, GROWTH_LEVEL_V, 1, t_in[0], t_in[1])
-    second = model.level_time(peaks_t, peaks, GROWTH_LEVEL_V, 1, t_in[2], t_in[3])
-    found["tau_g"] = ((first - t_in[0]) - (second - t_in[2])) / np.log(OSC_SEED_GAIN)
+    # growth, then the kick as the seed it stands for at the benches' seed instant, once it has
+    # landed and while the mode is small
+    # Both bursts must give one kick, since each starts from the state the last one left.
+    landed = t_key[0] + KICK_LANDED_S
+    found["tau_g"] = model.fit_growth(peaks_t, peaks, 0, GROWTH_FRACTION * amplitude, landed,
+                                      t_in[1])
+    kicks = []
+    for index, rise in enumerate(OSC_RISES_S):
+        reference = rise + EDGE_S / 2 + KEY_LAG_S
+        begin = max(reference, t_key[2 * index] + KICK_LANDED_S)
+        end = model.level_time(peaks_t, peaks, MODE_FRACTION * amplitude, 1, begin,
+                               t_in[2 * index + 1])
+        kicks.append(model.mode_phasor(time, waves["primary"], waves["secondary"], found["ratio"],
+                                       found["carrier_hz"], found["tau_g"], reference,
+                                       (begin, end)))
+    change = kicks[1] / kicks[0]
+    if abs(abs(change) - 1) > 0.05 or abs(np.angle(change)) > 0.1:
+        raise MeasureError(f"the kick reads {abs(kicks[0]) * 1e3:.3g} and "
+                           f"{abs(kicks[1]) * 1e3:.3g} mV on the two bursts")
+    found["kick"] = kicks[0]
     found["tau_d"] = model.fit_decay(peaks_t, peaks, amplitude / 2, amplitude / 50, t_key[1])
-    found["seed"] = model.seed_amplitude(*p_seed, found["ratio"], temperature_c)
     return found
 
 
@@ -121,7 +144,7 @@ def osc_times(osc, trip_rise, trip_fall):
     peaks_t, peaks = osc["peaks"]
     t_in, t_key = osc["in_edges"], osc["key_edges"]
     crossing = model.level_time(peaks_t, peaks, trip_rise, 1, t_in[0], t_in[1])
-    start = crossing - t_key[0] - osc["tau_g"] * np.log(trip_rise / osc["seed"])
+    start = crossing - t_key[0] - osc["tau_g"] * np.log(trip_rise / abs(osc["kick"]))
     release = model.level_time(peaks_t, peaks, trip_fall, -1, t_key[1], t_in[2])
     stop = release - t_key[1] - osc["tau_d"] * np.log(osc["amplitude"] / trip_fall)
     return float(start), float(stop)
@@ -202,10 +225,11 @@ class Run:
 
 def parameters(run):
     """The model's parameters from the transmitter and receiver runs."""
-    stimulus, p_seed = osc_stimulus(run.generator)
-    osc = osc_parameters(run.simulate("model_osc", stimulus), run.vdd, p_seed, run.temperature_c)
+    osc = osc_parameters(run.simulate("model_osc", osc_stimulus()), run.vdd)
     print(f"oscillator: tau_g {osc['tau_g'] * 1e9:.3f} ns, tau_d {osc['tau_d'] * 1e9:.3f} ns, "
-          f"{osc['amplitude'] * 1e3:.0f} mV at sp-sn, ratio {osc['ratio']:.3f}", file=sys.stderr)
+          f"{osc['amplitude'] * 1e3:.0f} mV at sp-sn, ratio {osc['ratio']:.3f}, kick "
+          f"{abs(osc['kick']) * 1e3:.3f} mV at {np.degrees(np.angle(osc['kick'])):.0f} degrees",
+          file=sys.stderr)
 
     # receiver on a burst of the same shape
     shape = rx_shape(osc["amplitude"], osc["tau_g"], osc["tau_d"])
@@ -215,7 +239,8 @@ def parameters(run):
     start, stop = osc_times(osc, rx["trip_rise"], rx["trip_fall"])
     p = model.Parameters(
         key_rise=osc["key_rise"], key_fall=osc["key_fall"], start=start, tau_g=osc["tau_g"],
-        amplitude=osc["amplitude"], ratio=osc["ratio"], stop=stop, tau_d=osc["tau_d"],
+        kick=abs(osc["kick"]), amplitude=osc["amplitude"], ratio=osc["ratio"], stop=stop,
+        tau_d=osc["tau_d"],
         trip_rise=rx["trip_rise"], trip_fall=rx["trip_fall"],
         pre_rise=rx["pre_rise"], pre_fall=rx["pre_fall"], det_rise=rx["det_rise"],
         det_fall=rx["det_fall"], cmp_rise=rx["cmp_rise"], cmp_fall=rx["cmp_fall"],
@@ -223,17 +248,19 @@ def parameters(run):
     return p, osc, rx
 
 
-def compare(run, p):
+def compare(run, p, kick):
     """Each chain burst's delays, from the transistors and from the model with the same seeds."""
-    stimulus, bursts = chain_stimulus(run.generator)
+    counter = model.primary_charges(-CHAIN_CANCEL * kick, p.ratio, run.temperature_c)
+    stimulus, bursts = chain_stimulus(run.generator, counter)
     tplh, tphl = chain_delays(run.simulate("model_chain", stimulus), run.vdd, run.vdd_hs)
-    seeds_sp = np.array([model.seed_amplitude(*burst, p.ratio, run.temperature_c)
+    seeds_sp = np.array([model.seed_amplitude(*burst, p.ratio, run.temperature_c, kick)
                          for burst in bursts])
     model_plh = model.rise_delay(p, seeds_sp)
     model_phl = model.fall_delay(p, model.peak_reached(p, seeds_sp, np.array(CHAIN_WIDTHS_S)))
     for index in range(len(bursts)):
-        print(f"burst {index + 1}: tPLH {tplh[index] * 1e9:.2f} ns against "
-              f"{model_plh[index] * 1e9:.2f} ns, tPHL {tphl[index] * 1e9:.2f} ns against "
+        print(f"burst {index + 1}: seed {seeds_sp[index] * 1e3:.3f} mV, "
+              f"tPLH {tplh[index] * 1e9:.2f} ns against {model_plh[index] * 1e9:.2f} ns, "
+              f"tPHL {tphl[index] * 1e9:.2f} ns against "
               f"{model_phl[index] * 1e9:.2f} ns", file=sys.stderr)
     return (tplh, tphl), (model_plh, model_phl)
 
@@ -241,7 +268,7 @@ def compare(run, p):
 def main():
     run = Run()
     p, osc, rx = parameters(run)
-    (tplh, tphl), (model_plh, model_phl) = compare(run, p)
+    (tplh, tphl), (model_plh, model_phl) = compare(run, p, osc["kick"])
     error = max(np.max(np.abs(model_plh - tplh)), np.max(np.abs(model_phl - tphl)))
     print_figure("delay_err_ns", error * 1e9)
 
@@ -257,16 +284,16 @@ def main():
         fall_trip_ap=rx["trip_fall_ap"], rise_step_cmp=rx["spread_rise"] - rx["spread_idle"],
         fall_step_cmp=rx["spread_on"] - rx["spread_fall"], sigma_seed=sigma,
         growth_time=p.tau_g, available_time=model.start_window(p), rise_trip_in=p.trip_rise,
-        bit_time=BIT_S)
+        kick_seed=p.kick, bit_time=BIT_S)
     print("ber_decades is an estimate: its noise is from .noise at the receiver's idle "
           "operating point", file=sys.stderr)
     print_figure("ber_decades", -log10_ber)
-    duty = model.duty_errors(p, model.rayleigh_seeds(p, DUTY_BURSTS,
-                                                     np.random.default_rng(DUTY_SEED)))
+    duty = model.duty_errors(p, model.burst_seeds(p, DUTY_BURSTS,
+                                                  np.random.default_rng(DUTY_SEED)))
     print_figure("duty_err_pts", max(duty.values()))
 
     # details for the datasheet
-    seed_median = sigma * np.sqrt(2 * np.log(2))
+    seed_median = model.seed_median(p)
     table = model.budget_table(p, seed_median, run.corner)
     (run.folder / "model_budget.txt").write_text(table + "\n")
     print(table, file=sys.stderr)
@@ -284,6 +311,13 @@ def main():
     for name, (rise, fall) in model.budget(p, seed_median).items():
         print_figure(f"{name}_rise_ns", rise * 1e9)
         print_figure(f"{name}_fall_ns", fall * 1e9)
+    # the kick against kT/C, and the growth at the link pattern's smallest seed
+    seed_worst = min(model.seed_amplitude(*burst, p.ratio, run.temperature_c, osc["kick"])
+                     for burst in pattern_bursts())
+    print_figure("kick_mv", p.kick * 1e3)
+    print_figure("kick_sigmas", p.kick / sigma)
+    print_figure("build_median_ns", model.build_time(p, seed_median) * 1e9)
+    print_figure("build_worst_ns", model.build_time(p, seed_worst) * 1e9)
     for name in ("tau_g", "tau_d", "start", "stop"):
         print_figure(f"{name}_ns", getattr(p, name) * 1e9)
     for name in ("amplitude", "trip_rise", "trip_fall"):
