@@ -87,11 +87,13 @@ def draw():
             offset = level + width / 2
             level += width + PITCH
             y = low - offset if side == "bottom" else high + offset
+            # A supply pin is as wide as its current needs, and so is its stub.
             xs = []
             for pin in stubs:
                 x = pin.x
-                core.vline("met2", x, pin.y, y, WIRE)
-                core.via("met2", "met3", x, y)
+                stub = max(WIRE, pin.x1 - pin.x0)
+                core.vline("met2", x, pin.y, y, stub)
+                core.via("met2", "met3", x, y, stub, 0.5)
                 xs.append(x)
             core.hline("met3", min(xs) - 0.5, max(xs) + 0.5, y, width)
             tracks.setdefault(net, []).append((y, min(xs) - 0.5, max(xs) + 0.5))
