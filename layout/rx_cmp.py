@@ -3,12 +3,12 @@
 from pathlib import Path
 
 import devices as dv
-from devices import LINE, RING, TRACK, Pin
+from devices import LINE, RING, TRACK
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["env", "ref", "rdy", "out", "nb", "vdd", "vss"]
 
-# device sizes, as drawn; a device split into equal halves gives the size of one half
+# device sizes as drawn, one half's size where a device is split into equal halves
 DEVICES = {
     # bias mirror
     "Mbn": ("nfet_01v8", 4, 1, 1),
@@ -95,11 +95,6 @@ def make(name):
     return dv.mosfet(kind, *size)
 
 
-def lower(pin):
-    """The pin of a device's mirror image about the axis."""
-    return Pin(pin.layer, pin.x0, -pin.y1, pin.x1, -pin.y0)
-
-
 def draw():
     leaf = dv.Leaf("rx_cmp")
     d = {name: make(name) for name in DEVICES}
@@ -184,7 +179,7 @@ def draw():
     leaf.via("met1", "met2", x_feed, y_band, TAIL_WIRE, 0.5, both=True)
     leaf.vline("met2", x_feed, y_band - 0.25, y_drain + 0.25, TAIL_WIRE, both=True)
 
-    # place the loads Rl1 above and Rl2 below, y1 and y2 at the axis and vss at the ring
+    # place the loads as mirror images, Rl1 above and Rl2 below, y1 and y2 at the axis
     span = d["Rl"].height
     leaf.ring("p", x_l, -span, x_l + d["Rl"].width, span)
     rl = leaf.put(d["Rl"], x_l, 0, both=True)
@@ -193,7 +188,8 @@ def draw():
     leaf.via("met1", "met3", r0.x, r0.y, both=True)
     leaf.vline("met3", r0.x, r0.y, y1_track + TRACK / 2, TRACK, both=True)
 
-    # stack Mh1 and Mo above the axis, Mh2 and Mh below, in a vdd well
+    # stack the trip currents about the axis in a vdd well, Mh1 and Mh2 as mirror images
+    # Mo sits above Mh1 and Mh below Mh2, both at L 1 um, so each side of the pair carries one source.
     mh1 = leaf.put(d["Mh1"], x_h, 0, both=True)
     mo = leaf.put(d["Mo"], x_h, d["Mh1"].height, flip=True)
     mh = leaf.put(d["Mh"], x_h, -d["Mh1"].height - d["Mh"].height)
