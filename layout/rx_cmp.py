@@ -55,8 +55,9 @@ DEVICES = {
     "Mop": ("pfet_01v8", 4, 0.15, 1),
 }
 
-# The filter resistors' rings are sized for bodies a quarter longer than drawn.
-FILTER_ROOM = 1.25
+# The filter resistors' rings hold a body up to a quarter over the schematic's 41 um. Each body hangs
+# from its top head, so only the fdrv end moves when its length does.
+FILTER_LONGEST = 51.25
 
 # Wires of the 480 and 360 uA tails and of the supplies are sized for 0.65 mA/um on met1 and met2
 # and 1.5 mA/um on met3 and met4. The kit's SkyWater SKY130 Process Design Rules (periphery rules,
@@ -75,7 +76,6 @@ X_LEFT = 3.2        # left edge of the tail rings, clear of the input pins and t
 GATE_IN = 7.0       # env above, ref below
 FEEDBACK = 3.1      # out above, nd below
 ZB = -4.2
-FO = 13.0
 BIAS_RAIL = 27.5    # pbias, above and below
 VDD_RAIL = 28.5     # on met4, above and below
 VSS_BUS = -21.5
@@ -98,7 +98,7 @@ def make(name):
 def draw():
     leaf = dv.Leaf("rx_cmp")
     d = {name: make(name) for name in DEVICES}
-    grown = dv.resistor(DEVICES["Rf"][1], DEVICES["Rf"][2] * FILTER_ROOM)
+    grown = dv.resistor(DEVICES["Rf"][1], FILTER_LONGEST)
     half, dummy, tail = d["Mi"], d["dummy"], d["Mt"]
 
     # set the columns from left to right
@@ -118,6 +118,18 @@ def draw():
     x7 = x_nb + 0.41 + RING
     half_height = grown.height / 2 + RING
     top, bottom = half_height, -half_height
+
+    # set the filter's rows: the MIMs under the vdd rail, the comparing pair, then the inverters
+    res, cap = d["Rf"], d["Cf"]
+    unit, unit_p = d["Mf"], d["Mfp"]
+    y_cap = VDD_RAIL - RAIL / 2 - cap.height
+    y_pp = dv.grid(y_cap - RING - unit_p.height)
+    y_pair = y_pp - 2 * RING - unit.height
+    y_ft = y_pair - d["Mft"].height
+    y_ip = -6.0
+    y_in = y_ip - 2 * RING - d["Man"].height
+    y_fm = dv.grid(y_pair + unit.height + 0.25)
+    y_fo = y_fm + 0.8
 
     # ring the input pair in a well of its own, tied to tail
     leaf.ring("n", x_q, -row, x_q + quad_width, row)
@@ -357,8 +369,8 @@ def draw():
     # invert fo into det
     x_g = gates(mgp, mgn)
     x_det = drains(mgp, mgn)
-    leaf.vline("met2", x_g, mgp["g"].y, FO, LINE)
-    leaf.via("met2", "met3", x_g, FO)
+    leaf.vline("met2", x_g, mgp["g"].y, y_fo, LINE)
+    leaf.via("met2", "met3", x_g, y_fo)
 
     # gate det with settled into nd
     x_n1 = gates(mp1, mn1)
@@ -427,25 +439,17 @@ def draw():
     leaf.vline("met1", cd["c1"].x, y_ear, row_a, 0.5)
 
     # set the filter's columns: Rfa, Cfa over the pair, Cfb, Rfb, mirrored about x_c
-    res, cap = d["Rf"], d["Cf"]
     x_ra = x7 + logic_width + 2 * RING
     x_mid = x_ra + res.width + RING
     x_c = x_mid + cap.width
     x_rb = x_c + cap.width + RING
     right = x_rb + res.width + RING
-    unit, unit_p = d["Mf"], d["Mfp"]
-    y_cap = VDD_RAIL - RAIL / 2 - cap.height
-    y_pp = dv.grid(y_cap - RING - unit_p.height)
-    y_pair = y_pp - 2 * RING - unit.height
-    y_ft = y_pair - d["Mft"].height
-    y_ip = -6.0
-    y_in = y_ip - 2 * RING - d["Man"].height
 
     # ring each filter resistor with substrate taps, with room for a body a quarter longer
     for x in (x_ra, x_rb):
         leaf.ring("p", x, -grown.height / 2, x + res.width, grown.height / 2)
-    rfa = leaf.put(res, x_ra, -res.height / 2)
-    rfb = leaf.put(res, x_rb, -res.height / 2, mirror=True)
+    rfa = leaf.put(res, x_ra, grown.height / 2 - res.height)
+    rfb = leaf.put(res, x_rb, grown.height / 2 - res.height, mirror=True)
 
     # place Cfa and Cfb as mirror images, ears toward the resistor rings
     cfa = leaf.put(cap, x_mid, y_cap)
@@ -507,9 +511,10 @@ def draw():
     y_fa, y_fb = y_pp + unit_p.height - 0.58, y_cap - 0.52
     for resistor, capacitor, y in ((rfa, cfa, y_fa), (rfb, cfb, y_fb)):
         r1, c0 = resistor["r1"], capacitor["c0"]
-        leaf.via("met1", "met4", r1.x, r1.y)
-        leaf.hline("met4", r1.x, c0.x, r1.y, 0.6)
-        leaf.vline("met3", r1.x, y - TRACK / 2, r1.y, TRACK)
+        y_head = r1.y0 + 0.4
+        leaf.via("met1", "met4", r1.x, y_head)
+        leaf.hline("met4", r1.x, c0.x, y_head, 0.6)
+        leaf.vline("met3", r1.x, y - TRACK / 2, y_head, TRACK)
     leaf.hline("met3", rfa["r1"].x, a_right["g"].x, y_fa, TRACK)
     x_fb_line = x_c + 0.3
     leaf.hline("met3", x_fb_line, rfb["r1"].x, y_fb, TRACK)
@@ -531,7 +536,6 @@ def draw():
     leaf.rect("met1", mft["d"].x0, mft["d"].y0, mft["d"].x1, s_left.y1)
 
     # join the outer drains and the Mf3 diode into fm
-    y_fm = dv.grid(y_pair + unit.height + 0.25)
     for pins in (a_left, a_right):
         x = pins["d"].x
         leaf.contact(x, pins["d"].y)
@@ -553,8 +557,8 @@ def draw():
     leaf.contact(x_br, b_right["d"].y)
     leaf.vline("met2", x_br, y_under, mf4["d"].y, LINE)
     leaf.contact(x_br, mf4["d"].y)
-    leaf.via("met2", "met3", x_br, FO)
-    leaf.hline("met3", x_g, x_br, FO, TRACK)
+    leaf.via("met2", "met3", x_br, y_fo)
+    leaf.hline("met3", x_g, x_br, y_fo, TRACK)
 
     # bring nb to Mft's gate
     y_nb = mft["g"].y
