@@ -23,7 +23,7 @@ DEVICES = {
     "Mh1": ("pfet_01v8", 2, 0.15, 1),
     # loads
     "Rl": ("res", 1, 5.6),
-    # second stage, its tail in two halves
+    # second stage, its tail in two halves of 12 um fingers, which keep it within the stage's columns
     "Mt2": ("pfet_01v8", 72, 1, 6),
     "Ma": ("pfet_01v8", 48, 0.15, 8),
     "Mc": ("nfet_01v8", 12, 0.25, 3),
@@ -60,9 +60,9 @@ DEVICES = {
 FILTER_LONGEST = 51.25
 
 # Wires of the 480 and 360 uA tails and of the supplies are sized for 0.65 mA/um on met1 and met2
-# and 1.5 mA/um on met3 and met4. The kit's SkyWater SKY130 Process Design Rules (periphery rules,
-# rule x.4) leave electromigration to electrical rules that are not published, so these are the
-# estimates in the open_pdks notes for SKY130's aluminium layers.
+# and 1.5 mA/um on met3 and met4. The kit's SkyWater SKY130 Process Design Rules (section G2a,
+# Periphery Rules, rule x.4) leave electromigration to electrical rules that are not published, so
+# these limits are the open_pdks maintainers' estimates for SKY130's aluminium layers.
 TAIL_WIRE = 1.0     # met2, 0.65 mA
 RAIL = 0.8          # met3 and met4, 1.2 mA
 PIN_WIDE = 2.0      # supply pins on met2, 1.3 mA
