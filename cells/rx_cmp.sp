@@ -19,7 +19,7 @@ XMi2 y2 ref tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=6 ad=20.88 as=27.8
 * with the tail, and the trips at ap/an go as the square root of each current.
 * Keep L at 1 um, as in the tail, so that both currents track the tail over corners.
 * offset current Io into the env side, about 57 uA
-XMo y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=22.8 L=1 nf=3 ad=4.408 as=4.408 pd=31.56 ps=31.56
+XMo y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=22.8 L=1 nf=2 ad=3.306 as=6.612 pd=23.38 ps=46.76
 * hysteresis current Ih, about 14 uA, steered to the side the output holds
 XMh hyst pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5.6 L=1 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XMh1 y1 out hyst vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
