@@ -329,16 +329,21 @@ def git(*arguments):
     return subprocess.run(["git", *arguments], capture_output=True, check=True).stdout
 
 
-def provenance(run, report):
-    """Where the table comes from: the run folder and the commit its inputs match."""
-    head = f"Written by `make datasheet` from {run} (verdict {report['verdict']})."
+def provenance(report, config=CONFIG):
+    """The command and commit of the run the table comes from, never the run's folder."""
+    command = f"`signoff run signoff/{Path(config).name}`"
+    verdict = f"(verdict {report['verdict']})"
     try:
         commit = git("rev-parse", "--short", "HEAD").decode().strip()
     except (OSError, subprocess.CalledProcessError):
-        return head + " The run records no commit, and no git commit was found."
+        return (f"Written by `make datasheet` from a run of {command} {verdict}. The run "
+                "records no commit, and no git commit was found.")
 
+    # Compare only inputs inside the checkout, so that no machine path is named.
     tracked, changed = 0, []
     for path, digest in sorted(report["inputs"].items()):
+        if Path(path).is_absolute() or path.startswith("~"):
+            continue
         try:
             blob = git("show", f"HEAD:{path}")
         except subprocess.CalledProcessError:
@@ -346,14 +351,15 @@ def provenance(run, report):
         tracked += 1
         if hashlib.sha256(blob).hexdigest() != digest:
             changed.append(path)
-    note = f" The run records no commit; HEAD is {commit}"
+    head = (f"Written by `make datasheet` from a run of {command} at commit {commit} {verdict}. "
+            "The run records no commit, so the commit is the checkout's HEAD")
     if not tracked:
-        return head + note + ", and no input of the run is tracked."
+        return head + ", and no input of the run is tracked."
     if not changed:
-        return head + note + f", and all {tracked} tracked inputs of the run match it."
+        return head + f", and all {tracked} tracked inputs of the run match it."
     verb = "differs" if len(changed) == 1 else "differ"
-    return (head + note + f", and {len(changed)} of the {tracked} tracked inputs of the run "
-            f"{verb} from it ({', '.join(changed)}).")
+    return (head + f", and {len(changed)} of the {tracked} tracked inputs of the run {verb} "
+            f"from it ({', '.join(changed)}).")
 
 
 def fill(path, part, text):
@@ -370,11 +376,11 @@ def fill(path, part, text):
     Path(path).write_text(f"{head}{begin}\n{text.strip()}\n{end}{tail}")
 
 
-def write_table(run, out, config):
+def write_table(run, out, config, config_path=CONFIG):
     report = read_report(run)
     lines = table_rows(config, report, read_values(run))
     path = Path(out) / DATASHEET
-    fill(path, "electrical", provenance(run, report) + "\n\n"
+    fill(path, "electrical", provenance(report, config_path) + "\n\n"
          + table_markdown(lines, corner_names(config)))
     print(f"wrote the electrical table into {path} ({len(lines)} rows)")
 
@@ -853,7 +859,7 @@ def main(argv):
         parser.error(f"unknown part {', '.join(unknown)}")
     for part in parts:
         if part == "table":
-            write_table(arguments.run, arguments.out, config)
+            write_table(arguments.run, arguments.out, config, arguments.config)
         else:
             PLOTS[part](arguments.run, arguments.out, config)
 

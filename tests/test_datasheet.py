@@ -1,4 +1,7 @@
+import hashlib
 import json
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -191,3 +194,47 @@ def test_fill_replaces_only_its_part(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.fill(tmp_path / "missing.md", "electrical", "x")
 
+
+
+def absolute_paths(text):
+    return re.findall(r"(?:^|[\s(`'\"])(/[\w.-]+|~)", text)
+
+
+def test_provenance_names_the_command_and_commit_but_no_path(tmp_path):
+    run = tmp_path / "build" / "signoff" / "giliso"
+    shutil.copytree(SHEET / "run", run)
+    report = json.loads((run / "report.json").read_text())
+    makefile = hashlib.sha256(datasheet.git("show", "HEAD:Makefile")).hexdigest()
+    report["inputs"] = {"Makefile": makefile, "giliso/measure.py": "0" * 64,
+                        str(ROOT / "README.md"): "0" * 64, "/opt/pdk/models.spice": "0" * 64}
+    (run / "report.json").write_text(json.dumps(report))
+    (tmp_path / "datasheet.md").write_text("<!-- begin electrical: written by make datasheet -->\n"
+                                          "<!-- end electrical -->\n")
+
+    print(f"filling the table from {run}")
+    datasheet.write_table(str(run), tmp_path, config(), SHEET / "sheet.toml")
+    line = (tmp_path / "datasheet.md").read_text().splitlines()[1]
+    commit = datasheet.git("rev-parse", "--short", "HEAD").decode().strip()
+    assert line.startswith("Written by `make datasheet` from a run of "
+                           f"`signoff run signoff/sheet.toml` at commit {commit} (verdict OPEN).")
+    assert "1 of the 2 tracked inputs of the run differs from it (giliso/measure.py)" in line
+    assert absolute_paths(line) == []
+    for part in (str(tmp_path), str(ROOT), "/opt", "/work", "/home", "/tmp"):
+        assert part not in line
+
+
+def test_provenance_without_git_names_no_path(monkeypatch):
+    def no_git(*arguments):
+        raise OSError("git is not installed")
+
+    monkeypatch.setattr(datasheet, "git", no_git)
+    line = datasheet.provenance({"verdict": "PASS", "inputs": {"/work/giliso/Makefile": "0"}})
+    assert line == ("Written by `make datasheet` from a run of `signoff run signoff/giliso.toml` "
+                    "(verdict PASS). The run records no commit, and no git commit was found.")
+    assert absolute_paths(line) == []
+
+
+def test_absolute_path_finder_catches_a_run_folder():
+    assert absolute_paths("from /tmp/ci/main/build/signoff/giliso (verdict PASS)") == ["/tmp"]
+    assert absolute_paths("in ~/giliso and `/work/x`") == ["~", "/work"]
+    assert absolute_paths("inputs (giliso/measure.py) of signoff/giliso.toml") == []
