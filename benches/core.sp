@@ -4,8 +4,8 @@
 * supply the high side and the primary's tap
 Vdd vdd 0 {vdd}
 
-* ramp a 2.8 GHz carrier up from 0.2 us to 0.7 us, then stop it
-Vramp ramp 0 pwl(0 0 0.2u 0 0.7u 1 0.7001u 0)
+* ramp a 2.8 GHz carrier up from 30 ns at the rate of sens, to 210 uA at 363 ns
+Vramp ramp 0 pwl(0 0 30n 0 363.3n 1)
 Bdrive ln lp i = {drive_ua*1u} * v(ramp) * sin(2 * pi * 2.8e9 * time)
 
 * stand in for the oscillator's tank
@@ -37,10 +37,11 @@ Cwire out 0 20f
 .option method=trap chgtol=1e-16 klu
 .save v(sp) v(sn) v(out)
 
+* stop at the output's first rise
 .control
 set num_threads=1
-tran 10p 0.8u 0 10p
-linearize
+stop when v(out) > 1.2
+tran 10p 0.4u 0 10p
 let carrier = v(sp) - v(sn)
 wrdata core.txt carrier v(out)
 .endc

@@ -317,10 +317,25 @@ def powerup_held_figures(path, vdd_ls, vdd_hs):
     yield "early_highs", early_highs(time, waves["out"], level_out, np.inf)
 
 
-SENS_ON_S = 0.2e-6
-SENS_OFF_S = 1.2e-6
+SENS_IDLE_S = 10e-9
+SENS_ON_S = 30e-9
 SENS_LAG_S = 5e-9
 SENS_WINDOW_S = 1 / 2.8e9
+SENS_COLUMNS = ["carrier", "out", "env", "ref", "drive"]
+
+# Read sens and core 7 ns before each output edge, where the model's slow ramp is read 5 ns
+# back. Their ramp is 1.5 times as steep as a 0.5 us ramp to 210 uA, and the output follows a
+# trip by about 9 ns at ss_hot and 13 ns at ss_cold, so 7 ns reads the trips of that slower ramp
+# within 0.2 mV at both corners.
+SENS_RAMP_LAG_S = 7e-9
+
+
+def carrier_stop(time, drive, after_s):
+    """Instant the drive level falls back to zero after after_s, or the run's end if it never
+    does."""
+    t_edge, d_edge = crossings(time, drive, 1e-3)
+    found = t_edge[(d_edge < 0) & (t_edge > after_s)]
+    return float(found[0]) if len(found) else float(time[-1])
 
 
 def sens_figures(path, vdd_ls, vdd_hs):
@@ -329,21 +344,21 @@ def sens_figures(path, vdd_ls, vdd_hs):
     The release is read at the first fall after the detecting rise, so a sample whose output
     never falls prints every other figure first and then fails.
     """
-    waves = load(path, ["carrier", "out", "env", "ref"])
+    waves = load(path, SENS_COLUMNS)
     time, level_out = waves["time"], vdd_hs / 2
-    idle = (time > 0.1e-6) & (time < SENS_ON_S)
+    idle = (time > SENS_IDLE_S) & (time < SENS_ON_S)
     if not np.any(idle):
         raise MeasureError("the run has no idle before the carrier")
     yield "env_ref_mv", float(np.mean(waves["env"][idle] - waves["ref"][idle])) * 1e3
-    yield "false_detects", false_detects(time, waves["out"], level_out, SENS_ON_S, SENS_OFF_S,
-                                         50e-9)
+    stop = carrier_stop(time, waves["drive"], SENS_ON_S)
+    yield "false_detects", false_detects(time, waves["out"], level_out, SENS_ON_S, stop, 50e-9)
     yield "peak_mv", float(envelope(time, waves["carrier"], SENS_WINDOW_S).max()) * 1e3
 
     rise_mv, rise = carrier_at_rise(time, waves["carrier"], waves["out"], level_out, SENS_ON_S,
-                                    SENS_LAG_S, SENS_WINDOW_S)
+                                    SENS_RAMP_LAG_S, SENS_WINDOW_S)
     yield "carrier_mv", rise_mv * 1e3
     fall_mv, _ = carrier_at_fall(time, waves["carrier"], waves["out"], level_out, rise,
-                                 SENS_LAG_S, SENS_WINDOW_S)
+                                 SENS_RAMP_LAG_S, SENS_WINDOW_S)
     yield "release_mv", fall_mv * 1e3
 
 
@@ -351,7 +366,7 @@ def core_figures(path, vdd_ls, vdd_hs, window_s=SENS_WINDOW_S):
     """Carrier at sp/sn at the core's first output rise; the core runs from the low side's vdd."""
     waves = load(path, ["carrier", "out"])
     rise_mv, _ = carrier_at_rise(waves["time"], waves["carrier"], waves["out"], vdd_ls / 2,
-                                 SENS_ON_S, SENS_LAG_S, window_s)
+                                 SENS_ON_S, SENS_RAMP_LAG_S, window_s)
     yield "carrier_mv", rise_mv * 1e3
 
 

@@ -6,7 +6,7 @@ import pytest
 from giliso import measure
 
 CASES = Path(__file__).parent / "cases"
-SENS_COLUMNS = ["carrier", "out", "env", "ref"]
+SENS_COLUMNS = measure.SENS_COLUMNS
 
 
 def waves(name):
@@ -27,10 +27,13 @@ def run_main(monkeypatch, tmp_path, bench, case):
     measure.main([bench])
 
 
+CASE_WINDOW_S = 1 / 1e9
+
+
 @pytest.fixture
 def slow_carrier(monkeypatch):
-    """Read the 280 MHz carrier of the sens cases over its own period."""
-    monkeypatch.setattr(measure, "SENS_WINDOW_S", 1 / 280e6)
+    """Read the 1 GHz carrier of the sens cases over its own period."""
+    monkeypatch.setattr(measure, "SENS_WINDOW_S", CASE_WINDOW_S)
 
 
 def test_known_delay():
@@ -171,32 +174,36 @@ def test_powerup_held_refuses_a_dead_side_or_toggling_data():
 
 def test_sens_carrier_at_the_trip():
     w = measure.load(CASES / "sens_ramp.txt", SENS_COLUMNS)
-    carrier, rise = measure.carrier_at_rise(w["time"], w["carrier"], w["out"], 0.9, 0.2e-6,
-                                            5e-9, 1 / 280e6)
-    assert carrier == pytest.approx(15e-3, abs=0.5e-3)
-    assert rise == pytest.approx(0.3925e-6, abs=1e-9)
-    assert measure.false_detects(w["time"], w["out"], 0.9, 0.2e-6, 1.2e-6, 50e-9) == 0
+    carrier, rise = measure.carrier_at_rise(w["time"], w["carrier"], w["out"], 0.9,
+                                            measure.SENS_ON_S, measure.SENS_RAMP_LAG_S,
+                                            CASE_WINDOW_S)
+    assert carrier == pytest.approx(15e-3, abs=0.3e-3)
+    assert rise == pytest.approx(89.5e-9, abs=1e-9)
+    stop = measure.carrier_stop(w["time"], w["drive"], measure.SENS_ON_S)
+    assert stop == pytest.approx(310e-9, abs=0.2e-9)
+    assert measure.false_detects(w["time"], w["out"], 0.9, measure.SENS_ON_S, stop, 50e-9) == 0
 
 
 def test_sens_both_trips(slow_carrier):
     figures = dict(measure.sens_figures(CASES / "sens_ramp.txt", 1.8, 1.8))
-    assert figures["carrier_mv"] == pytest.approx(15.0, abs=0.5)
-    assert figures["release_mv"] == pytest.approx(6.0, abs=0.5)
-    assert figures["peak_mv"] == pytest.approx(40.0, abs=0.5)
+    assert figures["carrier_mv"] == pytest.approx(15.0, abs=0.3)
+    assert figures["release_mv"] == pytest.approx(6.0, abs=0.3)
+    assert figures["peak_mv"] == pytest.approx(40.0, abs=0.3)
     assert figures["false_detects"] == 0
 
 
 def test_sens_release_is_read_at_the_fall_not_the_rise():
     w = measure.load(CASES / "sens_ramp.txt", SENS_COLUMNS)
-    release, fall = measure.carrier_at_fall(w["time"], w["carrier"], w["out"], 0.9, 0.3925e-6,
-                                            5e-9, 1 / 280e6)
-    assert release == pytest.approx(6e-3, abs=0.5e-3)
-    assert fall == pytest.approx(1.13e-6, abs=1e-9)
+    release, fall = measure.carrier_at_fall(w["time"], w["carrier"], w["out"], 0.9, 89.5e-9,
+                                            measure.SENS_RAMP_LAG_S, CASE_WINDOW_S)
+    assert release == pytest.approx(6e-3, abs=0.3e-3)
+    assert fall == pytest.approx(296e-9, abs=1e-9)
 
 
 def test_sens_output_stuck_high_is_a_false_detect():
     w = measure.load(CASES / "sens_stuck.txt", SENS_COLUMNS)
-    assert measure.false_detects(w["time"], w["out"], 0.9, 0.2e-6, 1.2e-6, 50e-9) == 1
+    assert measure.false_detects(w["time"], w["out"], 0.9, measure.SENS_ON_S, 310e-9,
+                                 50e-9) == 1
 
 
 def test_sens_stuck_prints_the_rest_then_fails_the_release(slow_carrier):
@@ -205,7 +212,7 @@ def test_sens_stuck_prints_the_rest_then_fails_the_release(slow_carrier):
         for name, value in measure.sens_figures(CASES / "sens_stuck.txt", 1.8, 1.8):
             figures[name] = value
     assert figures["false_detects"] == 1
-    assert figures["carrier_mv"] == pytest.approx(15.0, abs=0.5)
+    assert figures["carrier_mv"] == pytest.approx(15.0, abs=0.3)
     assert "release_mv" not in figures
 
 
@@ -218,6 +225,22 @@ def test_sens_late_release_reads_no_carrier(slow_carrier):
 def test_sens_env_minus_ref(slow_carrier):
     figures = dict(measure.sens_figures(CASES / "sens_ramp.txt", 1.8, 1.8))
     assert figures["env_ref_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_sens_run_that_starts_with_the_carrier_fails(tmp_path):
+    rows = np.loadtxt(CASES / "sens_ramp.txt")
+    late = tmp_path / "sens.txt"
+    np.savetxt(late, rows[rows[:, 0] > measure.SENS_ON_S], fmt="%.6e")
+    with pytest.raises(measure.MeasureError, match="idle"):
+        dict(measure.sens_figures(late, 1.8, 1.8))
+
+
+def test_carrier_stop_is_the_drive_back_at_zero_or_the_run_end():
+    time = np.linspace(0, 400e-9, 401)
+    turned = np.minimum(np.clip((time - 30e-9) / 100e-9, 0, 1), (250e-9 - time) / 120e-9)
+    assert measure.carrier_stop(time, turned, 30e-9) == pytest.approx(250e-9, abs=0.2e-9)
+    held = np.clip((time - 30e-9) / 100e-9, 0, 1)
+    assert measure.carrier_stop(time, held, 30e-9) == 400e-9
 
 
 def test_sens_garbled_run_fails():
@@ -248,20 +271,21 @@ def test_main_needs_its_run_folder(monkeypatch):
 
 def test_sens_false_rise_is_not_a_detected_carrier():
     w = measure.load(CASES / "sens_false_first.txt", SENS_COLUMNS)
-    carrier, _ = measure.carrier_at_rise(w["time"], w["carrier"], w["out"], 0.9, 0.2e-6, 5e-9,
-                                         1 / 280e6)
-    assert carrier == pytest.approx(15e-3, abs=0.5e-3)
-    assert measure.false_detects(w["time"], w["out"], 0.9, 0.2e-6, 1.2e-6, 50e-9) == 1
+    carrier, _ = measure.carrier_at_rise(w["time"], w["carrier"], w["out"], 0.9,
+                                         measure.SENS_ON_S, measure.SENS_RAMP_LAG_S, CASE_WINDOW_S)
+    assert carrier == pytest.approx(15e-3, abs=0.3e-3)
+    assert measure.false_detects(w["time"], w["out"], 0.9, measure.SENS_ON_S, 310e-9,
+                                 50e-9) == 1
 
 
 def test_core_carrier_at_the_trip():
-    figures = dict(measure.core_figures(CASES / "core_ramp.txt", 1.8, 1.2, 1 / 280e6))
-    assert figures["carrier_mv"] == pytest.approx(15.0, abs=0.5)
+    figures = dict(measure.core_figures(CASES / "core_ramp.txt", 1.8, 1.2, CASE_WINDOW_S))
+    assert figures["carrier_mv"] == pytest.approx(15.0, abs=0.3)
 
 
 def test_core_output_that_never_rises_fails():
     with pytest.raises(measure.MeasureError):
-        dict(measure.core_figures(CASES / "core_dead.txt", 1.8, 1.2, 1 / 280e6))
+        dict(measure.core_figures(CASES / "core_dead.txt", 1.8, 1.2, CASE_WINDOW_S))
 
 
 def test_first_edge_of_each_sense():

@@ -98,30 +98,33 @@ def main():
     write("powerup_held_dead.txt", slow, low, low, np.full_like(slow, 1e-9))
     write("powerup_held_toggling.txt", slow, pwm, low, bias)
 
-    # 280 MHz carrier ramped 0 to 40 mV from 0.2 to 0.7 us and back to 0 at 1.2 us; out rises
-    # 5 ns after 15 mV going up and falls 5 ns after 6 mV going down
-    ramp_time = np.arange(0, 1.3e-6, 0.25e-9)
-    up = np.clip((ramp_time - 0.2e-6) / 0.5e-6, 0, 1)
-    down = np.clip((1.2e-6 - ramp_time) / 0.5e-6, 0, 1)
-    level = np.minimum(up, down) * 40e-3
-    carrier_ramp = level * np.sin(2 * np.pi * 280e6 * ramp_time)
-    trip = 0.2e-6 + 15e-3 / 40e-3 * 0.5e-6 + 5e-9
-    release = 0.7e-6 + (40e-3 - 6e-3) / 40e-3 * 0.5e-6 + 5e-9
+    # 1 GHz carrier ramped 0 to 40 mV from 30 to 170 ns and back to 0 at 310 ns, sampled on its
+    # peaks, with the drive level going on below zero as the bench's does; out rises 7 ns after
+    # 15 mV going up and falls 7 ns after 6 mV going down
+    ramp_time = np.arange(0, 365e-9, 0.125e-9)
+    up = np.clip((ramp_time - 30e-9) / 140e-9, 0, 1)
+    down = (310e-9 - ramp_time) / 140e-9
+    drive = np.minimum(up, down)
+    level = np.clip(drive, 0, 1) * 40e-3
+    carrier_ramp = level * np.sin(2 * np.pi * 1e9 * ramp_time)
+    trip = 30e-9 + 15e-3 / 40e-3 * 140e-9 + 7e-9
+    release = 170e-9 + (40e-3 - 6e-3) / 40e-3 * 140e-9 + 7e-9
     env = 0.5 + 0.002 + level
     ref = np.full_like(env, 0.5)
     detected = square(ramp_time, [trip, release], 1.8)
-    write("sens_ramp.txt", ramp_time, carrier_ramp, detected, env, ref)
-    false_first = square(ramp_time, [0.1e-6, 0.11e-6, trip, release], 1.8)
-    write("sens_false_first.txt", ramp_time, carrier_ramp, false_first, env, ref)
-    write("sens_stuck.txt", ramp_time, carrier_ramp, square(ramp_time, [trip], 1.8), env, ref)
-    late = square(ramp_time, [trip, 1.2e-6 + 60e-9], 1.8)
-    write("sens_late_release.txt", ramp_time, carrier_ramp, late, env, ref)
+    write("sens_ramp.txt", ramp_time, carrier_ramp, detected, env, ref, drive)
+    false_first = square(ramp_time, [12e-9, 20e-9, trip, release], 1.8)
+    write("sens_false_first.txt", ramp_time, carrier_ramp, false_first, env, ref, drive)
+    write("sens_stuck.txt", ramp_time, carrier_ramp, square(ramp_time, [trip], 1.8), env, ref,
+          drive)
+    late = square(ramp_time, [trip, 310e-9 + 52e-9], 1.8)
+    write("sens_late_release.txt", ramp_time, carrier_ramp, late, env, ref, drive)
 
-    # the core's ramp: 280 MHz carrier 0 to 40 mV from 0.2 to 0.7 us, then off; out rises
-    # 5 ns after 15 mV, then a run whose output never rises
-    core_level = 40e-3 * up * (ramp_time < 0.7e-6)
-    core_carrier = core_level * np.sin(2 * np.pi * 280e6 * ramp_time)
-    write("core_ramp.txt", ramp_time, core_carrier, square(ramp_time, [trip, 0.72e-6], 1.8))
+    # the core's ramp: the same carrier up to 40 mV at 170 ns, then off; out rises 7 ns after
+    # 15 mV, then a run whose output never rises
+    core_level = 40e-3 * up * (ramp_time < 170e-9)
+    core_carrier = core_level * np.sin(2 * np.pi * 1e9 * ramp_time)
+    write("core_ramp.txt", ramp_time, core_carrier, square(ramp_time, [trip, 175e-9], 1.8))
     write("core_dead.txt", ramp_time, core_carrier, np.zeros_like(ramp_time))
 
     # 10 Mb/s 1010 pattern carried with 5 ns delay; 1 mA low side, 2 mA high side
