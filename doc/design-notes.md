@@ -197,3 +197,21 @@ window too long by `start` (0.27 ns at tt) and too short at ss_cold, where `star
 The window is now the delay limit less the whole rising delay at the trip, with a test of its
 known answer. The `model` bench at ss_cold moved from 13.03 to 13.17 decades, and the full run
 of cb7a030 gives 13.2 to 69.9 decades over the corners.
+
+## The trip and power-up benches took most of CI's simulation time
+
+`sens` took 98 of the 190 core-minutes of CI. Each of its 40 runs swept the carrier up to 210 uA
+over 0.5 us and back at a 10 ps step, 1.3 us in all, although the sweep above the rising trip and
+back down to it shows nothing. The drive now turns back down when the output rises, at 630 uA/us
+both ways, and the run stops 57 ns after the drive is back at zero, which is about 0.45 us into
+the run at ss_hot. The steeper ramp puts a trip further behind the output's edge, so both trips
+are read 7 ns before the edge instead of 5 ns. On the same three samples at ss_hot and ss_cold
+(extracted core) both trips moved by less than 0.2 mV, and a run took 46 to 78 s instead of 211 to
+254 s on a machine loaded with other jobs.
+
+`powerup` ran 2.6 us at a 20 ps TMAX. Inside a burst the carrier's truncation error already holds
+the step near 17 ps, so a 100 ps TMAX lets the step grow only between the bursts, and the run now
+ends at 2.02 us, once the bias currents are read at 2 us, without the third data pulse. The ready
+instant moved by 0.17 ns at tt (1.0594 to 1.0596 us) and by 0.02 ns at ss_hot, the bias currents
+by less than 0.001 uA, and the runs took 163 s at tt and 159 s at ss_hot instead of 352 s and 339
+s. `powerup_held` already ran at 100 ps and took 73 s at tt and 86 s at ss_hot.
