@@ -325,8 +325,8 @@ SENS_COLUMNS = ["carrier", "out", "env", "ref", "drive"]
 
 # Read sens and core 7 ns before each output edge, where the model's slow ramp is read 5 ns
 # back. Their ramp is 1.5 times as steep as a 0.5 us ramp to 210 uA, and the output follows a
-# trip by about 9 ns at ss_hot and 13 ns at ss_cold, so 7 ns reads the trips of that slower ramp
-# within 0.2 mV at both corners.
+# trip by about 9 ns at ss_hot and 11 to 13 ns at ss_cold, so 7 ns reads the trips of that
+# slower ramp within 0.2 mV at both corners.
 SENS_RAMP_LAG_S = 7e-9
 
 
