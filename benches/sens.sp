@@ -6,15 +6,18 @@ Vls vdd_ls 0 {vdd}
 Vhs vdd_hs vss_hs {vdd_hs}
 Vgnd vss_hs 0 0
 
-* ramp a 2.8 GHz carrier up at 630 uA/us from 30 ns, and back down once the output rises
-* Turning at the rise ends a run soon after the falling trip, instead of sweeping the full
+* ramp a 2.8 GHz carrier up at 630 uA/us from 30 ns, back down once the output rises, and
+* off in 5 ns once it falls
+* Turning at each edge ends a run soon after the falling trip, instead of sweeping the full
 * 210 uA each way. 210 uA puts 68 mV across sp/sn at tt but only 42 mV at ss, where the cap
 * corner detunes the pair from 2.8 GHz.
 Cseen seen 0 1p
 Bseen 0 seen i = 1m * (time > 30n) * (v(out) > {vdd_hs / 2}) * (v(seen) < 1)
+Cgone gone 0 1p
+Bgone 0 gone i = 1m * (v(seen) > 0.5) * (v(out) < {vdd_hs / 2}) * (v(gone) < 1)
 Clevel level 0 1p
 Blevel 0 level i = 1p * {ramp_per_us * 1e6} * (time > 30n)
-+ * (v(seen) < 0.5 ? (v(level) < 1) : -1)
++ * (v(seen) < 0.5 ? (v(level) < 1) : (v(gone) < 0.5 ? -1 : -70))
 Bdrive ln lp i = {drive_ua*1u} * max(v(level), 0) * sin(2 * pi * 2.8e9 * time)
 
 * stand in for the oscillator's tank
@@ -38,7 +41,7 @@ Xrx sp sn out nb_hs vdd_hs vss_hs rx
 * stop 57 ns after the carrier does, once the output has had 50 ns to fall
 .control
 set num_threads=1
-stop when v(level) < -0.17
+stop when v(level) < -12
 tran 10p 0.8u 0 10p
 let carrier = v(sp) - v(sn)
 wrdata sens.txt carrier v(out) v(xrx.xcore.env) v(xrx.xcore.ref) v(level)
