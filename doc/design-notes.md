@@ -202,12 +202,13 @@ of cb7a030 gives 13.2 to 69.9 decades over the corners.
 
 `sens` took 98 of the 190 core-minutes of CI. Each of its 40 runs swept the carrier up to 210 uA
 over 0.5 us and back at a 10 ps step, 1.3 us in all, although the sweep above the rising trip and
-back down to it shows nothing. The drive now turns back down when the output rises, at 630 uA/us
-both ways, and the run stops 57 ns after the drive is back at zero, which is about 0.45 us into
-the run at ss_hot. The steeper ramp puts a trip further behind the output's edge, so both trips
-are read 7 ns before the edge instead of 5 ns. On the same three samples at ss_hot and ss_cold
-(extracted core) both trips moved by less than 0.2 mV, and a run took 46 to 78 s instead of 211 to
-254 s on a machine loaded with other jobs.
+back down to it shows nothing, and neither does the ramp below the falling trip. The drive now
+turns back down at the output's rise, at 630 uA/us both ways, drops to zero within 5 ns of the
+output's fall, and the run stops 57 ns later. A run holds 22k to 36k time points over the corners
+instead of 130k. The steeper ramp puts a trip further behind the output's edge, so both trips are
+read 7 ns before the edge instead of 5 ns. On the same three samples at ss_hot and ss_cold
+(extracted core) both trips moved by less than 0.2 mV, and a run took 36 to 56 s at tt, 43 to 48 s
+at ss_cold and 64 to 111 s at ss_hot instead of 211 to 254 s, on a machine shared with other jobs.
 
 `powerup` ran 2.6 us at a 20 ps TMAX. Inside a burst the carrier's truncation error already holds
 the step near 17 ps, so a 100 ps TMAX lets the step grow only between the bursts, and the run now
