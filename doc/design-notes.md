@@ -277,3 +277,22 @@ PWD at tt, and -0.46 and -1.78 ns at ss_cold. Taking the growth back would bring
 back with it, so the kick is kept. The PWD is met (limit 6 ns), and it can be centred by the
 detector's release or by a matched delay of the rising key edge, which costs no worst delay while
 tPHL is the longer edge.
+
+## The trip and power-up benches took most of CI's simulation time
+
+`sens` took 98 of the 190 core-minutes of CI. Each of its 40 runs swept the carrier up to 210 uA
+over 0.5 us and back at a 10 ps step, 1.3 us in all, although the sweep above the rising trip and
+back down to it shows nothing, and neither does the ramp below the falling trip. The drive now
+turns back down at the output's rise, at 630 uA/us both ways, drops to zero within 5 ns of the
+output's fall, and the run stops 57 ns later. A run holds 22k to 36k time points over the corners
+instead of 130k. The steeper ramp puts a trip further behind the output's edge, so both trips are
+read 7 ns before the edge instead of 5 ns. On the same three samples at ss_hot and ss_cold
+(extracted core) both trips moved by less than 0.2 mV, and a run took 36 to 56 s at tt, 43 to 48 s
+at ss_cold and 64 to 111 s at ss_hot instead of 211 to 254 s, on a machine shared with other jobs.
+
+`powerup` ran 2.6 us at a 20 ps TMAX. Inside a burst the carrier's truncation error already holds
+the step near 17 ps, so a 100 ps TMAX lets the step grow only between the bursts, and the run now
+ends at 2.02 us, once the bias currents are read at 2 us, without the third data pulse. The ready
+instant moved by 0.17 ns at tt (1.0594 to 1.0596 us) and by 0.02 ns at ss_hot, the bias currents
+by less than 0.001 uA, and the runs took 163 s at tt and 159 s at ss_hot instead of 352 s and 339
+s. `powerup_held` already ran at 100 ps and took 73 s at tt and 86 s at ss_hot.
