@@ -50,8 +50,8 @@ XMan fdrva zb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XMap fdrva zb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbn2 fdrvb fdrva vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbp2 fdrvb fdrva vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfa fdrva fa vss sky130_fd_pr__res_high_po w=0.35 l=41
-XRfb fdrvb fb vss sky130_fd_pr__res_high_po w=0.35 l=41
+XRfa fdrva fa vss sky130_fd_pr__res_high_po w=0.35 l=31
+XRfb fdrvb fb vss sky130_fd_pr__res_high_po w=0.35 l=31
 XCfa fa vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCfb fb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * compare the two RC nodes

@@ -33,7 +33,7 @@ DEVICES = {
     # pulse filter: inverters, resistors, MIMs, and the comparing pair in halves
     "Man": ("nfet_01v8", 1, 0.15, 1),
     "Map": ("pfet_01v8", 2, 0.15, 1),
-    "Rf": ("res", 0.35, 41),
+    "Rf": ("res", 0.35, 31),
     "Cf": ("mim", 7, 7),
     "Mft": ("nfet_01v8", 4, 1, 1),
     "Mf": ("nfet_01v8", 1, 0.15, 1),
@@ -55,7 +55,7 @@ DEVICES = {
     "Mop": ("pfet_01v8", 4, 0.15, 1),
 }
 
-# The filter resistors' rings hold a body up to a quarter over the schematic's 41 um. Each body hangs
+# The filter resistors' rings hold a body up to 51.25 um, two thirds over the schematic's 31 um. Each body hangs
 # from its top head, so only the fdrv end moves when its length does.
 FILTER_LONGEST = 51.25
 
