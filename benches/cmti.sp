@@ -1,6 +1,6 @@
 * cmti: ground slew between the sides with the data held
 .param data=1 dir=1 ramp_ns=20 skew_pct=0 seed_scale=1
-.param slew_v={1000*dir} slew_t0=0.1 slew_ns={ramp_ns}
+.param slew_v={1000*dir} slew_t0=0.06 slew_ns={ramp_ns}
 
 * supply each side on its own ground
 Vls vdd_ls 0 {vdd}
@@ -22,7 +22,7 @@ Vslew slew 0 pwl(0 0 {slew_t0*1u} 0 {slew_t0*1u+ramp_ns*1n} {1000*dir})
 
 .control
 set num_threads=1
-tran 20p 0.24u 0 10p
+tran 20p 0.19u 0 10p
 linearize
 wrdata cmti.txt v(in) v(out) v(slew)
 .endc

@@ -133,6 +133,9 @@ def toggles(time, data_out, level_out, t_from, t_to):
     return int(np.count_nonzero((t_out >= t_from) & (t_out <= t_to)))
 
 
+SLEW_AFTER_S = 100e-9
+
+
 def slew_window(time, slew):
     """Start and end of a ground slew: first departure from zero and first arrival at its end."""
     final = slew[-1]
@@ -140,6 +143,9 @@ def slew_window(time, slew):
         raise MeasureError("the slew source never moves")
     start = time[np.nonzero(np.abs(slew) > 1e-3 * abs(final))[0][0]]
     end = time[np.nonzero(np.abs(slew) >= 0.999 * abs(final))[0][0]]
+    if time[-1] < end + SLEW_AFTER_S:
+        raise MeasureError(f"the run ends {(end + SLEW_AFTER_S - time[-1]) * 1e9:.1f} ns before "
+                           "the counting window after the slew does")
     return start, end
 
 
@@ -284,7 +290,7 @@ def cmti_figures(path, vdd_ls, vdd_hs):
     out_high = np.interp(start, time, waves["out"]) > level_out
     if data_high != out_high:
         raise MeasureError("the output does not carry the held data before the slew")
-    yield "toggles", toggles(time, waves["out"], level_out, start, end + 100e-9)
+    yield "toggles", toggles(time, waves["out"], level_out, start, end + SLEW_AFTER_S)
 
 
 def excursions(time, signal, level, held_high, t_from, t_to):
@@ -314,10 +320,10 @@ def cmti_pulse_figures(path, vdd_ls, vdd_hs):
     time, level_in, level_out = waves["time"], vdd_ls / 2, vdd_hs / 2
     start, end = slew_window(time, waves["slew"])
     data_high = bool(np.interp(start, time, waves["in"]) > level_in)
-    widths = excursions(time, waves["filter_in"], level_out, data_high, start, end + 100e-9)
+    widths = excursions(time, waves["filter_in"], level_out, data_high, start, end + SLEW_AFTER_S)
     yield "pulses", len(widths)
     yield "longest_ns", float(widths.max()) * 1e9 if len(widths) else 0.0
-    yield "toggles", toggles(time, waves["out"], level_out, start, end + 100e-9)
+    yield "toggles", toggles(time, waves["out"], level_out, start, end + SLEW_AFTER_S)
 
 
 POWERUP_BIAS_S = 2e-6

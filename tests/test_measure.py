@@ -166,6 +166,14 @@ def test_excursion_open_at_the_window_end_counts_to_it():
     assert widths == pytest.approx([4e-9], abs=0.02e-9)
 
 
+def test_cmti_run_shorter_than_its_window_fails(tmp_path):
+    data = np.loadtxt(CASES / "cmti_glitch.txt")
+    short = tmp_path / "short.txt"
+    np.savetxt(short, data[data[:, 0] < 400e-9])
+    with pytest.raises(measure.MeasureError, match="before the counting window"):
+        dict(measure.cmti_figures(short, 1.8, 1.8))
+
+
 def test_pulse_garbled_file_fails():
     with pytest.raises(measure.MeasureError):
         dict(measure.cmti_pulse_figures(CASES / "garbled.txt", 1.8, 1.8))
