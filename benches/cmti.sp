@@ -22,7 +22,7 @@ Vslew slew 0 pwl(0 0 {slew_t0*1u} 0 {slew_t0*1u+ramp_ns*1n} {1000*dir})
 
 .control
 set num_threads=1
-tran 20p 0.19u 0 10p
+tran 20p 0.19u 0 100p
 linearize
 wrdata cmti.txt v(in) v(out) v(slew)
 .endc

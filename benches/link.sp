@@ -17,7 +17,7 @@ Vgnd vss_hs 0 0
 
 .control
 set num_threads=1
-tran 10p 1.7u 0 10p
+tran 10p 1.7u 0 100p
 
 * report the seed's scale against its 300.15 K draw, before linearize smears the kicks
 let seed_gain = vecmax(abs(@bseed_primary[i])) / vecmax(abs(v(seed_primary)))

@@ -16,7 +16,7 @@ Vgnd vss_hs 0 0
 
 .control
 set num_threads=1
-tran 10p 1.5u 0 10p
+tran 10p 1.5u 0 100p
 linearize
 let i_ls = -i(Vls) - i(Vmonls)
 let i_hs = -i(Vhs) - i(Vmonhs)

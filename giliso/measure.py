@@ -362,11 +362,13 @@ SENS_LAG_S = 5e-9
 SENS_WINDOW_S = 1 / 2.8e9
 SENS_COLUMNS = ["carrier", "out", "env", "ref", "drive"]
 
-# Read sens and core 7 ns before each output edge, where the model's slow ramp is read 5 ns
-# back. Their ramp is 1.5 times as steep as a 0.5 us ramp to 210 uA, and the output follows a
-# trip by about 9 ns at ss_hot and 11 to 13 ns at ss_cold, so 7 ns reads the trips of that
-# slower ramp within 0.2 mV at both corners.
-SENS_RAMP_LAG_S = 7e-9
+# Read sens and core a chain's lag before each output edge, the longest lag for the rise and the
+# shortest for the fall, so that neither trip reads better than it is. From the trip to out the
+# receiver takes 3.0 (ff_cold) to 5.3 ns (ss_cold) on the rise and 1.6 to 4.3 ns on the fall
+# (cmp_block's attack and release plus the detector's), and the ramp moves the carrier by 0.13 to
+# 0.2 mV/ns, so a reading errs by at most 0.5 mV and only upward on the rise, downward on the fall.
+SENS_RISE_LAG_S = 5.5e-9
+SENS_FALL_LAG_S = 1.5e-9
 
 
 def carrier_stop(time, drive, after_s):
@@ -394,10 +396,10 @@ def sens_figures(path, vdd_ls, vdd_hs):
     yield "peak_mv", float(envelope(time, waves["carrier"], SENS_WINDOW_S).max()) * 1e3
 
     rise_mv, rise = carrier_at_rise(time, waves["carrier"], waves["out"], level_out, SENS_ON_S,
-                                    SENS_RAMP_LAG_S, SENS_WINDOW_S)
+                                    SENS_RISE_LAG_S, SENS_WINDOW_S)
     yield "carrier_mv", rise_mv * 1e3
     fall_mv, _ = carrier_at_fall(time, waves["carrier"], waves["out"], level_out, rise,
-                                 SENS_RAMP_LAG_S, SENS_WINDOW_S)
+                                 SENS_FALL_LAG_S, SENS_WINDOW_S)
     yield "release_mv", fall_mv * 1e3
 
 
@@ -405,7 +407,7 @@ def core_figures(path, vdd_ls, vdd_hs, window_s=SENS_WINDOW_S):
     """Carrier at sp/sn at the core's first output rise; the core runs from the low side's vdd."""
     waves = load(path, ["carrier", "out"])
     rise_mv, _ = carrier_at_rise(waves["time"], waves["carrier"], waves["out"], vdd_ls / 2,
-                                 SENS_ON_S, SENS_RAMP_LAG_S, window_s)
+                                 SENS_ON_S, SENS_RISE_LAG_S, window_s)
     yield "carrier_mv", rise_mv * 1e3
 
 

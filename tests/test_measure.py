@@ -208,10 +208,10 @@ def test_powerup_held_refuses_a_dead_side_or_toggling_data():
 def test_sens_carrier_at_the_trip():
     w = measure.load(CASES / "sens_ramp.txt", SENS_COLUMNS)
     carrier, rise = measure.carrier_at_rise(w["time"], w["carrier"], w["out"], 0.9,
-                                            measure.SENS_ON_S, measure.SENS_RAMP_LAG_S,
+                                            measure.SENS_ON_S, measure.SENS_RISE_LAG_S,
                                             CASE_WINDOW_S)
     assert carrier == pytest.approx(15e-3, abs=0.3e-3)
-    assert rise == pytest.approx(89.5e-9, abs=1e-9)
+    assert rise == pytest.approx(88e-9, abs=1e-9)
     stop = measure.carrier_stop(w["time"], w["drive"], measure.SENS_ON_S)
     assert stop == pytest.approx(310e-9, abs=0.2e-9)
     assert measure.false_detects(w["time"], w["out"], 0.9, measure.SENS_ON_S, stop, 50e-9) == 0
@@ -227,10 +227,10 @@ def test_sens_both_trips(slow_carrier):
 
 def test_sens_release_is_read_at_the_fall_not_the_rise():
     w = measure.load(CASES / "sens_ramp.txt", SENS_COLUMNS)
-    release, fall = measure.carrier_at_fall(w["time"], w["carrier"], w["out"], 0.9, 89.5e-9,
-                                            measure.SENS_RAMP_LAG_S, CASE_WINDOW_S)
+    release, fall = measure.carrier_at_fall(w["time"], w["carrier"], w["out"], 0.9, 88e-9,
+                                            measure.SENS_FALL_LAG_S, CASE_WINDOW_S)
     assert release == pytest.approx(6e-3, abs=0.3e-3)
-    assert fall == pytest.approx(296e-9, abs=1e-9)
+    assert fall == pytest.approx(290.5e-9, abs=1e-9)
 
 
 def test_sens_output_stuck_high_is_a_false_detect():
@@ -305,7 +305,7 @@ def test_main_needs_its_run_folder(monkeypatch):
 def test_sens_false_rise_is_not_a_detected_carrier():
     w = measure.load(CASES / "sens_false_first.txt", SENS_COLUMNS)
     carrier, _ = measure.carrier_at_rise(w["time"], w["carrier"], w["out"], 0.9,
-                                         measure.SENS_ON_S, measure.SENS_RAMP_LAG_S, CASE_WINDOW_S)
+                                         measure.SENS_ON_S, measure.SENS_RISE_LAG_S, CASE_WINDOW_S)
     assert carrier == pytest.approx(15e-3, abs=0.3e-3)
     assert measure.false_detects(w["time"], w["out"], 0.9, measure.SENS_ON_S, 310e-9,
                                  50e-9) == 1

@@ -108,16 +108,16 @@ def main():
     write("powerup_held_toggling.txt", slow, pwm, low, bias)
 
     # 1 GHz carrier ramped 0 to 40 mV from 30 to 170 ns and back to 0 at 310 ns, sampled on its
-    # peaks, with the drive level going on below zero as the bench's does; out rises 7 ns after
-    # 15 mV going up and falls 7 ns after 6 mV going down
+    # peaks, with the drive level going on below zero as the bench's does; out rises 5.5 ns after
+    # 15 mV going up and falls 1.5 ns after 6 mV going down
     ramp_time = np.arange(0, 365e-9, 0.125e-9)
     up = np.clip((ramp_time - 30e-9) / 140e-9, 0, 1)
     down = (310e-9 - ramp_time) / 140e-9
     drive = np.minimum(up, down)
     level = np.clip(drive, 0, 1) * 40e-3
     carrier_ramp = level * np.sin(2 * np.pi * 1e9 * ramp_time)
-    trip = 30e-9 + 15e-3 / 40e-3 * 140e-9 + 7e-9
-    release = 170e-9 + (40e-3 - 6e-3) / 40e-3 * 140e-9 + 7e-9
+    trip = 30e-9 + 15e-3 / 40e-3 * 140e-9 + 5.5e-9
+    release = 170e-9 + (40e-3 - 6e-3) / 40e-3 * 140e-9 + 1.5e-9
     env = 0.5 + 0.002 + level
     ref = np.full_like(env, 0.5)
     detected = square(ramp_time, [trip, release], 1.8)
@@ -129,7 +129,7 @@ def main():
     late = square(ramp_time, [trip, 310e-9 + 52e-9], 1.8)
     write("sens_late_release.txt", ramp_time, carrier_ramp, late, env, ref, drive)
 
-    # the core's ramp: the same carrier up to 40 mV at 170 ns, then off; out rises 7 ns after
+    # the core's ramp: the same carrier up to 40 mV at 170 ns, then off; out rises 5.5 ns after
     # 15 mV, then a run whose output never rises
     core_level = 40e-3 * up * (ramp_time < 170e-9)
     core_carrier = core_level * np.sin(2 * np.pi * 1e9 * ramp_time)

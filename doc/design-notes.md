@@ -296,3 +296,78 @@ ends at 2.02 us, once the bias currents are read at 2 us, without the third data
 instant moved by 0.17 ns at tt (1.0594 to 1.0596 us) and by 0.02 ns at ss_hot, the bias currents
 by less than 0.001 uA, and the runs took 163 s at tt and 159 s at ss_hot instead of 352 s and 339
 s. `powerup_held` already ran at 100 ps and took 73 s at tt and 86 s at ss_hot.
+
+## The comparator rebuilt by current density
+
+The comparator's first stage ran at 80 uA in weak inversion into 10 kohm, its squarer at 13 uA,
+and a 3 ns current-starved filter followed. Every current and load is now scaled together about
+six times, at the same input-pair area: a 480 uA tail, 1.8 kohm loads, offset and hysteresis
+sources of 57 and 14 uA, a 360 uA second stage and a 60 uA squarer. From the trip to the filter's
+input the comparator takes 0.45 to 0.95 ns on the rising edge with 20 mV of overdrive and 0.37 to
+0.97 ns on the falling edge with each sample's own falling trip as overdrive (`cmp_block`, 10
+samples at each corner, schematic), against 1.2 ns. The old comparator took 9.2 to 10.2 ns from
+the trip to `out` at ss_cold in the same bench, filter included.
+
+The comparator alone spreads its trips by 2.7 mV (sigma at env/ref, `cmp_block` at ss_cold), as
+the old one did (2.6 to 2.9 mV), so a first retune with a lower falling trip put samples near zero
+(3.2 mV at env/ref at ss_cold). Io and Ih are now 22.8 and 5.6 um (57 and 14 uA), which gives
+19.3 and 10.2 mV mean trips at ss_cold. Loads twice as wide took sigma to 2.5 mV and a second
+stage of twice the area to 2.5 mV, at 0.2 ns more delay; neither was kept.
+
+## The replica reference cannot follow the slew's fast common mode
+
+At ff_cold, 1 kV in 5 ns rings sp/sn in common mode at about 6 GHz (0.9 V peak) and ap/an at 5 to
+6 GHz (0.23 V peak). The follower gates take 0.88 of it through their 250 fF couplings and the
+replica gate a fifth, so env rises up to 94 mV above ref and the filter's input shows 1.5 ns
+pulses (a copy of `cmti_pulse` on the schematic). Three attempts to let `ref` follow it:
+- The bias resistors from the replica gate to the follower gates at 2 kohm instead of 19 kohm, so
+  that the replica follows below 2 GHz: pulses 1.56 to 1.48 ns, but the gates now load ap/an and
+  the carrier at ap-an fell 15 % (`det_block` at tt).
+- 1 kohm and replica couplings of 3 um instead of 2 um: 1.34 ns, the carrier 28 % lower.
+- The same fraction of 5 to 6 GHz at the replica gate as at the follower gates needs 250 fF from
+  each of ap and an to it. The gate is a midpoint of ap and an, which is an AC ground for the
+  carrier, so each coupling loads its side by its whole value. No version was kept.
+A damper on the secondary's common mode, two 0.5 pF MIMs from sp and sn to a node and 56 ohm of
+poly from it to vss_hs, takes the longest pulse at ff_cold from 1.22 to 0.70 ns on the extracted
+core (`cmti_pulse`, not retuned). It is not built, since its 0.25 pF across the secondary has to
+come out of the tuning capacitor in the drawn core.
+
+On the extracted core with the rebuilt comparator the longest pulse at the filter's input is
+1.22 ns at ff_cold, 0.83 ns at ss_hot, 0.80 ns at tt and 0.68 ns at ss_cold, all with the data
+low, and with the data high no dropout reaches it at any corner (`make pulses`). The filter's
+rising edge is sized from the first: 2.03 ns at ff_cold, its shortest corner.
+
+## A current-starved filter spread twice over the corners
+
+The 3 ns filter of equal currents into a MIM took 2.0 to 2.4 ns at ff_cold and 4.3 to 5.2 ns at
+ss_cold once scaled for a 2.5 ns minimum (`cmp_block`), because the bias current (14.1 against
+22.5 uA), the MIM corner and the inverter's threshold all move the same way, and the two edges
+differed by a quarter. The filter is now two complementary RC nodes driven from `zb`, compared by
+a small differential pair, so both edges cross at half the supply: 2.03 to 3.79 ns over the
+corners, the edges within 7 % of each other. The poly's corner sets most of what spread is left.
+
+## The kick left the falling edge the longer one
+
+With the kick the build-up is 0.4 to 1.2 ns, while the carrier's quenched decay and the
+detector's release still take 2 to 4 ns, so tPHL was 1.6 ns longer than tPLH at tt and 2.3 ns at
+ss_cold (`link`, extracted). The slew's false pulses only ever come as short highs, so the
+filter's falling edge need not be as long as its rising edge. Two switches on the RC nodes, a
+0.6/0.25 um pfet on fa and a 0.6/0.7 um nfet on fb, each on only after a falling edge of `zb`,
+shorten the falling crossing to 0.81 to 2.50 ns over the corners while the rising one stays at
+2.03 to 3.79 ns (`cmp_block`, 10 samples).
+
+## The extracted band missed 20 dB at ss_hot
+
+Judged inside the extracted core, with the detector as the preamplifier's load, the band was
+19.6 dB at ss_hot (`pre_ac`). The stages' source capacitors are now 7 um instead of 7.5 um, which
+moves the band's lower edge up: 21.6 dB at ss_hot, with `pre_gain` at 21.0 dB at ff_cold, its
+lowest corner.
+
+## A 100 ps step outside the bursts now holds the edges
+
+With every burst starting from the kick instead of a kT/C seed, the start-up is no longer
+sensitive to the solver's step after each seed breakpoint. At a 100 ps TMAX, `link` at tt moved
+by 0.02 ns (7.718 to 7.737 ns worst delay, PWD 1.580 to 1.586 ns) and the longest false pulse of
+`cmti_pulse` at ff_cold by 0.02 ns (1.183 to 1.201 ns), while a run of the latter took 27 s of
+analysis instead of 73 s. The chain benches (`link`, `cmti`, `power`) and the model's decks now
+run at 100 ps; `sens` keeps 10 ps, since it reads carrier peaks.
