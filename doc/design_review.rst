@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed (R1 to R14), and the first chain was reviewed
-when it landed (C1 to C11). Each finding is listed once below with the run or test that shows it
+The plan was reviewed before any circuit existed (R1 to R14), the first chain was reviewed
+when it landed (C1 to C11), and the signed-off channel was reviewed before the receiver was
+rebuilt (D1 to D7; D8 to D11 concern the supply monitors and the drawn transmitter). Each finding is listed once below with the run or test that shows it
 today. "Full run" is the ``signoff run signoff/giliso.toml`` whose table is in the README, with
 the receiver core extracted. A bench named alone was run with ``signoff sim signoff/giliso.toml
 BENCH --corner CORNER``.
@@ -50,11 +51,12 @@ BENCH --corner CORNER``.
    * - R6
      - The start-up seed and the simulator set the delay, not the circuit.
      - Medium
-     - Two-quadrature kT/C seeds in both tanks at the ``key`` edge, trapezoidal integration, TMAX
-       10 ps, chgtol 1e-16. The zero-seed control run still starts within a bit, since the
-       solver's own asymmetry seeds the tank; it is listed as ``seed_control``.
-     - ``link --at seed_scale=10`` shortens tPLH by about tau_g ln 10 (0.9 ns at tt on the
-       schematic); ``link --at seed_scale=0`` is the listed miss.
+     - Two-quadrature kT/C seeds in both tanks at the ``key`` edge, trapezoidal integration,
+       chgtol 1e-16. Since the designed kick at the key edge (decision 8) every burst starts from
+       a seed 37 to 471 times the kT/C sigma, so the zero-seed control now starts on time by
+       design; it stays listed as ``seed_control``.
+     - ``link --at seed_scale=0`` and ``--at seed_scale=10`` at tt, extracted: tPLH 7.585 and
+       7.588 ns against 7.585 ns seeded.
    * - R7
      - The common-mode test passed by symmetry.
      - High
@@ -175,3 +177,49 @@ BENCH --corner CORNER``.
        solver for transients, a shorter ``link``.
      - ``.ci/run`` prints the wall time of every bench: 166 core-minutes for ``giliso`` and
        4.5 for ``rx_core``, longest run 286 s (``powerup``).
+   * - D1
+     - The comparator took ten times its budget: 5.6 to 11.4 ns against 1.2 ns, setting the
+       worst delay (17.4 ns at ss_cold) and leaving ``ber`` 1.2 decades inside its limit.
+     - High
+     - ``rx_cmp`` rebuilt by current density at the same input-pair area, a pulse filter of two
+       complementary RC nodes, and a designed kick in ``tx_osc``.
+     - Rows ``cmp_rise`` and ``cmp_fall`` (``cmp_block``, 10 samples at each corner), ``delay``,
+       ``delay_fast``, ``delay_typ`` and ``ber_margin`` in the full run.
+   * - D2
+     - The tank's crest forward-biases the quench pfets' drains against their n-well at ff, hot.
+     - Low
+     - The quench pfets get their own n-well ring inside a p-tap ring when ``tx`` is drawn.
+     - Not shown yet: ``tx`` is not drawn.
+   * - D3
+     - The channel has no supply monitor, so ``out`` stays high with ``vdd_hs`` at 1.0 V.
+     - High
+     - Decision 9, the supply monitors and standby. Not built yet.
+     - Not shown yet.
+   * - D4
+     - The datasheet's provenance named a machine path.
+     - Low
+     - The run is named by its command and commit only.
+     - ``tests/test_datasheet.py`` checks the provenance line for the command, the commit and no
+       absolute path.
+   * - D5
+     - The trip rows sat on one mismatch draw, with under 1 mV of margin on another.
+     - Medium
+     - ``trip_rise`` tightened to 24 mV and ``trip_fall`` to 3.3 mV, 10 % inside the former
+       limits, on the configuration's draw.
+     - Full run, and ``sens --seed 2`` at ss_hot and ss_cold recorded in the design notes.
+   * - D6
+     - A filter sized on today's false pulses lands near 5.5 ns at ss_cold, because ``ref``
+       follows a fifth of the slew's fast common mode and ``env`` nearly all of it.
+     - Medium
+     - ``ref`` cannot follow a 5 to 6 GHz common mode without loading ap/an, which three recorded
+       attempts show (design notes). The filter's rising edge is sized from the longest false
+       pulse at its input on the extracted core (1.22 ns at ff_cold), and its falling edge is
+       shorter, since no dropout reaches it with the data high. A damper on the secondary's
+       common mode halves that pulse and is not built.
+     - ``make pulses`` (recorded in the design notes), ``cmti_200`` in the full run.
+   * - D7
+     - The falling edge never has 20 mV of overdrive: at the -3 sigma sample it has about 9 mV.
+     - Medium
+     - The comparator's falling delay is shown at each sample's own falling trip.
+     - Row ``cmp_fall`` (``cmp_block`` releases env - ref from 150 mV to zero, 10 samples at
+       each corner).

@@ -21,10 +21,10 @@ from the data pin to the output is transistors.
 |---|---|---|
 | `ls_bias`, `hs_bias` | constant-gm loop (`cgm_core`) with a start-up that conducts at DC, `rdy` once the loop runs; `hs_bias` adds `vb`, a replica of the preamplifier's first stage | 71 and 88 uA |
 | `tx_key` | input inverter with a keeper for hysteresis, `key` = in AND rdy | a few uA at 10 Mb/s |
-| `tx_osc` | cross-coupled nfet pair, 2 mA tail switched by `key`, pfet quench across the tank while `key` is low | 2.0 mA keyed, 0.12 mA always |
+| `tx_osc` | cross-coupled nfet pair, 2 mA tail switched by `key`, pfet quench across the tank while `key` is low, a fixed differential kick into the tank at the rising `key` edge | 2.0 mA keyed, 0.12 mA always |
 | `rx_pre` | tuning MIM as two anti-parallel halves, AC coupling, three lvt differential stages with one tail a side and a capacitor between the sources, so no gain at DC | 3.1 mA |
-| `rx_det` | AC-coupled source-follower max detector (`env`) and its replica fed from the gates' midpoint (`ref`) | 331 uA with `rx_cmp` |
-| `rx_cmp` | Schmitt comparator with designed trip currents, a 3 ns pulse filter equal on both edges, output held low until `rdy` has settled | |
+| `rx_det` | AC-coupled source-follower max detector (`env`) and its replica fed from the gates' midpoint (`ref`) | 1.01 mA with `rx_cmp` |
+| `rx_cmp` | Schmitt comparator at a 480 uA tail with designed trip currents, a pulse filter of two complementary RC nodes (2.0 to 3.8 ns on the rise, 0.8 to 2.5 ns on the fall), output held low until `rdy` has settled | |
 
 ## The drawn core
 
