@@ -302,7 +302,7 @@ s. `powerup_held` already ran at 100 ps and took 73 s at tt and 86 s at ss_hot.
 The comparator's first stage ran at 80 uA in weak inversion into 10 kohm, its squarer at 13 uA,
 and a 3 ns current-starved filter followed. Every current and load is now scaled together about
 six times, at the same input-pair area: a 480 uA tail, 1.8 kohm loads, offset and hysteresis
-sources of 57 and 14 uA, a 360 uA second stage and a 60 uA squarer. From the trip to the filter's
+sources of 59 and 9.5 uA, a 360 uA second stage and a 60 uA squarer. From the trip to the filter's
 input the comparator takes 0.45 to 0.95 ns on the rising edge with 20 mV of overdrive and 0.37 to
 0.97 ns on the falling edge with each sample's own falling trip as overdrive (`cmp_block`, 10
 samples at each corner, schematic), against 1.2 ns. The old comparator took 9.2 to 10.2 ns from
@@ -310,9 +310,13 @@ the trip to `out` at ss_cold in the same bench, filter included.
 
 The comparator alone spreads its trips by 2.7 mV (sigma at env/ref, `cmp_block` at ss_cold), as
 the old one did (2.6 to 2.9 mV), so a first retune with a lower falling trip put samples near zero
-(3.2 mV at env/ref at ss_cold). Io and Ih are now 22.8 and 5.6 um (57 and 14 uA), which gives
-19.3 and 10.2 mV mean trips at ss_cold. Loads twice as wide took sigma to 2.5 mV and a second
-stage of twice the area to 2.5 mV, at 0.2 ns more delay; neither was kept.
+(3.2 mV at env/ref at ss_cold). Io and Ih at 22.8 and 5.6 um (57 and 14 uA) gave 19.3 and
+10.2 mV mean trips at ss_cold, but on the extracted core `trip_fall` was then 2.80 mV at ss_cold
+against 3.3 mV and `trip_rise` 23.68 mV at ss_hot against 24 mV (`sens`, 10 samples). Io and Ih
+are now 23.6 and 3.8 um (59 and 9.5 uA), which narrows the hysteresis from both sides: the
+falling trip's lowest sample at ss_cold rose from 3.2 to 6.0 mV at env/ref (`cmp_block`, 10
+samples). Loads twice as wide took sigma to 2.5 mV and a second stage of twice the area to
+2.5 mV, at 0.2 ns more delay; neither was kept.
 
 ## The replica reference cannot follow the slew's fast common mode
 
