@@ -47,23 +47,17 @@ XMzp zb pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 nf=3 ad=4.64 as=4.64 pd=3
 
 * filter pulses shorter than the longest false pulse of a ground slew
 * Two complementary RC nodes cross at half the supply after RC ln 2, whatever the thresholds
-* of the inverters. 27 um of poly gives 2.0 ns at ff_cold, the shortest corner, 1.5 times the
-* longest false pulse at zb (1.22 ns at ff_cold, make pulses); ss_cold is 1.8 times longer.
+* of the inverters, so both edges are delayed alike. 31 um of poly gives 2.0 ns at ff_cold, the
+* shortest corner, 1.5 times the longest false pulse at zb (1.22 ns at ff_cold, make pulses);
+* ss_cold is 1.8 times longer.
 XMan fdrva zb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMap fdrva zb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbn2 fdrvb fdrva vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbp2 fdrvb fdrva vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfa fdrva fa vss sky130_fd_pr__res_high_po w=0.35 l=27
-XRfb fdrvb fb vss sky130_fd_pr__res_high_po w=0.35 l=27
+XRfa fdrva fa vss sky130_fd_pr__res_high_po w=0.35 l=31
+XRfb fdrvb fb vss sky130_fd_pr__res_high_po w=0.35 l=31
 XCfa fa vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCfb fb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* speed the falling edge
-* The slew's false pulses all come with the data low, as short highs, and with the data high no
-* dropout reaches this point at any corner (make pulses). These two switches shorten only the falling
-* edge's crossing, which centres the pulse width against the slower release of the carrier
-* and the detector.
-XMfa fa fdrvb vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.25 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMfb fb fdrva vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.7 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * compare the two RC nodes
 XMft ftail nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMf1 fm fa ftail vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

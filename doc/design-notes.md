@@ -354,11 +354,14 @@ corners, the edges within 7 % of each other. The poly's corner sets most of what
 
 With the kick the build-up is 0.4 to 1.2 ns, while the carrier's quenched decay and the
 detector's release still take 2 to 4 ns, so tPHL was 1.6 ns longer than tPLH at tt and 2.3 ns at
-ss_cold (`link`, extracted). The slew's false pulses only ever come as short highs, so the
-filter's falling edge need not be as long as its rising edge. Two switches on the RC nodes, a
-0.6/0.25 um pfet on fa and a 0.6/0.7 um nfet on fb, each on only after a falling edge of `zb`,
-shorten the falling crossing to 0.81 to 2.50 ns over the corners while the rising one stays at
-2.03 to 3.79 ns (`cmp_block`, 10 samples).
+ss_cold (`link`, extracted, with the filter's resistors at 41 um). The slew's false pulses only
+ever come as short highs, so the filter's falling edge need not be as long as its rising edge.
+Two switches on the RC nodes, a 0.6/0.25 um pfet on fa and a 0.6/0.7 um nfet on fb, each on only
+after a falling edge of `zb`, with 27 um resistors, shortened the falling crossing to 0.81 to
+2.50 ns over the corners while the rising one stayed at 2.03 to 3.79 ns (`cmp_block`, 10 samples,
+schematic). That would take about 1.4 ns off tPHL at tt and 2.3 ns at ss_cold and centre the
+pulse width. The switches are not in the drawn core yet, so the cell keeps the symmetric filter
+with 31 um resistors, and `delay_typ` and `pwd_tight` stay open with their figures.
 
 ## The extracted band missed 20 dB at ss_hot
 
