@@ -347,8 +347,8 @@ The 3 ns filter of equal currents into a MIM took 2.0 to 2.4 ns at ff_cold and 4
 ss_cold once scaled for a 2.5 ns minimum (`cmp_block`), because the bias current (14.1 against
 22.5 uA), the MIM corner and the inverter's threshold all move the same way, and the two edges
 differed by a quarter. The filter is now two complementary RC nodes driven from `zb`, compared by
-a small differential pair, so both edges cross at half the supply: 2.03 to 3.79 ns over the
-corners, the edges within 7 % of each other. The poly's corner sets most of what spread is left.
+a small differential pair, so both edges cross at half the supply: 2.02 to 4.01 ns over the
+corners with 31 um resistors, the edges within 10 % of each other (`cmp_block`). The poly's corner sets most of what spread is left.
 
 ## The kick left the falling edge the longer one
 
