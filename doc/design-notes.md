@@ -338,8 +338,10 @@ come out of the tuning capacitor in the drawn core.
 
 On the extracted core with the rebuilt comparator the longest pulse at the filter's input is
 1.22 ns at ff_cold, 0.83 ns at ss_hot, 0.80 ns at tt and 0.68 ns at ss_cold, all with the data
-low, and with the data high no dropout reaches it at any corner (`make pulses`). The filter's
-rising edge is sized from the first: 2.03 ns at ff_cold, its shortest corner.
+low, and with the data high no dropout reaches it at any corner (`make pulses`, with Io and Ih at
+22.8 and 5.6 um). With the final trip currents ff_cold gives 1.26 ns and again no dropout
+(`cmti_pulse` at ff_cold, all eight cases; the other corners were not rerun). The filter is sized
+from it: 2.02 ns at ff_cold, its shortest corner, 1.6 times the pulse.
 
 ## A current-starved filter spread twice over the corners
 
