@@ -19,13 +19,12 @@ Bdata drive 0 v = v(vdd_ls) * v(pwm)
 .option method=trap chgtol=1e-16 klu
 .save v(in) v(out) i(Vmonls) i(Vmonhs)
 
-* end 20 ns after the bias currents are read at 2 us, before the third data pulse
+* end 50 ns after the last data fall, once the output has followed it
 * The step may reach 100 ps between bursts, while the carrier's truncation error holds it near
-* 17 ps inside them. The stimulus keeps its third seed kick at 2.05 us, after the end, so that
-* the first two bursts keep their seed draws.
+* 17 ps inside them.
 .control
 set num_threads=1
-tran 0.1n 2.02u 0 100p
+tran 0.1n 2.6u 0 100p
 linearize
 wrdata powerup.txt v(in) v(out) i(Vmonls) i(Vmonhs)
 .endc

@@ -42,52 +42,42 @@ The picture is written by `make layout-plot`.
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives every row's minimum, typical and maximum over the
-corners, the block budget and the curves. The table here comes from the full sign-off run named
-below it. Every chain row ran on the extracted
-receiver core, with the biases, the transmitter and the coupled pair as schematics. `pre_gain`
-and `band` judge the schematic of `rx_pre` alone.
+The datasheet, `doc/datasheet.md`, still gives the channel as signed off before the receiver was
+rebuilt (comparator, pulse filter, start-up kick); its tables have not been refilled from a whole
+run of the rebuilt channel. The table below comes from a whole `signoff run
+signoff/giliso.toml` of the rebuilt channel on commit 34b0915 (`bash .ci/run` on a fresh clone,
+empty HOME), with every chain row on the extracted receiver core. That run ended SIGNOFF FAIL:
+the `powerup` bench ended too early for the slow corners to show the output following, the model's
+oscillator run at a 100 ps step read the kick 3 to 4 % apart on its two bursts, and the
+comparator's rows lacked the reason for their missing `{vdd}`, so those rows and the two faults
+that rest on them gave no figure. All three are repaired after it (the `powerup` run back to
+2.6 us, the model's decks back to 10 ps, the reason added), and those repairs were rerun only as
+single benches, as said below the table.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| `link_tt`, `link`: bit errors of the PRBS4 pattern at 10 Mb/s | 0 | 0 | every corner | met, extracted |
-| `delay`: largest tPLH or tPHL | 25 ns | 17.4 ns (8.6 to 17.4) | ss_cold | met, extracted |
-| `pwd`: pulse-width distortion | 6 ns | 2.0 ns (1.1 to 2.0) | ss_cold | met, extracted |
-| `cmti`: output edges, 1 kV in 20 ns | 0 | 0 | every corner, both data levels, directions and splits | met, extracted |
-| `powerup_low`: output rises before it follows | 0 | 0 | every corner | met, extracted |
-| `powerup_ready`: from the ramps' start until it follows | 2 us | 1.067 us | ss_hot | met, extracted |
-| `bias_ls_start`, `bias_hs_start`: bias current after the ramps | at least 1 uA | 14.1 uA (14.1 to 22.5) | ss_cold | met, schematic |
-| `bias_ls_loop`, `bias_hs_loop`: peak return ratio | 0.8 | 0.596 | tt | met, schematic |
-| `sensitivity`: detected carrier, mean + 3 sigma of 10 samples | 30 mV | 25.0 mV | ss_hot | met, extracted |
-| `no_false_detect`: false or stuck outputs | 0 | 0 | all 40 samples | met, extracted |
-| `power`: both sides, 10 Mb/s, 50 % data | 12 mW | 8.44 mW | tt | met, extracted |
-| `ber`: -log10 of the bit error rate at 10 Mb/s, an estimate | at least 12 | 13.2 | ss_cold | met, model |
-| `duty`: output duty against input, 1 MHz PWM at 5 to 95 % | 1 point | 0.38 points | ss_cold | met, model |
-| `model_delay`: model against a chain run, worst edge | 2 ns | 0.67 ns | ss_cold | met, model and extracted |
-| stretch `delay_stretch` | 15 ns | 10.2 ns | tt | met, extracted |
-| stretch `cmti_stretch`: 1 kV in 10 ns | 0 | 0 | every corner | met, extracted |
-| project `powerup_held_low`: output rises with data held low | 0 | 0 | every corner | met, extracted |
-| project `trip_rise`: rising trip at the input, mean + 3 sigma | 26 mV | 25.0 mV | ss_hot | met, extracted |
-| project `trip_fall`: falling trip at the input, mean - 3 sigma | at least 3 mV | 3.9 mV | ss_cold | met, extracted |
-| project `pre_gain`: least gain over 2.5 to 3.1 GHz | at least 20 dB | 22.8 dB | ff_cold | met, schematic |
-| project `band`: gain at 2.8 GHz less gain at 300 MHz | at least 20 dB | 23.0 dB | ss_hot | met, schematic |
-| project `carrier_split_low`, `_high`: carrier with the dies at opposite capacitance corners | 2.5 to 3.1 GHz | 2.58 to 2.97 GHz | ss_cold, ff_cold | met, extracted |
-| `rx_core`: `core_threshold`, smallest carrier that sets `out` | 30 mV | 22.4 mV (9.2 to 22.4) | ss_hot | met, extracted |
-| `rx_core`: `drc`, `lvs`, `pex` | | clean, matched, 969 fF of wiring | | met |
+| `link_tt`, `link`: bit errors of the PRBS4 pattern | 0 | 0 | every corner | met, extracted |
+| `delay`, `delay_fast`: largest tPLH or tPHL | 25 ns, 11 ns | 10.88 ns (6.19 to 10.88) | ss_cold | met, extracted |
+| `delay_typ`, stretch `delay_stretch` at tt | 7.5 ns, 15 ns | 7.65 ns | tt | missed (pending), met |
+| `pwd`, `pwd_tight`: pulse-width distortion | 6 ns, 1.5 ns | 2.22 ns (1.23 to 2.22) | ss_cold | met, missed (pending) |
+| `cmti`, `cmti_stretch`, `cmti_200`: output edges at 1 kV in 20, 10 and 5 ns | 0 | 0 | every corner and case | met, extracted |
+| `sensitivity`, `trip_rise`: rising trip, mean + 3 sigma of 10 samples | 30 mV, 24 mV | 23.04 mV | ss_hot | met, extracted |
+| `trip_fall`: falling trip, mean - 3 sigma | at least 3.3 mV | 3.91 mV | ss_cold | met, extracted |
+| `no_false_detect` | 0 | 0 | all 40 samples | met, extracted |
+| `power` at tt | 12 mW | 9.61 mW | tt | met, extracted |
+| `bias_ls_loop`, `bias_hs_loop` | 0.8 | 0.596 | tt | met, schematic |
+| `powerup_held_low` | 0 | 0 | every corner | met, extracted |
+| `pre_gain`, `band`: inside the extracted core | at least 20 dB | 20.99 dB, 21.64 dB | ff_cold, ss_hot | met, extracted |
+| `carrier_split_low`, `_high` | 2.5 to 3.1 GHz | 2.57 to 2.96 GHz | ss_cold, ff_cold | met, extracted |
 
-Run: `bash .ci/run` on a fresh clone of commit cb7a030, with an empty HOME and `../shared` beside
-it. `signoff run signoff/giliso.toml` ended `SIGNOFF PASS` with all 24 rows met and the three
-faults caught, and `signoff run signoff/rx_core.toml` ended `SIGNOFF PASS`. The whole job took
-29 minutes on 8 cores (187 core-minutes of benches). The longest single runs were `link` at
-281 s and `powerup` at 272 s, and the `model` bench took at most 136 s a corner.
+Not judged in that run (no figure): `powerup_low`, `powerup_ready`, `bias_ls_start`,
+`bias_hs_start` at ss_hot and ss_cold (met at tt and ff_cold, ready at 1.057 and 1.055 us), the
+model's rows `ber`, `duty`, `model_delay`, `ber_margin` at tt and ss_cold, and `cmp_rise` and
+`cmp_fall`. `signoff run signoff/rx_core.toml` on the same commit ended SIGNOFF PASS (DRC, LVS,
+extraction of 1240 fF of wiring, `core_threshold` at most 17.9 mV, both faults caught). The whole
+`giliso` run took 3417 s of wall time on this 8-core machine for its rows, and 319 s for its faults.
 
-The planted faults are caught: a constant-gm loop drawn 1:1 instead of 4:1 fails `bias_ls_loop`
-(return ratio up to 24), the first stage's n-side source on the p-side node fails `band` (14.1 dB at
-ss_hot), the model's growth time with its log turned upside down fails `model_delay` (3.1 to 8.6 ns
-at every corner), and a missing row of contacts in the device cells fails `lvs` of `rx_core`. The
-patches are in `tests/faults/`.
-
-The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`):
+The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`), run before the receiver was rebuilt, except where a row says otherwise:
 
 | figure | value | bench |
 |---|---|---|
@@ -96,6 +86,7 @@ The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --co
 | preamplifier gain at 2.8 GHz and rejection at 300 MHz | 25.0 dB and 31.4 dB, schematic | `pre_ac` |
 | comparator trips at ap/an, rising and falling | 260 and 122 mV differential peak, schematic | `det_block` |
 | detector and comparator attack and release, pulse filter included | 5.4 and 5.6 ns, schematic | `det_block` |
+| rebuilt comparator, trip to the filter's input, rise at 20 mV overdrive and fall, 10 samples at every corner | 0.45 to 0.95 ns and 0.36 to 0.97 ns, schematic | `cmp_block` |
 | key delay, rising and falling | 0.29 and 0.25 ns, schematic | `bias_block` |
 | bias loop gain and current | 0.596 at 19.9 uA, schematic | `bias_ls` |
 

@@ -291,8 +291,10 @@ read 7 ns before the edge instead of 5 ns. On the same three samples at ss_hot a
 at ss_cold and 64 to 111 s at ss_hot instead of 211 to 254 s, on a machine shared with other jobs.
 
 `powerup` ran 2.6 us at a 20 ps TMAX. Inside a burst the carrier's truncation error already holds
-the step near 17 ps, so a 100 ps TMAX lets the step grow only between the bursts, and the run now
-ends at 2.02 us, once the bias currents are read at 2 us, without the third data pulse. The ready
+the step near 17 ps, so a 100 ps TMAX lets the step grow only between the bursts. The run was
+also cut to end at 2.02 us, once the bias currents are read at 2 us, without the third data
+pulse; with the rebuilt receiver that left ss_hot and ss_cold with no instant from which the
+output follows to the end of the run (full run on 34b0915), so the run ends at 2.6 us again. The ready
 instant moved by 0.17 ns at tt (1.0594 to 1.0596 us) and by 0.02 ns at ss_hot, the bias currents
 by less than 0.001 uA, and the runs took 163 s at tt and 159 s at ss_hot instead of 352 s and 339
 s. `powerup_held` already ran at 100 ps and took 73 s at tt and 86 s at ss_hot.
@@ -378,5 +380,7 @@ With every burst starting from the kick instead of a kT/C seed, the start-up is 
 sensitive to the solver's step after each seed breakpoint. At a 100 ps TMAX, `link` at tt moved
 by 0.02 ns (7.718 to 7.737 ns worst delay, PWD 1.580 to 1.586 ns) and the longest false pulse of
 `cmti_pulse` at ff_cold by 0.02 ns (1.183 to 1.201 ns), while a run of the latter took 27 s of
-analysis instead of 73 s. The chain benches (`link`, `cmti`, `power`) and the model's decks now
-run at 100 ps; `sens` keeps 10 ps, since it reads carrier peaks.
+analysis instead of 73 s. The chain benches (`link`, `cmti`, `power`) now run at 100 ps; `sens`
+keeps 10 ps, since it reads carrier peaks. The model's decks were tried at 100 ps too, but its
+oscillator run then read the kick 4.81 and 4.65 mV on its two bursts at tt (2.19 and 2.28 mV at
+ss_cold), outside the agreement the model asks of them (full run on 34b0915), so they keep 10 ps.
