@@ -52,7 +52,10 @@ oscillator run at a 100 ps step read the kick 3 to 4 % apart on its two bursts, 
 comparator's rows lacked the reason for their missing `{vdd}`, so those rows and the two faults
 that rest on them gave no figure. All three are repaired after it (the `powerup` run back to
 2.6 us, the model's decks back to 10 ps, the reason added), and those repairs were rerun only as
-single benches, as said below the table.
+single benches: `model` at tt and ss_cold now gives `model_delay` 0.21 and 0.08 ns and `ber`
+337 and 243 decades, `cmp_block` meets both comparator rows at tt, and `powerup` at ss_hot and
+ss_cold is ready at 1.560 and 1.561 us but counts one early high, since the output follows the
+first pulse 70 ns late; `powerup_low` is on the pending list for it.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
