@@ -384,3 +384,14 @@ analysis instead of 73 s. The chain benches (`link`, `cmti`, `power`) now run at
 keeps 10 ps, since it reads carrier peaks. The model's decks were tried at 100 ps too, but its
 oscillator run then read the kick 4.81 and 4.65 mV on its two bursts at tt (2.19 and 2.28 mV at
 ss_cold), outside the agreement the model asks of them (full run on 34b0915), so they keep 10 ps.
+
+## The rebuilt comparator follows the first pulse late after power-up
+
+With the ramps at the slow corners, the output rose 70 ns after the first data edge that follows
+the ramps (1.0505 us in, 1.1205 us out at ss_cold), so `powerup` counts one early high at ss_hot
+and ss_cold, while the ready instant (1.560 and 1.561 us) stays inside 2 us. The comparator's
+settle delay is charged from the pmos reference `pbias`, which now also biases about 400 um of
+L 1 um pfet gates in the tails and trip sources, so that node and the comparator's own currents
+come up later than the settle delay assumes. It is not repaired yet and stands on the pending
+list as `powerup_low`. Shown by `powerup` at ss_hot and ss_cold, extracted core, run after the
+full run on 34b0915 with the bench back at 2.6 us.
