@@ -160,8 +160,8 @@ BENCH --corner CORNER``.
      - Medium
      - Each stage has one tail a side and a capacitor between the sources, so it has no gain at
        DC. The row ``band`` holds 20 dB less gain at 300 MHz than at 2.8 GHz.
-     - Full run, ``band`` 23.0 to 37.1 dB (schematic of ``rx_pre``). The extracted ``rx_pre``
-       alone gives 19.5 dB at ss_hot, 0.5 dB short, listed as ``band_extracted``.
+     - Full run on 34b0915, ``band`` judged inside the extracted core: 21.6 dB at its worst
+       corner (ss_hot), with the stages' source capacitors at 7 um.
    * - C10
      - Drawn leaves alone leave the wiring between them unchecked, and one MIM across sp/sn puts
        its whole bottom plate on sn.

@@ -80,6 +80,14 @@ model's rows `ber`, `duty`, `model_delay`, `ber_margin` at tt and ss_cold, and `
 extraction of 1240 fF of wiring, `core_threshold` at most 17.9 mV, both faults caught). The whole
 `giliso` run took 3417 s of wall time on this 8-core machine for its rows, and 319 s for its faults.
 
+The planted faults are patches in `tests/faults/`: a constant-gm loop drawn 1:1 instead of 4:1
+(caught by `bias_ls_loop`), the model's growth time with its log turned upside down
+(`model_delay`), the comparator's second tail left at its former 32 um (`cmp_fall`), and, in
+`signoff/rx_core.toml`, the first stage's n-side source on the p-side node and a missing row of
+contacts in the device cells (both `lvs`). The two `rx_core` faults were caught in that
+configuration's run on 34b0915; the `giliso` faults were not caught in the full run, whose rows
+they rest on gave no figure, and have not been run since.
+
 The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`), run before the receiver was rebuilt, except where a row says otherwise:
 
 | figure | value | bench |
