@@ -47,15 +47,24 @@ XMzp zb pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 nf=3 ad=4.64 as=4.64 pd=3
 
 * filter pulses shorter than the longest false pulse of a ground slew
 * Two complementary RC nodes cross at half the supply after RC ln 2, whatever the thresholds
-* of the inverters, so both edges are delayed alike. 31 um of poly gives 2.0 ns at ff_cold, the
-* shortest corner, 1.6 times the longest false pulse at zb (1.26 ns at ff_cold, make pulses);
-* ss_cold is 1.9 times longer.
+* of the inverters. 31 um of poly gives 2.2 ns at ff_cold, the shortest corner, 1.7 times the
+* longest false pulse at zb (1.26 ns at ff_cold, make pulses); ss_cold is 1.8 times longer.
 XMan fdrva zb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMap fdrva zb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbn2 fdrvb fdrva vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbp2 fdrvb fdrva vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfa fdrva fa vss sky130_fd_pr__res_high_po w=0.35 l=31
-XRfb fdrvb fb vss sky130_fd_pr__res_high_po w=0.35 l=31
+* Each resistor in two parts, 15 um at the driver and 16 um at the MIM.
+XRfa1 fdrva ma vss sky130_fd_pr__res_high_po w=0.35 l=16
+XRfa2 ma fa vss sky130_fd_pr__res_high_po w=0.35 l=15
+XRfb1 fdrvb mb vss sky130_fd_pr__res_high_po w=0.35 l=16
+XRfb2 mb fb vss sky130_fd_pr__res_high_po w=0.35 l=15
+* When the carrier stops, a switch shorts each driver-side part, so the falling edge runs at
+* 16/31 of the RC, plus the switch's few kohm. Between the detector's release and the quenched
+* carrier the falling edge comes 1.2 to 2.2 ns after the rising one without it (link, extracted);
+* the 0.45 RC ln 2 this takes off is 1.0 ns at ff_cold to 1.8 ns at ss_hot and ss_cold.
+* While the carrier is on, each switch's gate sits at its own rail and it stays off.
+XMsa fdrva fdrvb ma vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsb fdrvb fdrva mb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCfa fa vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCfb fb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * compare the two RC nodes
@@ -78,14 +87,26 @@ XMcharge rdyc pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0
 XCdelay rdyc vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XMsn settledb rdyc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsp settledb rdyc vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMtn settled settledb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtp settled settledb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gate with the settled rdy
+* open the gate only while det is low, then hold it open
+* The settle delay can end during a data pulse (at ss_hot and ss_cold the reference node's
+* 400 um of gates slows it), and opening then would raise out 70 ns after the data. With
+* en = not(settledb or (enb and det)) the output's first rise follows a rising edge of the data.
+* settledb high clears en at once.
+XMen1 en settledb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen2 en enb enx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen3 enx det vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMep1 eny settledb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMep2 en enb eny vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMep3 en det eny vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbn3 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMbp3 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* gate with en
 XMn1 nd det nx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn2 nx settled vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2 nx en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp1 nd det vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp2 nd settled vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp2 nd en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drive the output
 XMon out nd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
