@@ -30,10 +30,13 @@ DEVICES = {
     # squarer
     "Mzn": ("nfet_01v8", 6, 0.25, 2),
     "Mzp": ("pfet_01v8", 24, 1, 3),
-    # pulse filter: inverters, resistors, MIMs, and the comparing pair in halves
+    # pulse filter: inverters, resistors in two parts, switches, MIMs, and the comparing pair in halves
     "Man": ("nfet_01v8", 1, 0.15, 1),
     "Map": ("pfet_01v8", 2, 0.15, 1),
-    "Rf": ("res", 0.35, 31),
+    "Rf1": ("res", 0.35, 16),
+    "Rf2": ("res", 0.35, 15),
+    "Msa": ("pfet_01v8", 2, 0.15, 1),
+    "Msb": ("nfet_01v8", 1, 0.15, 1),
     "Cf": ("mim", 7, 7),
     "Mft": ("nfet_01v8", 4, 1, 1),
     "Mf": ("nfet_01v8", 1, 0.15, 1),
@@ -46,8 +49,11 @@ DEVICES = {
     "Mclear": ("nfet_01v8", 1, 0.15, 1),
     "Mcharge": ("pfet_01v8", 0.42, 1, 1),
     "Cdelay": ("mim", 3.5, 3.5),
-    "Mtn": ("nfet_01v8", 1, 0.15, 1),
-    "Mtp": ("pfet_01v8", 2, 0.15, 1),
+    # en latch and its inverter
+    "Men": ("nfet_01v8", 1, 0.15, 1),
+    "Mep": ("pfet_01v8", 2, 0.15, 1),
+    "Mbn3": ("nfet_01v8", 0.42, 0.15, 1),
+    "Mbp3": ("pfet_01v8", 0.84, 0.15, 1),
     # gate and output driver
     "Mn": ("nfet_01v8", 1, 0.15, 1),
     "Mp": ("pfet_01v8", 1, 0.15, 1),
@@ -55,8 +61,9 @@ DEVICES = {
     "Mop": ("pfet_01v8", 4, 0.15, 1),
 }
 
-# The filter resistors' rings hold a body up to 51.25 um, two thirds over the schematic's 31 um. Each body hangs
-# from its top head, so only the fdrv end moves when its length does.
+# Each filter resistor's ring is as tall as one 51.25 um body and holds both parts, 31 um in all, with 15 um to
+# spare. The MIM-side part hangs from the top and the driver-side part from it, so only the fdrv end moves
+# when a length does.
 FILTER_LONGEST = 51.25
 
 # Wires of the 480 and 360 uA tails and of the supplies are sized for 0.65 mA/um on met1 and met2
@@ -69,7 +76,7 @@ PIN_WIDE = 2.0      # supply pins on met2, 1.3 mA
 
 WELL_GAP = 1.27     # n-well to an n-well on another net
 PIN = 0.6
-NAND_SHIFT = 2.4    # moves the gate's settled pad clear of the settledb track below it
+NAND_SHIFT = 1.475  # puts the gate's en pad over Men1's drain, so one met2 line joins them
 X_LEFT = 3.2        # left edge of the tail rings, clear of the input pins and the left vdd spine
 
 # horizontal tracks on met3, mirrored about the axis where both signs are drawn
@@ -98,7 +105,7 @@ def make(name):
 def draw():
     leaf = dv.Leaf("rx_cmp")
     d = {name: make(name) for name in DEVICES}
-    grown = dv.resistor(DEVICES["Rf"][1], FILTER_LONGEST)
+    grown = dv.resistor(DEVICES["Rf1"][1], FILTER_LONGEST)
     half, dummy, tail = d["Mi"], d["dummy"], d["Mt"]
 
     # set the columns from left to right
@@ -120,7 +127,7 @@ def draw():
     top, bottom = half_height, -half_height
 
     # set the filter's rows: the MIMs under the vdd rail, the comparing pair, then the inverters
-    res, cap = d["Rf"], d["Cf"]
+    res, cap = d["Rf1"], d["Cf"]
     unit, unit_p = d["Mf"], d["Mfp"]
     y_cap = VDD_RAIL - RAIL / 2 - cap.height
     y_pp = dv.grid(y_cap - RING - unit_p.height)
@@ -282,13 +289,14 @@ def draw():
     # set the logic rings: tier A on the axis, tier B below it, Cdelay at the right of tier B
     tier_a = [("Mzp", "Mzn", False), ("Mgp", "Mgn", False), (None, None, False), ("Mp", "Mn", False),
               ("Mp", "Mn", True), ("Mop", "Mon", False)]
-    tier_b = [("Mbp", "Mbn"), ("Mrp", "Mrn"), ("Mcharge", "Mclear"), ("Mrp", "Mrn"), ("Mtp", "Mtn")]
+    tier_b = [("Mbp", "Mbn", False), ("Mrp", "Mrn", False), ("Mcharge", "Mclear", False), ("Mrp", "Mrn", False),
+              ("Mep", "Men", False), ("Mep", "Men", True), ("Mep", "Men", True), ("Mbp3", "Mbn3", False)]
     a_end = x7 + sum(max(d[p].width, d[n].width) if p else NAND_SHIFT for p, n, _ in tier_a)
-    b_end = x7 + sum(max(d[p].width, d[n].width) for p, n in tier_b)
+    b_end = x7 + sum(max(d[p].width, d[n].width) for p, n, _ in tier_b)
     logic_width = max(a_end, b_end + d["Cdelay"].width) - x7
     tall_p = max(d[p].height for p, _, _ in tier_a if p)
     tall_n = max(d[n].height for _, n, _ in tier_a if n)
-    tall_b = max([d[p].height for p, _ in tier_b] + [d[n].height for _, n in tier_b] + [d["Cdelay"].height])
+    tall_b = max([d[p].height for p, _, _ in tier_b] + [d[n].height for _, n, _ in tier_b] + [d["Cdelay"].height])
     upper_row = LOGIC_P + tall_p
     row_a = LOGIC_N - tall_n
     row_b = row_a - tall_b
@@ -321,16 +329,16 @@ def draw():
     # place tier B: nfets flipped in the p ring's lower row, pfets under them
     upper, lower_row = [], []
     x = x7
-    for p_name, n_name in tier_b:
+    for p_name, n_name, mirrored in tier_b:
         p_dev, n_dev = d[p_name], d[n_name]
-        lower_row.append(leaf.put(n_dev, x, row_b, flip=True))
-        upper.append(leaf.put(p_dev, x, ring_b_top - p_dev.height))
+        lower_row.append(leaf.put(n_dev, x, row_b, flip=True, mirror=mirrored))
+        upper.append(leaf.put(p_dev, x, ring_b_top - p_dev.height, mirror=mirrored))
         x += max(p_dev.width, n_dev.width)
-    mbp, mrp, mcharge, msp, mtp = upper
-    mbn, mrn, mclear, msn, mtn = lower_row
-    for pins in upper:
+    mbp, mrp, mcharge, msp, mep1, mep2, mep3, mbp3 = upper
+    mbn, mrn, mclear, msn, men1, men2, men3, mbn3 = lower_row
+    for pins in (mbp, mrp, mcharge, msp, mep1, mbp3):
         leaf.rect("met1", pins["s"].x0, ring_b_bottom - 0.3, pins["s"].x1, pins["s"].y1)
-    for pins in lower_row:
+    for pins in (mbn, mrn, mclear, msn, men1, men3, mbn3):
         leaf.rect("met1", pins["s"].x0, pins["s"].y0, pins["s"].x1, row_a)
 
     def drains(p_pins, n_pins, x=None):
@@ -372,15 +380,18 @@ def draw():
     leaf.vline("met2", x_g, mgp["g"].y, y_fo, LINE)
     leaf.via("met2", "met3", x_g, y_fo)
 
-    # gate det with settled into nd
+    # gate det with en into nd, en coming up from Men1's drain
     x_n1 = gates(mp1, mn1)
-    track(CHANNEL[1], x_det, x_n1)
+    leaf.via("met2", "met3", x_n1, CHANNEL[1])
     x_nd = drains(mp1, mn1)
     leaf.rect("met1", mp1["d"].x0, mp1["d"].y0, mp2["d"].x1, mp1["d"].y1)
-    x_settled = mp2["g"].x
-    leaf.contact(x_settled, mp2["g"].y)
-    leaf.contact(x_settled, mn2["g"].y)
-    leaf.vline("met2", x_settled, lower_channel[0], mp2["g"].y, LINE)
+    x_en = mp2["g"].x
+    if abs(x_en - men1["d"].x) > 0.01:
+        raise ValueError(f"the gate's en pad at x = {x_en:.3f} is off Men1's drain at {men1['d'].x:.3f}")
+    leaf.contact(x_en, mp2["g"].y)
+    leaf.contact(x_en, mn2["g"].y)
+    leaf.contact(x_en, men1["d"].y)
+    leaf.vline("met2", x_en, men1["d"].y, mp2["g"].y, LINE)
     x_nx = mn2["d"].x
     leaf.contact(x_nx, mn2["d"].y)
     leaf.vline("met2", x_nx, mn1["s"].y, mn2["d"].y, LINE)
@@ -417,22 +428,57 @@ def draw():
     track(lower_channel[0], x_rdyb, x_clear)
     x_rdyc = drains(mcharge, mclear)
 
-    # square rdyc into settledb and settled
+    # square rdyc into settledb
     x_s = gates(msp, msn)
     track(lower_channel[0], x_rdyc, x_s)
     x_settledb = drains(msp, msn)
-    x_ts = gates(mtp, mtn)
-    track(lower_channel[0], x_settledb, x_ts)
-    x_done = drains(mtp, mtn)
-    track(lower_channel[0], x_done, x_settled)
+
+    # latch en from settledb, det and enb
+    # Men1 and Men2 face each other, so their drains share one met1 bridge, and Mep2 and Mep3
+    # face each other at the eny sources.
+    x_set = gates(mep1, men1)
+    track(lower_channel[0], x_settledb, x_set)
+    x_enb_gate = gates(mep2, men2)
+    x_en_drains = drains(mep2, men2)
+    leaf.rect("met1", men1["d"].x0, men1["d"].y0, men2["d"].x1, men1["d"].y1)
+    leaf.rect("met1", mep2["s"].x0, mep2["s"].y0, mep3["s"].x1, mep2["s"].y1)
+    x_det_gate = gates(mep3, men3)
+    x_inv = gates(mbp3, mbn3)
+    x_enb = drains(mbp3, mbn3)
+    track(lower_channel[0], x_enb_gate, x_enb)
+
+    # collect en on the lower track: Men2 and Mep2, Mep3, and the enb inverter's gates
+    x_c3 = mep3["d"].x
+    leaf.contact(x_c3, mep3["d"].y)
+    leaf.vline("met2", x_c3, mep3["d"].y, lower_channel[1], LINE)
+    for x in (x_en_drains, x_c3, x_inv):
+        leaf.via("met2", "met3", x, lower_channel[1])
+    leaf.hline("met3", x_en_drains, x_inv, lower_channel[1], TRACK)
+
+    # join enx from Men2's source down to Men3's drain
+    leaf.contact(men2["s"].x, men2["s"].y)
+    leaf.contact(x_c3, men3["d"].y)
+    leaf.hline("met2", men2["s"].x, x_c3, men2["s"].y, LINE)
+    leaf.vline("met2", x_c3, men3["d"].y, men2["s"].y, LINE)
+
+    # join eny from Mep1's drain down to the Mep2 and Mep3 sources
+    x_c1 = mep1["d"].x
+    leaf.contact(x_c1, mep1["d"].y)
+    leaf.contact(mep2["s"].x, mep2["s"].y)
+    leaf.vline("met2", x_c1, mep2["s"].y, mep1["d"].y, LINE)
+    leaf.hline("met2", x_c1, mep2["s"].x, mep2["s"].y, LINE)
+
+    # bring det down from the upper channel to Mep3 and Men3
+    leaf.vline("met2", x_det_gate, men3["g"].y, CHANNEL[1], LINE)
+    track(CHANNEL[1], x_det, x_det_gate)
 
     # hang Cdelay on rdyc
     # Its top plate is reached on met4 from a via outside its box, because no other met3 may run inside it.
+    # rdyc runs on met4 too, leaving the lower met3 track to en.
     cd = leaf.put(d["Cdelay"], x7 + logic_width - d["Cdelay"].width, row_b)
     x_top = cd["c0"].x
-    leaf.via("met2", "met3", x_rdyc, lower_channel[1])
-    leaf.hline("met3", x_rdyc, x_top, lower_channel[1], TRACK)
-    leaf.via("met3", "met4", x_top, lower_channel[1])
+    leaf.via("met2", "met4", x_rdyc, lower_channel[1])
+    leaf.hline("met4", x_rdyc, x_top, lower_channel[1], 0.6)
     leaf.vline("met4", x_top, lower_channel[1], cd["c0"].y, 0.6)
     y_ear = cd["c1"].y1 - 0.6
     leaf.via("met1", "met3", cd["c1"].x, y_ear)
@@ -445,11 +491,15 @@ def draw():
     x_rb = x_c + cap.width + RING
     right = x_rb + res.width + RING
 
-    # ring each filter resistor with substrate taps, with room for a body a quarter longer
+    # ring each filter resistor with substrate taps, its MIM-side part at the top and the driver-side part under it
+    y_far = grown.height / 2 - d["Rf2"].height
+    y_near = y_far - d["Rf1"].height
     for x in (x_ra, x_rb):
         leaf.ring("p", x, -grown.height / 2, x + res.width, grown.height / 2)
-    rfa = leaf.put(res, x_ra, grown.height / 2 - res.height)
-    rfb = leaf.put(res, x_rb, grown.height / 2 - res.height, mirror=True)
+    rfa2 = leaf.put(d["Rf2"], x_ra, y_far)
+    rfa1 = leaf.put(d["Rf1"], x_ra, y_near)
+    rfb2 = leaf.put(d["Rf2"], x_rb, y_far, mirror=True)
+    rfb1 = leaf.put(d["Rf1"], x_rb, y_near, mirror=True)
 
     # place Cfa and Cfb as mirror images, ears toward the resistor rings
     cfa = leaf.put(cap, x_mid, y_cap)
@@ -494,11 +544,47 @@ def draw():
     leaf.via("met2", "met3", x_zb, ZB)
     leaf.hline("met3", x_zb, x_ga, ZB, TRACK)
     y_link = dv.grid((map_["d"].y + man["d"].y) / 2)
-    track(y_link, x_fa, x_gb)
 
-    # run fdrva and fdrvb out to the resistors as mirror images
+    # place the switches beside the joints of the two parts, Msa on the fa side and Msb mirrored on the fb side
+    # Each switch's source bar is level with its joint, so ma and mb stay 3 um of met2 long. The rows
+    # start above the band that ties the pair's ring, clear of its met1.
+    y_switch = dv.grid(y_ft + 1.95)
+    y_joint = y_switch + d["Msa"].height - d["Msa"].pins["s"].y
+    x_sa = x_mid + RING
+    x_sb = 2 * x_c - x_sa - d["Msb"].width
+    switches = []
+    for device, kind, x, mirrored, near, far in ((d["Msa"], "n", x_sa, True, rfa1, rfa2),
+                                                 (d["Msb"], "p", x_sb, False, rfb1, rfb2)):
+        y = y_joint - device.height + device.pins["s"].y
+        pins = leaf.put(device, x, y, flip=True, mirror=mirrored)
+        leaf.ring(kind, x, y, x + device.width, y + device.height)
+        joint, head = near["r1"], far["r0"]
+        leaf.rect("met1", joint.x0, joint.y0, joint.x1, head.y1)
+        leaf.contact(joint.x, y_joint)
+        leaf.contact(pins["s"].x, y_joint)
+        leaf.hline("met2", joint.x, pins["s"].x, y_joint, LINE)
+        switches.append(pins)
+    sa, sb = switches
+
+    # tie Msa's well to the vdd spine on met4 and Msb's ring to the resistor ring beside it
+    y_tie = y_switch + d["Msa"].height / 2
+    x_tie = x_sa + d["Msa"].width + 0.27
+    leaf.via("met1", "met4", x_tie, y_tie)
+    leaf.hline("met4", x_tie, x_c - 0.8, y_tie, 0.6)
+    leaf.hline("met1", x_sb + d["Msb"].width + 0.27, x_rb - 0.27, y_tie, 0.5)
+
+    # cross the switch gates: fdrvb to Msa on its own track, fdrva to Msb on the inverters' link
+    y_cross = y_link - 0.8
+    for pins, y in ((sa, y_cross), (sb, y_link)):
+        leaf.contact(pins["g"].x, pins["g"].y)
+        leaf.vline("met2", pins["g"].x, y, pins["g"].y, LINE)
+    track(y_cross, sa["g"].x, x_fb)
+    track(y_link, x_fa, sb["g"].x)
+    leaf.via("met2", "met3", x_gb, y_link)
+
+    # run fdrva and fdrvb out to the resistors as mirror images, each with a branch up to its switch's drain
     y_drive = y_in + 1.2
-    for x_drain, resistor in ((x_fa, rfa), (x_fb, rfb)):
+    for x_drain, resistor, switch in ((x_fa, rfa1, sa), (x_fb, rfb1, sb)):
         r0 = resistor["r0"]
         outward = -1 if r0.x < x_drain else 1
         leaf.vline("met2", x_drain, y_drive, man["d"].y, LINE)
@@ -506,18 +592,22 @@ def draw():
         leaf.hline("met3", x_drain, r0.x + outward * TRACK / 2, y_drive, TRACK)
         leaf.via("met1", "met3", r0.x, r0.y)
         leaf.vline("met3", r0.x, r0.y, y_drive + TRACK / 2, TRACK)
+        x_branch = switch["d"].x
+        leaf.via("met2", "met3", x_branch, y_drive)
+        leaf.vline("met2", x_branch, y_drive, switch["d"].y, LINE)
+        leaf.contact(x_branch, switch["d"].y)
 
     # join each resistor's far end to its MIM's top plate and to its gates' track
     y_fa, y_fb = y_pp + unit_p.height - 0.58, y_cap - 0.52
-    for resistor, capacitor, y in ((rfa, cfa, y_fa), (rfb, cfb, y_fb)):
+    for resistor, capacitor, y in ((rfa2, cfa, y_fa), (rfb2, cfb, y_fb)):
         r1, c0 = resistor["r1"], capacitor["c0"]
         y_head = r1.y0 + 0.4
         leaf.via("met1", "met4", r1.x, y_head)
         leaf.hline("met4", r1.x, c0.x, y_head, 0.6)
         leaf.vline("met3", r1.x, y - TRACK / 2, y_head, TRACK)
-    leaf.hline("met3", rfa["r1"].x, a_right["g"].x, y_fa, TRACK)
+    leaf.hline("met3", rfa2["r1"].x, a_right["g"].x, y_fa, TRACK)
     x_fb_line = x_c + 0.3
-    leaf.hline("met3", x_fb_line, rfb["r1"].x, y_fb, TRACK)
+    leaf.hline("met3", x_fb_line, rfb2["r1"].x, y_fb, TRACK)
 
     # take fa to the outer pads and fb to the inner pads, joined on the axis
     for pins in (a_left, a_right):
