@@ -1,9 +1,11 @@
 * Schmitt comparator with pulse filter and output gate
 .subckt rx_cmp env ref rdy out nb vdd vss
 
-* mirror the 20 uA unit into a pmos reference
-XMbn pbias nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* mirror four 20 uA units into a pmos reference
+* pbias carries about 400 um of L 1 um gates. At one unit it took 75 ns to settle once the
+* side woke, at ss_cold after the ramps, so the settle delay ended inside the first data pulse.
+XMbn pbias nb vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * input pair, 480 uA tail
 * The kit's pmos threshold climbs to about 1 V at L 1 um. L 0.15 um keeps the
@@ -89,10 +91,9 @@ XMsn settledb rdyc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as
 XMsp settledb rdyc vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * open the gate only while det is low, then hold it open
-* The settle delay can end during a data pulse (at ss_hot and ss_cold the reference node's
-* 400 um of gates slows it), and opening then would raise out 70 ns after the data. With
-* en = not(settledb or (enb and det)) the output's first rise follows a rising edge of the data.
-* settledb high clears en at once.
+* A settle delay that ended during a data pulse would raise out in mid-pulse. With
+* en = not(settledb or (enb and det)) the output's first rise follows a rising edge of the data,
+* and settledb high clears en at once.
 XMen1 en settledb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMen2 en enb enx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMen3 enx det vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
