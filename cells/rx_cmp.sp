@@ -55,15 +55,16 @@ XMan fdrva zb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XMap fdrva zb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbn2 fdrvb fdrva vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbp2 fdrvb fdrva vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Each resistor in two parts, 15 um at the driver and 16 um at the MIM.
+* Each resistor in two parts, 16 um at the driver and 15 um at the MIM.
 XRfa1 fdrva ma vss sky130_fd_pr__res_high_po w=0.35 l=16
 XRfa2 ma fa vss sky130_fd_pr__res_high_po w=0.35 l=15
 XRfb1 fdrvb mb vss sky130_fd_pr__res_high_po w=0.35 l=16
 XRfb2 mb fb vss sky130_fd_pr__res_high_po w=0.35 l=15
 * When the carrier stops, a switch shorts each driver-side part, so the falling edge runs at
-* 16/31 of the RC, plus the switch's few kohm. Between the detector's release and the quenched
+* 15/31 of the RC, plus the switch's few kohm. Between the detector's release and the quenched
 * carrier the falling edge comes 1.2 to 2.2 ns after the rising one without it (link, extracted);
-* the 0.45 RC ln 2 this takes off is 1.0 ns at ff_cold to 1.8 ns at ss_hot and ss_cold.
+* this brings the two 0.9 ns closer at ff_cold, 1.2 ns at tt and 1.5 ns at ss_cold (cmp_block,
+* schematic).
 * While the carrier is on, each switch's gate sits at its own rail and it stays off.
 XMsa fdrva fdrvb ma vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsb fdrvb fdrva mb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,25 +90,14 @@ XMcharge rdyc pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0
 XCdelay rdyc vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XMsn settledb rdyc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsp settledb rdyc vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMtn settled settledb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtp settled settledb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* open the gate only while det is low, then hold it open
-* A settle delay that ended during a data pulse would raise out in mid-pulse. With
-* en = not(settledb or (enb and det)) the output's first rise follows a rising edge of the data,
-* and settledb high clears en at once.
-XMen1 en settledb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMen2 en enb enx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMen3 enx det vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMep1 eny settledb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMep2 en enb eny vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMep3 en det eny vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbn3 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMbp3 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* gate with en
+* gate with the settled rdy
 XMn1 nd det nx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn2 nx en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2 nx settled vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp1 nd det vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp2 nd en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp2 nd settled vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drive the output
 XMon out nd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
