@@ -10,9 +10,9 @@ PORTS = ["env", "ref", "rdy", "out", "nb", "vdd", "vss"]
 
 # device sizes as drawn, one half's size where a device is split into equal halves
 DEVICES = {
-    # bias mirror
-    "Mbn": ("nfet_01v8", 4, 1, 1),
-    "Mbp": ("pfet_01v8", 8, 1, 2),
+    # bias mirror, four units in 4 um fingers
+    "Mbn": ("nfet_01v8", 16, 1, 4),
+    "Mbp": ("pfet_01v8", 32, 1, 8),
     # input pair, each side two halves, with dummies at the row ends, and its tail in two halves
     "Mi": ("pfet_01v8", 72, 0.15, 3),
     "dummy": ("pfet_01v8", 24, 0.15, 1),
@@ -49,11 +49,8 @@ DEVICES = {
     "Mclear": ("nfet_01v8", 1, 0.15, 1),
     "Mcharge": ("pfet_01v8", 0.42, 1, 1),
     "Cdelay": ("mim", 3.5, 3.5),
-    # en latch and its inverter
-    "Men": ("nfet_01v8", 1, 0.15, 1),
-    "Mep": ("pfet_01v8", 2, 0.15, 1),
-    "Mbn3": ("nfet_01v8", 0.42, 0.15, 1),
-    "Mbp3": ("pfet_01v8", 0.84, 0.15, 1),
+    "Mtn": ("nfet_01v8", 1, 0.15, 1),
+    "Mtp": ("pfet_01v8", 2, 0.15, 1),
     # gate and output driver
     "Mn": ("nfet_01v8", 1, 0.15, 1),
     "Mp": ("pfet_01v8", 1, 0.15, 1),
@@ -76,7 +73,8 @@ PIN_WIDE = 2.0      # supply pins on met2, 1.3 mA
 
 WELL_GAP = 1.27     # n-well to an n-well on another net
 PIN = 0.6
-NAND_SHIFT = 1.475  # puts the gate's en pad over Men1's drain, so one met2 line joins them
+NAND_SHIFT = 2.4    # moves the gate's settled pad clear of the settledb track below it
+DELAY_SHIFT = 4.22  # starts tier B to the right, so the settled track runs right to the gate's pad, clear of Cdelay
 X_LEFT = 3.2        # left edge of the tail rings, clear of the input pins and the left vdd spine
 
 # horizontal tracks on met3, mirrored about the axis where both signs are drawn
@@ -289,14 +287,13 @@ def draw():
     # set the logic rings: tier A on the axis, tier B below it, Cdelay at the right of tier B
     tier_a = [("Mzp", "Mzn", False), ("Mgp", "Mgn", False), (None, None, False), ("Mp", "Mn", False),
               ("Mp", "Mn", True), ("Mop", "Mon", False)]
-    tier_b = [("Mbp", "Mbn", False), ("Mrp", "Mrn", False), ("Mcharge", "Mclear", False), ("Mrp", "Mrn", False),
-              ("Mep", "Men", False), ("Mep", "Men", True), ("Mep", "Men", True), ("Mbp3", "Mbn3", False)]
+    tier_b = [("Mrp", "Mrn"), ("Mcharge", "Mclear"), ("Mrp", "Mrn"), ("Mtp", "Mtn")]
     a_end = x7 + sum(max(d[p].width, d[n].width) if p else NAND_SHIFT for p, n, _ in tier_a)
-    b_end = x7 + sum(max(d[p].width, d[n].width) for p, n, _ in tier_b)
+    b_end = x7 + DELAY_SHIFT + sum(max(d[p].width, d[n].width) for p, n in tier_b)
     logic_width = max(a_end, b_end + d["Cdelay"].width) - x7
     tall_p = max(d[p].height for p, _, _ in tier_a if p)
     tall_n = max(d[n].height for _, n, _ in tier_a if n)
-    tall_b = max([d[p].height for p, _, _ in tier_b] + [d[n].height for _, n, _ in tier_b] + [d["Cdelay"].height])
+    tall_b = max([d[p].height for p, _ in tier_b] + [d[n].height for _, n in tier_b] + [d["Cdelay"].height])
     upper_row = LOGIC_P + tall_p
     row_a = LOGIC_N - tall_n
     row_b = row_a - tall_b
@@ -328,17 +325,17 @@ def draw():
 
     # place tier B: nfets flipped in the p ring's lower row, pfets under them
     upper, lower_row = [], []
-    x = x7
-    for p_name, n_name, mirrored in tier_b:
+    x = x7 + DELAY_SHIFT
+    for p_name, n_name in tier_b:
         p_dev, n_dev = d[p_name], d[n_name]
-        lower_row.append(leaf.put(n_dev, x, row_b, flip=True, mirror=mirrored))
-        upper.append(leaf.put(p_dev, x, ring_b_top - p_dev.height, mirror=mirrored))
+        lower_row.append(leaf.put(n_dev, x, row_b, flip=True))
+        upper.append(leaf.put(p_dev, x, ring_b_top - p_dev.height))
         x += max(p_dev.width, n_dev.width)
-    mbp, mrp, mcharge, msp, mep1, mep2, mep3, mbp3 = upper
-    mbn, mrn, mclear, msn, men1, men2, men3, mbn3 = lower_row
-    for pins in (mbp, mrp, mcharge, msp, mep1, mbp3):
+    mrp, mcharge, msp, mtp = upper
+    mrn, mclear, msn, mtn = lower_row
+    for pins in upper:
         leaf.rect("met1", pins["s"].x0, ring_b_bottom - 0.3, pins["s"].x1, pins["s"].y1)
-    for pins in (mbn, mrn, mclear, msn, men1, men3, mbn3):
+    for pins in lower_row:
         leaf.rect("met1", pins["s"].x0, pins["s"].y0, pins["s"].x1, row_a)
 
     def drains(p_pins, n_pins, x=None):
@@ -380,18 +377,15 @@ def draw():
     leaf.vline("met2", x_g, mgp["g"].y, y_fo, LINE)
     leaf.via("met2", "met3", x_g, y_fo)
 
-    # gate det with en into nd, en coming up from Men1's drain
+    # gate det with settled into nd
     x_n1 = gates(mp1, mn1)
-    leaf.via("met2", "met3", x_n1, CHANNEL[1])
+    track(CHANNEL[1], x_det, x_n1)
     x_nd = drains(mp1, mn1)
     leaf.rect("met1", mp1["d"].x0, mp1["d"].y0, mp2["d"].x1, mp1["d"].y1)
-    x_en = mp2["g"].x
-    if abs(x_en - men1["d"].x) > 0.01:
-        raise ValueError(f"the gate's en pad at x = {x_en:.3f} is off Men1's drain at {men1['d'].x:.3f}")
-    leaf.contact(x_en, mp2["g"].y)
-    leaf.contact(x_en, mn2["g"].y)
-    leaf.contact(x_en, men1["d"].y)
-    leaf.vline("met2", x_en, men1["d"].y, mp2["g"].y, LINE)
+    x_settled = mp2["g"].x
+    leaf.contact(x_settled, mp2["g"].y)
+    leaf.contact(x_settled, mn2["g"].y)
+    leaf.vline("met2", x_settled, lower_channel[0], mp2["g"].y, LINE)
     x_nx = mn2["d"].x
     leaf.contact(x_nx, mn2["d"].y)
     leaf.vline("met2", x_nx, mn1["s"].y, mn2["d"].y, LINE)
@@ -410,13 +404,34 @@ def draw():
     leaf.via("met2", "met3", x_o, -FEEDBACK)
     leaf.hline("met3", x_gate, x_o, -FEEDBACK, TRACK)
 
-    # connect Mbp as a diode on Mbn and bring nb up to Mbn
+    # place Mbp under the upper vdd rail and Mbn flipped over the vss bus, each in a ring of its own
+    # Both sit in strips that the logic leaves free above and below it, so the outline does not grow.
+    bias_p, bias_n = d["Mbp"], d["Mbn"]
+    y_mbp = VDD_RAIL - 0.27 - bias_p.height
+    y_mbn = ring_b_bottom - 2 * RING - bias_n.height
+    mbp = leaf.put(bias_p, x7, y_mbp)
+    mbn = leaf.put(bias_n, x7, y_mbn, flip=True)
+    leaf.ring("n", x7, y_mbp, x7 + bias_p.width, y_mbp + bias_p.height)
+    leaf.ring("p", x7, y_mbn, x7 + bias_n.width, y_mbn + bias_n.height)
+    leaf.rect("met1", mbp["s"].x0, y_mbp - 0.3, mbp["s"].x1, mbp["s"].y1)
+    leaf.rect("met1", mbn["s"].x0, mbn["s"].y0, mbn["s"].x1, y_mbn + bias_n.height + 0.3)
+
+    # tie Mbp's ring to the vdd rail above it and Mbn's source to the vss bus over it
+    leaf.via("met1", "met4", x7 + bias_p.width - 1.0, VDD_RAIL)
+    leaf.via("met1", "met3", mbn["s"].x0 + 0.5, mbn["s"].y)
+
+    # connect Mbp as a diode and take both drains to the pbias rails
     g, dr = mbp["g"], mbp["d"]
     leaf.rect("met1", g.x1 - 0.2, g.y, dr.x0 + 0.3, dr.y)
-    x_bias = drains(mbp, mbn)
-    leaf.via("met2", "met3", x_nb, mbn["g"].y)
-    leaf.hline("met3", x_nb, mbn["g"].x, mbn["g"].y, TRACK)
-    leaf.via("met1", "met3", mbn["g"].x, mbn["g"].y)
+    x_bias = mbn["d"].x
+    for pins, sign in ((mbp, 1), (mbn, -1)):
+        leaf.contact(x_bias, pins["d"].y)
+        leaf.vline("met2", x_bias, sign * BIAS_RAIL, pins["d"].y, LINE)
+        leaf.via("met2", "met3", x_bias, sign * BIAS_RAIL)
+
+    # bring nb across from the pin's line to Mbn's gate
+    leaf.contact(mbn["g"].x, mbn["g"].y)
+    leaf.hline("met2", x_nb, mbn["g"].x, mbn["g"].y, LINE)
 
     # invert rdy into rdyb, which clears rdyc while Mcharge charges it
     x_rdy = gates(mrp, mrn)
@@ -428,57 +443,22 @@ def draw():
     track(lower_channel[0], x_rdyb, x_clear)
     x_rdyc = drains(mcharge, mclear)
 
-    # square rdyc into settledb
+    # square rdyc into settledb and settled
     x_s = gates(msp, msn)
     track(lower_channel[0], x_rdyc, x_s)
     x_settledb = drains(msp, msn)
-
-    # latch en from settledb, det and enb
-    # Men1 and Men2 face each other, so their drains share one met1 bridge, and Mep2 and Mep3
-    # face each other at the eny sources.
-    x_set = gates(mep1, men1)
-    track(lower_channel[0], x_settledb, x_set)
-    x_enb_gate = gates(mep2, men2)
-    x_en_drains = drains(mep2, men2)
-    leaf.rect("met1", men1["d"].x0, men1["d"].y0, men2["d"].x1, men1["d"].y1)
-    leaf.rect("met1", mep2["s"].x0, mep2["s"].y0, mep3["s"].x1, mep2["s"].y1)
-    x_det_gate = gates(mep3, men3)
-    x_inv = gates(mbp3, mbn3)
-    x_enb = drains(mbp3, mbn3)
-    track(lower_channel[0], x_enb_gate, x_enb)
-
-    # collect en on the lower track: Men2 and Mep2, Mep3, and the enb inverter's gates
-    x_c3 = mep3["d"].x
-    leaf.contact(x_c3, mep3["d"].y)
-    leaf.vline("met2", x_c3, mep3["d"].y, lower_channel[1], LINE)
-    for x in (x_en_drains, x_c3, x_inv):
-        leaf.via("met2", "met3", x, lower_channel[1])
-    leaf.hline("met3", x_en_drains, x_inv, lower_channel[1], TRACK)
-
-    # join enx from Men2's source down to Men3's drain
-    leaf.contact(men2["s"].x, men2["s"].y)
-    leaf.contact(x_c3, men3["d"].y)
-    leaf.hline("met2", men2["s"].x, x_c3, men2["s"].y, LINE)
-    leaf.vline("met2", x_c3, men3["d"].y, men2["s"].y, LINE)
-
-    # join eny from Mep1's drain down to the Mep2 and Mep3 sources
-    x_c1 = mep1["d"].x
-    leaf.contact(x_c1, mep1["d"].y)
-    leaf.contact(mep2["s"].x, mep2["s"].y)
-    leaf.vline("met2", x_c1, mep2["s"].y, mep1["d"].y, LINE)
-    leaf.hline("met2", x_c1, mep2["s"].x, mep2["s"].y, LINE)
-
-    # bring det down from the upper channel to Mep3 and Men3
-    leaf.vline("met2", x_det_gate, men3["g"].y, CHANNEL[1], LINE)
-    track(CHANNEL[1], x_det, x_det_gate)
+    x_ts = gates(mtp, mtn)
+    track(lower_channel[0], x_settledb, x_ts)
+    x_done = drains(mtp, mtn)
+    track(lower_channel[0], x_done, x_settled)
 
     # hang Cdelay on rdyc
     # Its top plate is reached on met4 from a via outside its box, because no other met3 may run inside it.
-    # rdyc runs on met4 too, leaving the lower met3 track to en.
     cd = leaf.put(d["Cdelay"], x7 + logic_width - d["Cdelay"].width, row_b)
     x_top = cd["c0"].x
-    leaf.via("met2", "met4", x_rdyc, lower_channel[1])
-    leaf.hline("met4", x_rdyc, x_top, lower_channel[1], 0.6)
+    leaf.via("met2", "met3", x_rdyc, lower_channel[1])
+    leaf.hline("met3", x_rdyc, x_top, lower_channel[1], TRACK)
+    leaf.via("met3", "met4", x_top, lower_channel[1])
     leaf.vline("met4", x_top, lower_channel[1], cd["c0"].y, 0.6)
     y_ear = cd["c1"].y1 - 0.6
     leaf.via("met1", "met3", cd["c1"].x, y_ear)
@@ -675,7 +655,7 @@ def draw():
     # run pbias along both edges to every pmos source gate, from a spine beside the mirror
     leaf.vline("met2", x_pbias, -BIAS_RAIL, BIAS_RAIL, LINE)
     x_first = mt["g"].x
-    leaf.hline("met3", x_first, x_pbias, BIAS_RAIL, TRACK, both=True)
+    leaf.hline("met3", x_first, x_bias, BIAS_RAIL, TRACK, both=True)
     leaf.via("met2", "met3", x_pbias, BIAS_RAIL, both=True)
     for pins in (mt, mt2):
         x = pins["g"].x
@@ -692,7 +672,6 @@ def draw():
     leaf.via("met1", "met3", mzp["g"].x, mzp["g"].y)
     leaf.via("met2", "met3", x_pbias, lower_channel[1])
     leaf.hline("met3", x_pbias, mcharge["g"].x, lower_channel[1], TRACK)
-    leaf.via("met2", "met3", x_bias, lower_channel[1])
     leaf.via("met2", "met3", mcharge["g"].x, lower_channel[1])
     leaf.vline("met2", mcharge["g"].x, mcharge["g"].y, lower_channel[1], LINE)
     leaf.contact(mcharge["g"].x, mcharge["g"].y)

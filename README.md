@@ -28,7 +28,7 @@ from the data pin to the output is transistors.
 
 ## The drawn core
 
-`layout/rx_core.py` draws `rx_core` with gdstk as one cell of 242.7 x 73.3 um, with `rx_pre`,
+`layout/rx_core.py` draws `rx_core` with gdstk as one cell of 236.5 x 73.3 um, with `rx_pre`,
 `rx_det` and `rx_cmp` as subcells joined by mirror-image wires. The input pairs are
 interdigitated with dummies at the row ends, the detector's followers are common-centroid, and
 every differential half is the mirror image of the other. Each nfet group has a p-tap ring and
