@@ -364,9 +364,10 @@ SENS_COLUMNS = ["carrier", "out", "env", "ref", "drive"]
 
 # Read sens and core a chain's lag before each output edge, the longest lag for the rise and the
 # shortest for the fall, so that neither trip reads better than it is. From the trip to out the
-# receiver takes 3.0 (ff_cold) to 5.3 ns (ss_cold) on the rise and 1.6 to 4.3 ns on the fall
-# (cmp_block's attack and release plus the detector's), and the ramp moves the carrier by 0.13 to
-# 0.2 mV/ns, so a reading errs by at most 0.5 mV and only upward on the rise, downward on the fall.
+# receiver takes 2.9 (ff_cold) to 5.3 ns (ss_cold) on the rise and 1.8 to 3.7 ns on the fall
+# (cmp_block's attack and release, schematic, plus the detector's), and the ramp moves the carrier
+# by 0.13 to 0.2 mV/ns, so a reading errs by at most 0.5 mV and only upward on the rise, downward
+# on the fall.
 SENS_RISE_LAG_S = 5.5e-9
 SENS_FALL_LAG_S = 1.5e-9
 
