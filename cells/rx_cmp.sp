@@ -22,10 +22,10 @@ XMi2 y2 ref tail tail sky130_fd_pr__pfet_01v8 W=144 L=0.15 nf=6 ad=20.88 as=27.8
 * Keep L at 1 um, as in the tail, so that both currents track the tail over corners.
 * offset current Io into the env side, about 59 uA
 XMo y1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=23.6 L=1 nf=2 ad=3.422 as=6.844 pd=24.18 ps=48.36
-* hysteresis current Ih, about 9.5 uA, steered to the side the output holds
+* hysteresis current Ih, about 5 uA, steered to the side the output holds
 * Small, so the falling trip stays clear of the comparator's own 2.7 mV sigma at ss_cold while
 * the rising trip keeps its margin at ss_hot.
-XMh hyst pbias vdd vdd sky130_fd_pr__pfet_01v8 W=3.8 L=1 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMh hyst pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMh1 y1 out hyst vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMh2 y2 nd hyst vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

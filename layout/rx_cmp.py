@@ -19,7 +19,7 @@ DEVICES = {
     "Mt": ("pfet_01v8", 96, 1, 12),
     # trip currents
     "Mo": ("pfet_01v8", 23.6, 1, 2),
-    "Mh": ("pfet_01v8", 3.8, 1, 1),
+    "Mh": ("pfet_01v8", 2, 1, 1),
     "Mh1": ("pfet_01v8", 2, 0.15, 1),
     # loads
     "Rl": ("res", 1, 5.6),

@@ -320,6 +320,14 @@ falling trip's lowest sample at ss_cold rose from 3.2 to 6.0 mV at env/ref (`cmp
 samples). Loads twice as wide took sigma to 2.5 mV and a second stage of twice the area to
 2.5 mV, at 0.2 ns more delay; neither was kept.
 
+Once the filter's switches and the four-unit mirror were drawn, the extracted netlist's devices
+came in another order, so each sample drew other mismatch, and `trip_fall` fell to 3.05 mV at
+ss_cold (mean 6.66 mV, sigma 1.20 mV), while `trip_rise` was 22.22 mV at ss_hot (full run on
+d764272). Ih is now 2 um (about 5 uA): `trip_fall` is 4.44 mV at ss_cold and `trip_rise`
+20.90 mV at ss_hot (`sens`, 10 samples at each corner, extracted core, Ih at 2 um). The wider the
+gap between Io - Ih and zero, the smaller the falling trip's spread at the input, since the
+detector's square law divides an offset by the trip amplitude.
+
 ## The replica reference cannot follow the slew's fast common mode
 
 At ff_cold, 1 kV in 5 ns rings sp/sn in common mode at about 6 GHz (0.9 V peak) and ap/an at 5 to
@@ -357,15 +365,25 @@ corners with 31 um resistors, the edges within 10 % of each other (`cmp_block`).
 ## The kick left the falling edge the longer one
 
 With the kick the build-up is 0.4 to 1.2 ns, while the carrier's quenched decay and the
-detector's release still take 2 to 4 ns, so tPHL was 1.6 ns longer than tPLH at tt and 2.3 ns at
-ss_cold (`link`, extracted, with the filter's resistors at 41 um). The slew's false pulses only
-ever come as short highs, so the filter's falling edge need not be as long as its rising edge.
-Two switches on the RC nodes, a 0.6/0.25 um pfet on fa and a 0.6/0.7 um nfet on fb, each on only
-after a falling edge of `zb`, with 27 um resistors, shortened the falling crossing to 0.81 to
-2.50 ns over the corners while the rising one stayed at 2.03 to 3.79 ns (`cmp_block`, 10 samples,
-schematic). That would take about 1.4 ns off tPHL at tt and 2.3 ns at ss_cold and centre the
-pulse width. The switches are not in the drawn core yet, so the cell keeps the symmetric filter
-with 31 um resistors, and `delay_typ` and `pwd_tight` stay open with their figures.
+detector's release still take 2 to 4 ns, so tPHL was 1.5 ns longer than tPLH at tt and 2.2 ns at
+ss_cold, and the worst delay at tt 7.65 ns (`link`, extracted, symmetric filter with 31 um
+resistors). The slew's false pulses only ever come as short highs, so the filter's falling edge
+need not be as long as its rising edge.
+
+A first try put two switches straight onto the RC nodes, a 0.6/0.25 um pfet on fa and a
+0.6/0.7 um nfet on fb. They cut the falling crossing to 0.81 to 2.50 ns against 2.03 to 3.79 ns
+rising (`cmp_block`, schematic), but a switch onto the node itself makes the falling edge a
+transistor's delay, which does not track the poly and the MIM over the corners.
+
+Each filter resistor is now two parts in series, 16 um at the driver and 15 um at the MIM, and
+a switch (a 2/0.15 um pfet for fa, a 1/0.15 um nfet for fb) shorts the driver-side part while the
+carrier is off. The falling edge then runs on 15 um of the same poly into the same MIM, so it
+tracks the rising one: 1.28 to 2.72 ns falling against 2.35 to 4.25 ns rising (`cmp_block`,
+first sample, schematic). The pfet was first 1 um wide, which left ss_cold's falling edge at 0.71
+of its rising one; at 2 um it is 0.66. On the extracted core the pulse-width distortion is now
+0.23 ns at tt, 0.49 ns at ss_hot, 0.65 ns at ss_cold and 0.50 ns at ff_cold, and the worst delay
+6.60 ns at tt and 9.67 ns at ss_cold (`link` on d764272's core, one run a corner). The mid nodes'
+junctions slow the rising edge by 0.15 to 0.28 ns.
 
 ## The extracted band missed 20 dB at ss_hot
 
@@ -388,10 +406,18 @@ ss_cold), outside the agreement the model asks of them (full run on 34b0915), so
 ## The rebuilt comparator follows the first pulse late after power-up
 
 With the ramps at the slow corners, the output rose 70 ns after the first data edge that follows
-the ramps (1.0505 us in, 1.1205 us out at ss_cold), so `powerup` counts one early high at ss_hot
-and ss_cold, while the ready instant (1.560 and 1.561 us) stays inside 2 us. The comparator's
-settle delay is charged from the pmos reference `pbias`, which now also biases about 400 um of
-L 1 um pfet gates in the tails and trip sources, so that node and the comparator's own currents
-come up later than the settle delay assumes. It is not repaired yet and stands on the pending
-list as `powerup_low`. Shown by `powerup` at ss_hot and ss_cold, extracted core, run after the
-full run on 34b0915 with the bench back at 2.6 us.
+the ramps (1.0505 us in, 1.1205 us out at ss_cold), so `powerup` counted one early high at ss_hot
+and ss_cold (extracted core, 34b0915 with the bench at 2.6 us). The high side's bias only wakes
+at 1.03 to 1.05 us there, after the ramps end. The comparator's pmos reference `pbias`, mirrored
+from one 20 uA unit, then had to slew about 400 um of L 1 um pfet gates, which took about 75 ns,
+and the settle delay, charged from the same node, ended inside the first data pulse.
+
+A latch that opened the output gate only while `det` was low was tried first (schematic). It
+kept the output low through that pulse, but then the output first followed the rise at 2.05 us,
+so `powerup_ready` read 2.057 us at ss_hot and ss_cold, over its 2 us, and at ss_hot the settle
+delay and the carrier's detection still raced within 2 ns. The latch was taken out.
+
+The mirror is now four units (`XMbn` 16/1 um, `XMbp` 32/1 um, the same current density), so
+`pbias` settles in about 20 ns and the comparator is working before `rdy` rises. `powerup` is
+ready at 1.062 us at ss_cold and 1.070 us at ss_hot with no early high (extracted core,
+d764272), and 1.055 and 1.054 us at tt and ff_cold on the schematic. The mirror adds 60 uA.
