@@ -175,8 +175,9 @@ BENCH --corner CORNER``.
      - Medium
      - One transient a run (``powerup`` and ``powerup_held``), fewer extracted fingers, the KLU
        solver for transients, a shorter ``link``.
-     - ``.ci/run`` prints the wall time of every bench: 166 core-minutes for ``giliso`` and
-       4.5 for ``rx_core``, longest run 286 s (``powerup``).
+     - ``.ci/run`` prints the wall time of every bench: 332 core-minutes for ``giliso`` and
+       2.6 for ``rx_core`` on a4c1a5e, longest run 916 s (``powerup``), all under eight
+       parallel runs on an 8-core machine; the 180 core-minute budget is not shown.
    * - D1
      - The comparator took ten times its budget: 5.6 to 11.4 ns against 1.2 ns, setting the
        worst delay (17.4 ns at ss_cold) and leaving ``ber`` 1.2 decades inside its limit.
@@ -205,8 +206,9 @@ BENCH --corner CORNER``.
      - The trip rows sat on one mismatch draw, with under 1 mV of margin on another.
      - Medium
      - ``trip_rise`` tightened to 24 mV and ``trip_fall`` to 3.3 mV, 10 % inside the former
-       limits, on the configuration's draw.
-     - Full run, and ``sens --seed 2`` at ss_hot and ss_cold recorded in the design notes.
+       limits, on the configuration's draw. The redrawn core's new draw took ``trip_fall`` to
+       3.05 mV, so the hysteresis current is now about 5 uA.
+     - Full run, and ``sens --seed 2`` at ss_hot and ss_cold (22.18 and 3.98 mV, design notes).
    * - D6
      - A filter sized on today's false pulses lands near 5.5 ns at ss_cold, because ``ref``
        follows a fifth of the slew's fast common mode and ``env`` nearly all of it.

@@ -45,7 +45,7 @@ def test_min_typ_max_over_the_corners():
     assert lines["delay"]["source"] == "extracted"
     assert (lines["bias_start"]["min"], lines["bias_start"]["typ"]) == ("14.0", "21.0")
     assert lines["bias_start"]["limit"] == "≥ 1 uA"
-    assert lines["pre_gain"]["source"] == "schematic"
+    assert lines["pre_gain"]["source"] == "extracted"
     assert lines["pre_gain"]["state"] == "met"
 
 

@@ -42,53 +42,48 @@ The picture is written by `make layout-plot`.
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, still gives the channel as signed off before the receiver was
-rebuilt (comparator, pulse filter, start-up kick); its tables have not been refilled from a whole
-run of the rebuilt channel. The table below comes from a whole `signoff run
-signoff/giliso.toml` of the rebuilt channel on commit 34b0915 (`bash .ci/run` on a fresh clone,
-empty HOME), with every chain row on the extracted receiver core. That run ended SIGNOFF FAIL:
-the `powerup` bench ended too early for the slow corners to show the output following, the model's
-oscillator run at a 100 ps step read the kick 3 to 4 % apart on its two bursts, and the
-comparator's rows lacked the reason for their missing `{vdd}`, so those rows and the two faults
-that rest on them gave no figure. All three are repaired after it (the `powerup` run back to
-2.6 us, the model's decks back to 10 ps, the reason added), and those repairs were rerun only as
-single benches: `model` at tt and ss_cold now gives `model_delay` 0.21 and 0.08 ns and `ber`
-337 and 243 decades, `cmp_block` meets both comparator rows at tt, and `powerup` at ss_hot and
-ss_cold is ready at 1.560 and 1.561 us but counts one early high, since the output follows the
-first pulse 70 ns late; `powerup_low` is on the pending list for it.
+The table comes from a whole `signoff run signoff/giliso.toml` on commit a4c1a5e (`bash .ci/run`
+on a fresh clone, empty HOME), with every chain row on the extracted receiver core. Every row of
+the configuration was met, and the three planted faults were caught. The datasheet,
+`doc/datasheet.md`, is filled from the same run (`make datasheet`).
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | `link_tt`, `link`: bit errors of the PRBS4 pattern | 0 | 0 | every corner | met, extracted |
-| `delay`, `delay_fast`: largest tPLH or tPHL | 25 ns, 11 ns | 10.88 ns (6.19 to 10.88) | ss_cold | met, extracted |
-| `delay_typ`, stretch `delay_stretch` at tt | 7.5 ns, 15 ns | 7.65 ns | tt | missed (pending), met |
-| `pwd`, `pwd_tight`: pulse-width distortion | 6 ns, 1.5 ns | 2.22 ns (1.23 to 2.22) | ss_cold | met, missed (pending) |
+| `delay`, `delay_fast`: largest tPLH or tPHL | 25 ns, 11 ns | 9.58 ns (5.33 to 9.58) | ss_cold | met, extracted |
+| `delay_typ`, stretch `delay_stretch` at tt | 7.5 ns, 15 ns | 6.54 ns | tt | met, extracted |
+| `pwd`, `pwd_tight`: pulse-width distortion | 6 ns, 1.5 ns | 0.59 ns (0.19 to 0.59) | ss_cold | met, extracted |
 | `cmti`, `cmti_stretch`, `cmti_200`: output edges at 1 kV in 20, 10 and 5 ns | 0 | 0 | every corner and case | met, extracted |
-| `sensitivity`, `trip_rise`: rising trip, mean + 3 sigma of 10 samples | 30 mV, 24 mV | 23.04 mV | ss_hot | met, extracted |
-| `trip_fall`: falling trip, mean - 3 sigma | at least 3.3 mV | 3.91 mV | ss_cold | met, extracted |
-| `no_false_detect` | 0 | 0 | all 40 samples | met, extracted |
-| `power` at tt | 12 mW | 9.61 mW | tt | met, extracted |
-| `bias_ls_loop`, `bias_hs_loop` | 0.8 | 0.596 | tt | met, schematic |
+| `powerup_low`, `powerup_ready` | 0, 2 us | 0, 1.069 us | ss_hot | met, extracted |
 | `powerup_held_low` | 0 | 0 | every corner | met, extracted |
-| `pre_gain`, `band`: inside the extracted core | at least 20 dB | 20.99 dB, 21.64 dB | ff_cold, ss_hot | met, extracted |
+| `sensitivity`, `trip_rise`: rising trip, mean + 3 sigma of 10 samples | 30 mV, 24 mV | 20.90 mV | ss_hot | met, extracted |
+| `trip_fall`: falling trip, mean - 3 sigma | at least 3.3 mV | 4.44 mV | ss_cold | met, extracted |
+| `no_false_detect` | 0 | 0 | all 40 samples | met, extracted |
+| `power` at tt | 12 mW | 9.70 mW | tt | met, extracted |
+| `ber`, `ber_margin`: error rate at 10 Mb/s | at least 12, 20 decades | 232 decades | ss_cold | met, model |
+| `model_delay`, `duty` | 2 ns, 1 point | 0.36 ns, 0.054 points | ff_cold, ss_cold | met, model |
+| `bias_ls_loop`, `bias_hs_loop` | 0.8 | 0.596 | tt | met, schematic |
+| `pre_gain`, `band`: inside the extracted core | at least 20 dB | 20.99 dB, 21.63 dB | ff_cold, ss_hot | met, extracted |
 | `carrier_split_low`, `_high` | 2.5 to 3.1 GHz | 2.57 to 2.96 GHz | ss_cold, ff_cold | met, extracted |
+| `cmp_rise`, `cmp_fall`: comparator to the filter's input, 10 samples | 1.2 ns | 0.91 ns, 0.84 ns | ss_cold | met, schematic |
 
-Not judged in that run (no figure): `powerup_low`, `powerup_ready`, `bias_ls_start`,
-`bias_hs_start` at ss_hot and ss_cold (met at tt and ff_cold, ready at 1.057 and 1.055 us), the
-model's rows `ber`, `duty`, `model_delay`, `ber_margin` at tt and ss_cold, and `cmp_rise` and
-`cmp_fall`. `signoff run signoff/rx_core.toml` on the same commit ended SIGNOFF PASS (DRC, LVS,
-extraction of 1240 fF of wiring, `core_threshold` at most 17.9 mV, both faults caught). The whole
-`giliso` run took 3417 s of wall time on this 8-core machine for its rows, and 319 s for its faults.
+`signoff run signoff/rx_core.toml` on the same commit ended SIGNOFF PASS (DRC, LVS, extraction,
+`core_threshold`, both faults caught). The whole `bash .ci/run` took 55 minutes of wall time on
+this 8-core machine, 3241 s of it for the `giliso` rows and faults. Its wall-time table sums
+332 core-minutes for `giliso` (cmti 102, sens 76, powerup 46, link 41, model 32) and 2.6 for
+`rx_core`, and its longest run is 916 s (`powerup` at one corner). Those are times under eight
+parallel runs, while a second `sens` draw ran beside them, and a run alone is about three times
+faster (`link` at tt on the extracted core took 264 s alone and up to 1223 s in an earlier full
+run). The CI budget of 180 core-minutes and 5 minutes a run is therefore not shown on this
+machine's table.
 
 The planted faults are patches in `tests/faults/`: a constant-gm loop drawn 1:1 instead of 4:1
 (caught by `bias_ls_loop`), the model's growth time with its log turned upside down
 (`model_delay`), the comparator's second tail left at its former 32 um (`cmp_fall`), and, in
 `signoff/rx_core.toml`, the first stage's n-side source on the p-side node and a missing row of
-contacts in the device cells (both `lvs`). The two `rx_core` faults were caught in that
-configuration's run on 34b0915; the `giliso` faults were not caught in the full run, whose rows
-they rest on gave no figure, and have not been run since.
+contacts in the device cells (both `lvs`).
 
-The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`), run before the receiver was rebuilt, except where a row says otherwise:
+The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`), run before the receiver was rebuilt, except where a row says otherwise. They were not rerun on a4c1a5e:
 
 | figure | value | bench |
 |---|---|---|
@@ -97,7 +92,7 @@ The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --co
 | preamplifier gain at 2.8 GHz and rejection at 300 MHz | 25.0 dB and 31.4 dB, schematic | `pre_ac` |
 | comparator trips at ap/an, rising and falling | 260 and 122 mV differential peak, schematic | `det_block` |
 | detector and comparator attack and release, pulse filter included | 5.4 and 5.6 ns, schematic | `det_block` |
-| rebuilt comparator, trip to the filter's input, rise at 20 mV overdrive and fall, 10 samples at every corner | 0.45 to 0.95 ns and 0.36 to 0.97 ns, schematic | `cmp_block` |
+| rebuilt comparator, trip to the filter's input, rise at 20 mV overdrive and fall, 10 samples at every corner | 0.46 to 0.91 ns and 0.36 to 0.84 ns, schematic, full run on a4c1a5e | `cmp_block` |
 | key delay, rising and falling | 0.29 and 0.25 ns, schematic | `bias_block` |
 | bias loop gain and current | 0.596 at 19.9 uA, schematic | `bias_ls` |
 

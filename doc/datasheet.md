@@ -4,7 +4,7 @@ giliso carries a PWM signal from the low side of a half-bridge gate driver to it
 across an isolation barrier, on SKY130. A high input turns on a 2.8 GHz carrier in a
 cross-coupled LC oscillator whose tank is the primary of two magnetically coupled resonators.
 The high side amplifies the carrier at the secondary, detects its envelope and squares it up,
-so the output follows the input within 8 to 18 ns. A dead low side, a lost carrier or a cut coil
+so the output follows the input within 5 to 10 ns. A dead low side, a lost carrier or a cut coil
 leaves the output low, which keeps the high-side switch off.
 
 All circuits are transistors on the kit's devices. The receiver core (`rx_pre`, `rx_det`,
@@ -47,18 +47,18 @@ The four corners of the sign-off are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), s
 The table below is written by `make datasheet` from the whole sign-off run that it names. Min,
 typical and max are over the four corners, and for a mismatch row the side its statistic judges.
 The source column tells whether a figure comes from the extracted core, a schematic or the model.
-The run is `bash .ci/run` on a fresh clone of commit cb7a030 with an empty HOME, which ended
+The run is `bash .ci/run` on a fresh clone of commit a4c1a5e with an empty HOME, which ended
 `SIGNOFF PASS` for both configurations. The plots below come from the same run.
 
 <!-- begin electrical: written by make datasheet -->
-Written by `make datasheet` from /tmp/ci/main/build/signoff/giliso (verdict PASS). The run records no commit; HEAD is cb7a030, and all 31 tracked inputs of the run match it.
+Written by `make datasheet` from a run of `signoff run signoff/giliso.toml` at commit a4c1a5e (verdict PASS). The run records no commit, so the commit is the checkout's HEAD, and all 32 tracked inputs of the run match it.
 
 | Row | Parameter | Limit | Min | Typ | Max | Source | State |
 |---|---|---|---|---|---|---|---|
 | `link_tt` | 15-bit pseudo-random pattern at 10 Mb/s, bits in error plus extra output edges, typical corner | ≤ 0 | – | 0 | – | extracted | met |
 | `link` | 15-bit pseudo-random pattern at 10 Mb/s through the whole transistor circuit: bits in error plus extra output edges | ≤ 0 | 0 | 0 | 0 | extracted | met |
-| `delay` | Largest tPLH or tPHL over the pattern, input pin 50% to output 50%, receiver core extracted | ≤ 25 ns | 8.60 | 10.2 | 17.4 | extracted | met |
-| `pwd` | Largest \|output pulse width - input pulse width\| over every high and low pulse of the pattern, extracted | ≤ 6 ns | 1.09 | 1.09 | 2.00 | extracted | met |
+| `delay` | Largest tPLH or tPHL over the pattern, input pin 50% to output 50%, receiver core extracted | ≤ 25 ns | 5.33 | 6.54 | 9.58 | extracted | met |
+| `pwd` | Largest \|output pulse width - input pulse width\| over every high and low pulse of the pattern, extracted | ≤ 6 ns | 0.189 | 0.189 | 0.590 | extracted | met |
 | `cmti` | Output edges from the start of a 1 kV ground slew in 20 ns (50 kV/us) until 100 ns after its end | ≤ 0 edges | 0 | 0 | 0 | extracted | met |
 | `powerup_low` | Both supplies ramp 0 to full in 1 us: output rising edges before the output follows the input | ≤ 0 edges | 0 | 0 | 0 | extracted | met |
 | `powerup_ready` | From the start of the supply ramps until the output follows the input, and keeps following it | ≤ 2 us | 1.06 | 1.06 | 1.07 | extracted | met |
@@ -66,28 +66,36 @@ Written by `make datasheet` from /tmp/ci/main/build/signoff/giliso (verdict PASS
 | `bias_hs_start` | High-side constant-gm bias current 1 us after the ramps end; a bias stuck in its zero state carries only leakage | ≥ 1 uA | 14.1 | 21.1 | 22.5 | extracted | met |
 | `bias_ls_loop` | Peak magnitude over frequency of the low-side bias loop's return ratio (a positive-feedback loop latches at 1) | ≤ 0.8 | 0.571 | 0.596 | 0.596 | schematic | met |
 | `bias_hs_loop` | Peak magnitude over frequency of the high-side bias loop's return ratio (a positive-feedback loop latches at 1) | ≤ 0.8 | 0.571 | 0.596 | 0.596 | schematic | met |
-| `sensitivity` | Smallest differential 2.8 GHz carrier (peak) at the receiver input that the output detects | ≤ 30 mV, mean + 3σ of 10 samples | 14.9 | 18.9 | 25.0 | extracted | met |
+| `sensitivity` | Smallest differential 2.8 GHz carrier (peak) at the receiver input that the output detects | ≤ 30 mV, mean + 3σ of 10 samples | 12.0 | 16.4 | 20.9 | extracted | met |
 | `no_false_detect` | Output rises with no carrier at the receiver input, plus an output still high 50 ns after the carrier stops, in every mismatch sample | ≤ 0 edges, every sample | 0 | 0 | 0 | extracted | met |
-| `power` | Both sides' supplies at 10 Mb/s with 50% data, 1.8 V, typical corner, on transistors | ≤ 12 mW | – | 8.44 | – | extracted | met |
-| `ber` | -log10 of the bit error rate at 10 Mb/s; noise is an estimate from .noise at detector and comparator | ≥ 12 decades | 13.2 | 36.7 | 69.9 | model | met |
-| `duty` | Worst \|output duty - input duty\| for 1 MHz PWM at 5, 30, 70 and 95% | ≤ 1 points | 0.128 | 0.130 | 0.379 | model | met |
-| `model_delay` | Model against transistors: larger of \|tPLH difference\| and \|tPHL difference\| at the same corner | ≤ 2 ns | 0.301 | 0.301 | 0.671 | model | met |
-| `delay_stretch` | Largest delay at the typical corner, extracted | ≤ 15 ns | – | 10.2 | – | extracted | met, stretch |
+| `power` | Both sides' supplies at 10 Mb/s with 50% data, 1.8 V, typical corner, on transistors | ≤ 12 mW | – | 9.70 | – | extracted | met |
+| `ber` | -log10 of the bit error rate at 10 Mb/s; noise is an estimate from .noise at detector and comparator | ≥ 12 decades | 232 | 320 | 422 | model | met |
+| `duty` | Worst \|output duty - input duty\| for 1 MHz PWM at 5, 30, 70 and 95% | ≤ 1 points | 0.0166 | 0.0166 | 0.0541 | model | met |
+| `model_delay` | Model against transistors: larger of \|tPLH difference\| and \|tPHL difference\| at the same corner | ≤ 2 ns | 0.0858 | 0.217 | 0.360 | model | met |
+| `delay_stretch` | Largest delay at the typical corner, extracted | ≤ 15 ns | – | 6.54 | – | extracted | met, stretch |
 | `cmti_stretch` | No output edge while the grounds slew 1 kV in 10 ns (100 kV/us) | ≤ 0 edges | 0 | 0 | 0 | extracted | met, stretch |
 | `powerup_held_low` | Both supplies ramp 0 to full in 1 us with the data held low: every output rise, plus one for an output already high | ≤ 0 edges | 0 | 0 | 0 | extracted | met |
-| `trip_rise` | Rising trip at the receiver input, mean + 3 sigma | ≤ 26 mV, mean + 3σ of 10 samples | 14.9 | 18.9 | 25.0 | extracted | met |
-| `trip_fall` | Falling trip at the receiver input, mean - 3 sigma | ≥ 3 mV, mean − 3σ of 10 samples | 3.88 | 7.06 | 10.8 | extracted | met |
-| `pre_gain` | Preamplifier gain from sp/sn to ap/an, the least over 2.5 to 3.1 GHz, the band the carrier may take | ≥ 20 dB | 22.8 | 24.7 | 28.5 | schematic | met |
-| `band` | Preamplifier gain at 2.8 GHz less its gain at 300 MHz, so that neither a stage's offset nor a ground slew's differential step is amplified | ≥ 20 dB | 23.0 | 31.4 | 37.1 | schematic | met |
-| `carrier_split_low` | Carrier frequency with the low-side MIMs at -10 % and the high-side ones at +10 %, and the reverse | ≥ 2.5 GHz | 2.58 | 2.73 | 2.90 | extracted | met |
-| `carrier_split_high` | Carrier frequency with the dies at opposite capacitance corners, the higher of the two | ≤ 3.1 GHz | 2.64 | 2.79 | 2.97 | extracted | met |
+| `trip_rise` | Rising trip at the receiver input, mean + 3 sigma | ≤ 24 mV, mean + 3σ of 10 samples | 12.0 | 16.4 | 20.9 | extracted | met |
+| `trip_fall` | Falling trip at the receiver input, mean - 3 sigma | ≥ 3.3 mV, mean − 3σ of 10 samples | 4.44 | 8.15 | 11.9 | extracted | met |
+| `pre_gain` | Preamplifier gain from sp/sn to ap/an inside the extracted core, the detector as its load, the least over 2.5 to 3.1 GHz, the band the carrier may take | ≥ 20 dB | 21.0 | 22.2 | 25.5 | extracted | met |
+| `band` | Preamplifier gain at 2.8 GHz less its gain at 300 MHz, inside the extracted core, so that neither a stage's offset nor a ground slew's differential step is amplified | ≥ 20 dB | 21.6 | 30.3 | 36.2 | extracted | met |
+| `carrier_split_low` | Carrier frequency with the low-side MIMs at -10 % and the high-side ones at +10 %, and the reverse | ≥ 2.5 GHz | 2.57 | 2.73 | 2.90 | extracted | met |
+| `carrier_split_high` | Carrier frequency with the dies at opposite capacitance corners, the higher of the two | ≤ 3.1 GHz | 2.64 | 2.79 | 2.96 | extracted | met |
+| `delay_fast` | Largest tPLH or tPHL over the pattern at every corner, the pattern's own seeds, extracted core | ≤ 11 ns | 5.33 | 6.54 | 9.58 | extracted | met |
+| `delay_typ` | Largest tPLH or tPHL over the pattern at the typical corner, extracted core | ≤ 7.5 ns | – | 6.54 | – | extracted | met |
+| `pwd_tight` | Largest \|output pulse width - input pulse width\| over the pattern at every corner, extracted core | ≤ 1.5 ns | 0.189 | 0.189 | 0.590 | extracted | met |
+| `ber_margin` | -log10 of the bit error rate at 10 Mb/s at every corner, eight decades inside the specification's limit | ≥ 20 decades | 232 | 320 | 422 | model | met |
+| `cmti_200` | No output edge while the grounds slew 1 kV in 5 ns (200 kV/us), either direction, data held low or high, barrier split 100/100 and 105/95 fF, until 100 ns after the slew | ≤ 0 edges | 0 | 0 | 0 | extracted | met |
+| `cmp_rise` | Comparator from env - ref crossing its rising trip to the filter's input at half the supply, env - ref stepped 20 mV past each sample's own trip | ≤ 1.2 ns, every sample | 0.500 | 0.628 | 0.909 | schematic | met |
+| `cmp_fall` | Comparator from env - ref crossing its falling trip to the filter's input at half the supply, env - ref released from 150 mV to zero, so the overdrive is each sample's own falling trip | ≤ 1.2 ns, every sample | 0.474 | 0.602 | 0.839 | schematic | met |
 
 Min and Max are taken over the corners (tt, ss_hot, ss_cold, ff_cold) and Typ is tt. Each corner's value is its worst over the cases and samples of the row, or the statistic that the limit names.
 <!-- end electrical -->
 
-A transistor run of 1 MHz PWM at 5 % (two 50 ns pulses, `duty` bench at tt, extracted core)
-gives output duties of 5.05 and 5.11 %, 0.11 points over the input at worst. The model gives
-0.13 points at tt for the worst of 20000 seeded bursts.
+A transistor run of 1 MHz PWM at 5 % (two 50 ns pulses, `duty` bench at tt, extracted core),
+made before the receiver was rebuilt and not rerun since, gave output duties of 5.05 and
+5.11 %. The model gives 0.017 points at tt and 0.054 points at ss_cold for the worst of 20000
+seeded bursts.
 
 ## Block budget
 
@@ -102,30 +110,31 @@ Delay a block, tPLH / tPHL in ns (model):
 
 | Block | Budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `tx_key` | 0.5 / 0.5 | 0.28 / 0.24 | 0.41 / 0.29 | 0.42 / 0.46 | 0.19 / 0.18 |
-| `tx_osc` | 4.5 / 1.5 | 2.42 / 1.27 | 3.71 / 1.27 | 3.50 / 1.44 | 1.67 / 1.58 |
-| `rx_pre` | 0.4 / 0.4 | 0.12 / 0.12 | 0.12 / 0.14 | 0.14 / 0.14 | 0.11 / 0.12 |
-| `rx_det` | 1.0 / 1.5 | 0.13 / 1.43 | 0.22 / 1.57 | 0.24 / 1.91 | 0.17 / 0.96 |
-| `rx_cmp` | 1.2 / 1.2 | 6.50 / 7.17 | 6.86 / 8.69 | 11.44 / 11.45 | 5.56 / 5.85 |
-| total | 7.6 / 5.1 | 9.45 / 10.24 | 11.33 / 11.96 | 15.73 / 15.41 | 7.71 / 8.69 |
+| `tx_key` | 0.5 / 0.5 | 0.28 / 0.24 | 0.41 / 0.30 | 0.42 / 0.46 | 0.19 / 0.19 |
+| `tx_osc` | 4.5 / 1.5 | 0.56 / 1.22 | 1.08 / 1.19 | 0.73 / 1.25 | 0.37 / 1.48 |
+| `rx_pre` | 0.4 / 0.4 | 0.12 / 0.13 | 0.12 / 0.14 | 0.13 / 0.14 | 0.10 / 0.12 |
+| `rx_det` | 1.0 / 1.5 | 0.12 / 1.34 | 0.17 / 1.60 | 0.16 / 1.87 | 0.14 / 0.87 |
+| `rx_cmp` | 1.2 / 1.2 | 5.27 / 3.57 | 6.80 / 4.93 | 7.49 / 5.73 | 4.13 / 2.72 |
+| total | 7.6 / 5.1 | 6.35 / 6.51 | 8.58 / 8.16 | 8.93 / 9.44 | 4.93 / 5.37 |
 
 Pulse-width distortion a block, tPLH - tPHL in ns (model):
 
 | Block | Budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `tx_key` | +0.0 | +0.04 | +0.12 | -0.04 | +0.01 |
-| `tx_osc` | +3.0 | +1.16 | +2.45 | +2.06 | +0.09 |
-| `rx_pre` | +0.0 | -0.00 | -0.01 | -0.01 | -0.01 |
-| `rx_det` | -0.5 | -1.30 | -1.35 | -1.67 | -0.79 |
-| `rx_cmp` | +0.0 | -0.67 | -1.83 | -0.02 | -0.28 |
-| total | +2.5 | -0.78 | -0.63 | +0.32 | -0.98 |
+| `tx_key` | +0.0 | +0.04 | +0.11 | -0.04 | +0.00 |
+| `tx_osc` | +3.0 | -0.66 | -0.11 | -0.51 | -1.11 |
+| `rx_pre` | +0.0 | -0.02 | -0.02 | -0.01 | -0.02 |
+| `rx_det` | -0.5 | -1.22 | -1.43 | -1.71 | -0.73 |
+| `rx_cmp` | +0.0 | +1.70 | +1.87 | +1.76 | +1.41 |
+| total | +2.5 | -0.16 | +0.42 | -0.51 | -0.44 |
 <!-- end budget -->
 
-The comparator takes far more than its share at every corner. Its 3 ns pulse filter, added to
-reject the ground slew's ringing, delays both edges equally, and its 13 uA output stage is slow
-at -40 C. The total still stays under the 25 ns limit, with 17.4 ns at ss_cold in the transistor
-run. The detector's release is the largest source of pulse-width distortion, and the
-oscillator's growth, which is longer than its quenched decay, cancels most of it.
+The comparator still takes more than its 1.2 ns share. Most of its time is the pulse filter,
+which must outlast the ground slew's false pulses (2.3 to 4.3 ns on the rising edge, `cmp_block`),
+while the comparator proper takes under 1 ns. The kick has cut the oscillator's growth to 0.4 to
+1.1 ns, so the total is 4.9 to 9.4 ns, against 9.58 ns at ss_cold in the transistor run. The
+detector's release is the largest source of pulse-width distortion, and the filter's faster
+falling edge cancels most of it.
 
 ## The model
 
@@ -145,24 +154,24 @@ the whole chain and compares each edge with the model's, for the same seeds.
 <!-- begin model: written by make datasheet -->
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| chain tPLH (ns) | 9.95 | 12.3 | 16.7 | 8.19 |
-| model tPLH (ns) | 9.65 | 11.7 | 16.1 | 7.82 |
-| chain tPHL (ns) | 10.2 | 12.1 | 15.4 | 8.62 |
-| model tPHL (ns) | 10.2 | 12.0 | 15.4 | 8.69 |
-| worst difference (ns) | 0.301 | 0.640 | 0.671 | 0.373 |
-| growth constant (ns) | 0.372 | 0.613 | 0.633 | 0.216 |
-| quenched decay (ns) | 0.243 | 0.319 | 0.329 | 0.337 |
-| carrier at sp-sn (mV) | 414 | 361 | 224 | 504 |
-| rising trip at sp-sn (mV) | 17.0 | 21.9 | 13.7 | 16.2 |
-| falling trip at sp-sn (mV) | 9.65 | 12.4 | 5.34 | 9.43 |
-| noise at ap-an (mV rms) | 5.10 | 6.21 | 4.96 | 3.92 |
-| poly resistors' share at ap-an (%) | 10.4 | 10.1 | 11.0 | 11.0 |
-| noise at env-ref (uV rms) | 392 | 470 | 322 | 345 |
-| poly resistors' share at env-ref (%) | 22.6 | 20.6 | 22.1 | 23.9 |
-| -log10 bit error rate (estimate) | 36.7 | 19.8 | 13.2 | 69.9 |
-| log10 of start-up misses a bit | -36.4 | -19.5 | -12.9 | -69.6 |
-| log10 of false rises a bit | -485 | -486 | -442 | -572 |
-| worst duty error (points) | 0.130 | 0.273 | 0.379 | 0.128 |
+| chain tPLH (ns) | 6.57 | 9.14 | 9.42 | 4.86 |
+| model tPLH (ns) | 6.79 | 9.23 | 9.50 | 5.21 |
+| chain tPHL (ns) | 6.52 | 8.19 | 9.51 | 5.32 |
+| model tPHL (ns) | 6.51 | 8.16 | 9.44 | 5.37 |
+| worst difference (ns) | 0.217 | 0.0881 | 0.0858 | 0.360 |
+| growth constant (ns) | 0.263 | 0.431 | 0.375 | 0.171 |
+| quenched decay (ns) | 0.269 | 0.276 | 0.300 | 0.344 |
+| carrier at sp-sn (mV) | 413 | 360 | 223 | 502 |
+| rising trip at sp-sn (mV) | 14.0 | 17.8 | 10.0 | 14.5 |
+| falling trip at sp-sn (mV) | 11.9 | 14.5 | 7.18 | 12.8 |
+| noise at ap-an (mV rms) | 4.89 | 6.01 | 4.76 | 3.76 |
+| poly resistors' share at ap-an (%) | 10.4 | 10.1 | 10.9 | 10.9 |
+| noise at env-ref (uV rms) | 380 | 451 | 311 | 339 |
+| poly resistors' share at env-ref (%) | 23.3 | 21.3 | 22.7 | 24.4 |
+| -log10 bit error rate (estimate) | 320 | 318 | 232 | 422 |
+| log10 of start-up misses a bit | -2.42e+03 | -330 | -502 | -48223 |
+| log10 of false rises a bit | -320 | -318 | -232 | -421 |
+| worst duty error (points) | 0.0166 | 0.0472 | 0.0541 | 0.0443 |
 <!-- end model -->
 
 The bit error rate is an estimate. Its noise comes from `.noise` at the receiver's idle operating
@@ -170,8 +179,8 @@ point, because ngspice has no periodic noise analysis. It counts, per bit at 10 
 envelope at `ap`/`an` crossing the rising trip with no carrier (Rice's rate over the noise's rms
 bandwidth), the noise at `env`/`ref` crossing the comparator's margin in either direction, false
 falls with the carrier on, and bursts whose seed is so small that the output would rise later
-than the 25 ns delay limit. The last term sets the rate at every corner. The noise terms lie
-hundreds of decades lower. The poly resistors make 10 to 11 % of the noise power at `ap`/`an`
+than the 25 ns delay limit. With the kick, the start-up term lies hundreds of decades down, and
+the noise envelope crossing the rising trip sets the rate at every corner. The poly resistors make 10 to 11 % of the noise power at `ap`/`an`
 and 21 to 24 % at `env`/`ref`.
 
 ## Curves
@@ -199,12 +208,12 @@ Both supplies ramping in 1 us with the data toggling, and the instant the output
 
 ![drawn receiver core](rx_core_layout.png)
 
-The drawn receiver core, 208.7 x 67.5 um.
+The drawn receiver core, 236.5 x 73.3 um.
 
 ## Crossings
 
-The conditions between the corners were run once outside CI with `make crossings`, each a short
-run of the whole channel with the extracted core: the high side powered with the low side dead,
+The conditions between the corners were run once outside CI with `make crossings`, before the
+receiver was rebuilt, each a short run of the whole channel with the extracted core: the high side powered with the low side dead,
 each supply order with the other side 1 us late, fast process at 125 C and 1.62 V, coil Q 6 at
 125 C on the slow process, and 100 us supply ramps. All 17 runs passed. The figures and run
 folders are in [crossings.md](crossings.md).
@@ -222,10 +231,9 @@ folders are in [crossings.md](crossings.md).
 ## Estimates and open items
 
 - The bit error rate is an estimate from `.noise`, as described above.
-- The extracted preamplifier alone rejects 300 MHz by 19.5 dB at ss_hot, 0.5 dB short of the
-  20 dB that the `band` row holds on its schematic. It is listed in `signoff/pending`.
-- The zero-seed control run of `link` starts within a bit, because the solver's own asymmetry at
-  the key edge seeds the tank. It is listed in `signoff/pending`.
+- The crossings above have not been rerun on the rebuilt receiver.
+- The zero-seed control run of `link` no longer shows a kT/C start, since the kick seeds every
+  burst. It is listed in `signoff/pending`.
 - Before its bias starts, `out` drifts up to 0.19 to 0.27 V while the high-side supply ramps,
   a third of the supply at that instant. It stays under the next inverter's threshold and is not
   counted as an output rise.

@@ -328,6 +328,11 @@ d764272). Ih is now 2 um (about 5 uA): `trip_fall` is 4.44 mV at ss_cold and `tr
 gap between Io - Ih and zero, the smaller the falling trip's spread at the input, since the
 detector's square law divides an offset by the trip amplitude.
 
+On a second fixed draw (`signoff sim signoff/giliso.toml sens --corner ss_hot,ss_cold --seed 2`,
+10 samples at each corner, extracted core, a4c1a5e) `trip_rise` is 22.18 mV at ss_hot and
+`trip_fall` 3.98 mV at ss_cold, so both rows hold on it too, with 1.8 and 0.7 mV to spare.
+tt and ff_cold were not run on that draw.
+
 ## The replica reference cannot follow the slew's fast common mode
 
 At ff_cold, 1 kV in 5 ns rings sp/sn in common mode at about 6 GHz (0.9 V peak) and ap/an at 5 to
