@@ -49,8 +49,9 @@ XMzp zb pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 nf=3 ad=4.64 as=4.64 pd=3
 
 * filter pulses shorter than the longest false pulse of a ground slew
 * Two complementary RC nodes cross at half the supply after RC ln 2, whatever the thresholds
-* of the inverters. 31 um of poly gives 2.2 ns at ff_cold, the shortest corner, 1.7 times the
-* longest false pulse at zb (1.26 ns at ff_cold, make pulses); ss_cold is 1.8 times longer.
+* of the inverters. 31 um of poly gives 2.3 ns at ff_cold, the shortest corner, 1.9 times the
+* longest false pulse at zb (1.26 ns at ff_cold, make pulses); ss_hot and ss_cold are 1.8 times
+* longer (cmp_block, first sample, schematic).
 XMan fdrva zb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMap fdrva zb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbn2 fdrvb fdrva vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -24,7 +24,7 @@ from the data pin to the output is transistors.
 | `tx_osc` | cross-coupled nfet pair, 2 mA tail switched by `key`, pfet quench across the tank while `key` is low, a fixed differential kick into the tank at the rising `key` edge | 2.0 mA keyed, 0.12 mA always |
 | `rx_pre` | tuning MIM as two anti-parallel halves, AC coupling, three lvt differential stages with one tail a side and a capacitor between the sources, so no gain at DC | 3.1 mA |
 | `rx_det` | AC-coupled source-follower max detector (`env`) and its replica fed from the gates' midpoint (`ref`) | 1.01 mA with `rx_cmp` |
-| `rx_cmp` | Schmitt comparator at a 480 uA tail with designed trip currents, a pulse filter of two complementary RC nodes (2.3 to 4.3 ns rising, 1.3 to 2.7 ns falling, `cmp_block`, schematic), output held low until `rdy` has settled | |
+| `rx_cmp` | Schmitt comparator at a 480 uA tail with designed trip currents, a pulse filter of two complementary RC nodes (2.3 to 4.3 ns rising, 1.3 to 2.7 ns falling, `cmp_block` first sample at each corner, schematic), output held low until `rdy` has settled | |
 
 ## The drawn core
 
