@@ -417,10 +417,11 @@ at 1.03 to 1.05 us there, after the ramps end. The comparator's pmos reference `
 from one 20 uA unit, then had to slew about 400 um of L 1 um pfet gates, which took about 75 ns,
 and the settle delay, charged from the same node, ended inside the first data pulse.
 
-A latch that opened the output gate only while `det` was low was tried first (schematic). It
-kept the output low through that pulse, but then the output first followed the rise at 2.05 us,
-so `powerup_ready` read 2.057 us at ss_hot and ss_cold, over its 2 us, and at ss_hot the settle
-delay and the carrier's detection still raced within 2 ns. The latch was taken out.
+A latch that opened the output gate only while `det` was low was tried first (schematic). With
+the one-unit mirror it kept the output low through that pulse, but the output then first followed
+the rise at 2.05 us, so `powerup_ready` read 2.057 us at ss_hot and ss_cold, over its 2 us. With the
+four-unit mirror below, ss_cold was ready at 1.057 us, but ss_hot still read 2.057 us, because
+there the settle delay ended 2 ns after `det` had risen on the carrier. The latch was taken out.
 
 The mirror is now four units (`XMbn` 16/1 um, `XMbp` 32/1 um, the same current density), so
 `pbias` settles in about 20 ns and the comparator is working before `rdy` rises. `powerup` is
