@@ -16,7 +16,7 @@ Vgnd vss_hs 0 0
 
 .control
 set num_threads=1
-tran 10p 340n 0 10p
+tran 10p 340n 0 20p
 linearize
 let secondary = v(sp) - v(sn)
 wrdata model_chain.txt v(in) v(out) secondary

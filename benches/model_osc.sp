@@ -17,7 +17,7 @@ Vgnd vss_hs 0 0
 
 .control
 set num_threads=1
-tran 10p 200n 0 10p
+tran 10p 200n 0 20p
 linearize
 let primary = v(lp) - v(ln)
 let secondary = v(sp) - v(sn)

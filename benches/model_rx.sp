@@ -37,7 +37,7 @@ let drive_new = 1 / gain
 echo "drive_gain = $&gain"
 alterparam drive = $&drive_new
 reset
-tran 10p 490n 0 10p
+tran 10p 490n 0 20p
 linearize
 let secondary = v(sp) - v(sn)
 let amplified = v(xrx.xcore.ap) - v(xrx.xcore.an)
