@@ -437,7 +437,7 @@ planted faults rerun their benches side by side. A `model` run is three transien
 TMAX (the transmitter's start-up, the receiver's envelope and a short chain), kept there since a
 100 ps TMAX moved the kick outside the model's agreement. At a 20 ps TMAX the carrier's own
 truncation error still sets the step inside a burst, and against the 10 ps runs of 133e203 the
-kick moved by under 0.4 % at every corner (4.618 against 4.618 mV at tt, 1.861 against 1.893 mV
+kick moved by under 1.8 % at every corner (4.619 against 4.618 mV at tt, 1.861 against 1.893 mV
 at ss_hot), the chain's delays by under 0.06 ns, `model_delay` from 0.360 to 0.371 ns and `ber`
 from 231.9 to 229.6 decades at ss_cold (four corners, schematic cells with the extracted core,
 four runs side by side on a shared machine). A run took 91 to 121 s instead of 150 to 186 s.
