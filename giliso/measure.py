@@ -447,6 +447,84 @@ def duty_figures(path, vdd_ls, vdd_hs):
     yield "duty_err_pts", float(np.max(np.abs(high_out - high_in))) / PWM_PERIOD_S * 100
 
 
+UVLO_HOLD_S = 2e-6
+
+
+def ok_edges(time, supply, ok, level):
+    """Edges of ok through level, as (time, supply there, +1 rising or -1 falling)."""
+    t_edge, d_edge = crossings(time, ok, level)
+    return [(float(t), float(np.interp(t, time, supply)), int(d)) for t, d in zip(t_edge, d_edge)]
+
+
+def extra_edges(edges, rises, falls):
+    """Edges beyond the given numbers of rises and falls; a missing edge raises."""
+    found_rises = sum(1 for edge in edges if edge[2] > 0)
+    found_falls = len(edges) - found_rises
+    if found_rises < rises or found_falls < falls:
+        raise MeasureError(f"ok makes {found_rises} rises and {found_falls} falls, "
+                           f"fewer than {rises} and {falls}")
+    return found_rises - rises + found_falls - falls
+
+
+def uvlo_ramp(waves):
+    """Both thresholds, the hysteresis and the extra edges of the slow ramp, and the supply
+    current with ok high at the full supply."""
+    time, supply, ok = waves["time"], waves["supply"], waves["ok"]
+    full = float(supply.max())
+    edges = ok_edges(time, supply, ok, full / 2)
+    if ok[0] > full / 2:
+        raise MeasureError("ok is high before the supply has risen")
+    rises = [edge for edge in edges if edge[2] > 0]
+    falls = [edge for edge in edges if edge[2] < 0]
+    if not rises or not falls:
+        raise MeasureError(f"ok makes {len(rises)} rises and {len(falls)} falls on the ramp")
+    von, voff = rises[0][1], falls[-1][1]
+    hold = supply > full - 1e-3
+    if np.count_nonzero(hold) < 2 or time[hold][-1] - time[hold][0] < UVLO_HOLD_S / 2:
+        raise MeasureError("the ramp does not hold the full supply")
+    if np.any(ok[hold] < full / 2):
+        raise MeasureError("ok is not high throughout the hold at the full supply")
+    return von, voff, extra_edges(edges, 1, 1), float(np.mean(waves["drawn"][hold]))
+
+
+def uvlo_creep(waves, sense):
+    """Extra ok edges while the supply creeps through one threshold with ripple on it.
+
+    The creep starts in the state the monitor holds on its own side of the window, so
+    exactly one edge of the given sense is expected.
+    """
+    time, supply, ok = waves["time"], waves["supply"], waves["ok"]
+    level = float(np.median(supply)) / 2
+    if (ok[0] > level) == (sense > 0):
+        raise MeasureError("ok starts the creep already past its edge")
+    edges = ok_edges(time, supply, ok, level)
+    return extra_edges(edges, int(sense > 0), int(sense < 0))
+
+
+def uvlo_files(path):
+    """The slow ramp, the two creeps and the standby hold of one uvlo run."""
+    folder, stem = Path(path).parent, Path(path).stem
+    return (path, folder / f"{stem}_rise.txt", folder / f"{stem}_fall.txt",
+            folder / f"{stem}_standby.txt")
+
+
+def uvlo_figures(path, vdd_ls, vdd_hs):
+    """Thresholds, hysteresis and supply current on the slow ramp, ok edges beyond one rise
+    and one fall over the ramp and both creeps, and the low side's standby current."""
+    ramp, rise, fall, standby = uvlo_files(path)
+    von, voff, extra, drawn = uvlo_ramp(load(ramp, ["supply", "ok", "drawn"]))
+    yield "von_v", von
+    yield "voff_v", voff
+    yield "hyst_mv", (von - voff) * 1e3
+    yield "supply_ua", drawn * 1e6
+    extra += uvlo_creep(load(rise, ["supply", "ok"]), 1)
+    extra += uvlo_creep(load(fall, ["supply", "ok"]), -1)
+    yield "chatter", extra
+    held = load(standby, ["supply", "drawn"])
+    settled = held["time"] > 0.8 * held["time"][-1]
+    yield "standby_na", float(np.mean(held["drawn"][settled])) * 1e9
+
+
 BENCHES = {
     "link": link_figures,
     "cmti": cmti_figures,
@@ -457,6 +535,7 @@ BENCHES = {
     "core": core_figures,
     "power": power_figures,
     "duty": duty_figures,
+    "uvlo": uvlo_figures,
 }
 
 

@@ -345,3 +345,37 @@ def test_duty_with_a_lost_pulse_or_garbled_file_fails():
     with pytest.raises(measure.MeasureError):
         dict(measure.duty_figures(CASES / "garbled.txt", 1.8, 1.8))
 
+
+
+def uvlo(name):
+    return dict(measure.uvlo_figures(CASES / name, 1.8, 1.8))
+
+
+def test_uvlo_known_window():
+    figures = uvlo("uvlo_known.txt")
+    assert figures["von_v"] == pytest.approx(1.480, abs=0.5e-3)
+    assert figures["voff_v"] == pytest.approx(1.370, abs=0.5e-3)
+    assert figures["hyst_mv"] == pytest.approx(110.0, abs=1.0)
+    assert figures["supply_ua"] == pytest.approx(8.0, abs=0.05)
+    assert figures["chatter"] == 0
+    assert figures["standby_na"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_uvlo_counts_every_extra_edge():
+    assert uvlo("uvlo_chatter.txt")["chatter"] == 4
+
+
+def test_uvlo_refuses_inverted_missing_or_garbled_runs(tmp_path):
+    for name in ("uvlo_inverted.txt", "uvlo_nofall.txt"):
+        with pytest.raises(measure.MeasureError):
+            uvlo(name)
+    (tmp_path / "uvlo.txt").write_text((CASES / "garbled.txt").read_text())
+    with pytest.raises(measure.MeasureError):
+        dict(measure.uvlo_figures(tmp_path / "uvlo.txt", 1.8, 1.8))
+
+
+def test_uvlo_creep_that_never_crosses_fails():
+    waves = measure.load(CASES / "uvlo_known_rise.txt", ["supply", "ok"])
+    waves["ok"] = np.zeros_like(waves["ok"])
+    with pytest.raises(measure.MeasureError):
+        measure.uvlo_creep(waves, 1)

@@ -159,6 +159,7 @@ def main():
     sheet_cases()
     crossing_cases()
     duty_cases()
+    uvlo_cases()
 
 
 NOISE_LOG = """\
@@ -435,6 +436,58 @@ def duty_cases():
     # the second output pulse lost
     write("duty_lost.txt", time, np.interp(time, *steps(data, 1.8, time)),
           np.interp(time, *steps(out[:2], 1.8, time)))
+
+
+def uvlo_ramp(time):
+    """The uvlo bench's slow supply ramp to 1.8 V and back."""
+    corners_t = np.array([0, 1, 81, 82, 84, 85, 165, 166]) * 1e-6
+    corners_v = [0, 1.25, 1.6, 1.8, 1.8, 1.6, 1.25, 0]
+    return np.interp(time, corners_t, corners_v)
+
+
+def logic(time, edges, high):
+    """A level that steps between 0 and high at each edge over 1 ns, starting low."""
+    state = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        step = np.clip((time - edge) / 1e-9, 0, 1)
+        state = state + step if index % 2 == 0 else state - step
+    return state * high
+
+
+def uvlo_cases():
+    """uvlo runs: ok rises at 1.480 V and falls at 1.370 V on the ramp, 8 uA drawn at
+    1.8 V, one clean edge in each creep, 2 nA in standby; then a run with chatter, a ramp
+    with ok inverted and a run whose falling creep is missing."""
+    on_s = 1e-6 + (1.48 - 1.25) / 0.35 * 80e-6
+    off_s = 85e-6 + (1.6 - 1.37) / 0.35 * 80e-6
+    time = np.unique(np.concatenate([np.arange(0, 166e-6, 200e-9),
+                                     [on_s, on_s + 1e-9, off_s, off_s + 1e-9]]))
+    supply = uvlo_ramp(time)
+    drawn = 8e-6 * supply / 1.8
+    write("uvlo_known.txt", time, supply, logic(time, [on_s, off_s], supply), drawn)
+    write("uvlo_inverted.txt", time, supply, supply - logic(time, [on_s, off_s], supply), drawn)
+    write("uvlo_nofall.txt", time, supply, logic(time, [on_s, off_s], supply), drawn)
+    bounce = [on_s, on_s + 200e-9, on_s + 300e-9, off_s]
+    time_bounce = np.unique(np.concatenate([time, np.array(bounce) + 0.5e-9]))
+    supply_bounce = uvlo_ramp(time_bounce)
+    write("uvlo_chatter.txt", time_bounce, supply_bounce,
+          logic(time_bounce, bounce, supply_bounce), 8e-6 * supply_bounce / 1.8)
+
+    # creeps with 50 mV of 2.8 GHz ripple, ok flipping after 5 ns and 1 ns
+    fine = np.arange(0, 24e-9, 20e-12)
+    ripple = 0.05 * np.sin(2 * np.pi * 2.8e9 * fine)
+    rise = 1.482 + 0.01 * fine / 24e-9 + ripple
+    fall = 1.368 - 0.01 * fine / 24e-9 + ripple
+    for name in ("uvlo_known", "uvlo_nofall"):
+        write(f"{name}_rise.txt", fine, rise, logic(fine, [5e-9], rise))
+    write("uvlo_known_fall.txt", fine, fall, fall - logic(fine, [1e-9], fall))
+    write("uvlo_chatter_rise.txt", fine, rise, logic(fine, [5e-9, 8e-9, 10e-9], rise))
+    write("uvlo_chatter_fall.txt", fine, fall, fall - logic(fine, [1e-9], fall))
+
+    # standby at the full supply
+    slow = np.arange(0, 2e-6, 50e-9)
+    for name in ("uvlo_known", "uvlo_nofall", "uvlo_chatter"):
+        write(f"{name}_standby.txt", slow, np.full_like(slow, 1.8), np.full_like(slow, 2e-9))
 
 
 if __name__ == "__main__":
