@@ -427,3 +427,66 @@ The mirror is now four units (`XMbn` 16/1 um, `XMbp` 32/1 um, the same current d
 `pbias` settles in about 20 ns and the comparator is working before `rdy` rises. `powerup` is
 ready at 1.062 us at ss_cold and 1.070 us at ss_hot with no early high (extracted core,
 d764272), and 1.055 and 1.054 us at tt and ff_cold on the schematic. The mirror adds 60 uA.
+
+## The supply monitor read ok while its bias started
+
+The first `hs_uvlo` had an 8 um long input pair on a mirror load, with `ok` taken from the mirror's
+output through an inverter. On a slow ramp at tt, `nb` came up at 1.2 V and the pair's inversion
+charge, which grows with L squared, pushed both pair drains above vdd. The mirror stayed off for
+0.6 us while the output side of the pair pulled `o1` low, and `ok` was high from 1.21 to 1.22 V
+of supply. The pair is now 2 um long and 128 um wide, it is connected so that a starved mirror
+leaves `o1` low, and the second stage compares `o1`'s branch with a copy of the mirror's own
+current, so that `x` falls only once `o1` rises above `dg`. Shown by the slow ramp of `uvlo`
+at the four corners (one rise and one fall).
+
+## A collapsed comparator read ok at ss, -40 C
+
+At ss_cold the constant-gm loop keeps running down to about 0.7 V, but the first stage runs out
+of headroom below 1.2 V, where `o1` and `dg` meet. With nothing else on `x`, the second stage then
+read ok, and on the falling ramp `ok` rose again at 1.04 V and made three more edges down to
+0.81 V. A weak keeper (three 20 um lvt pfets in series, 0.4 uA at tt) now holds `x` high
+whenever both stages are dead. Shown by the slow ramp of `uvlo` at ss_cold, which runs down
+to 0 V.
+
+## The keeper on okb lost to leakage at 125 C
+
+With only the long keeper pulling `okb` up, `okb` sat at 0.38 V at ss_hot while the supply rose
+from 0.7 to 1.0 V, so `ok` followed the supply from 0.82 to 0.97 V, before the bias had started.
+`okb` now also has the nand's own pfet on `y`, which pulls it up hard whenever the comparator
+reads not ok. Shown by the slow ramp of `uvlo` at ss_hot.
+
+## The low-side monitor chattered at its rising threshold
+
+In `ls_uvlo` the nand's foot first took its gate from the switched local bias `nbl`, which only
+the small pass transistor ties to `nb`. Each `ok` edge moved the foot's drain and kicked the tail
+current through that gate, and on the slow ramp `ok` rose, fell 30 to 70 ns later and rose again
+(ss_cold and ff_cold, side 1). The foot now sits on `nb`, which carries the bias's 50 fF, and only
+the tail takes `nbl`. Shown by the slow ramp of `uvlo` at ss_cold and ff_cold, side 1.
+
+## A 1:8 pnp pair multiplied the comparator's offset by 20
+
+With eight pnps against one, the trip moved by 19.8 mV of supply per mV of offset at the
+comparator's inputs, because the branch with the dVbe resistor changes its current less than
+the other one, and the mismatch spread of V_on was 10.7 mV at tt. A 1:24 array gives 1.5 times
+the dVbe and 14.5 mV per mV. Shown by the divider and branches alone with an ideal comparator
+(DC sweep at tt).
+
+## A 16 um mirror made the monitor's power-up slow
+
+With a 16 um by 16 um mirror the spread of V_on was 8 to 11 mV, but the mirror's 2.9 pF gate took
+the 2 uA tail about 0.6 us to slew once the bias had started, and after a 1 us ramp to 1.62 V at
+ss_cold `ok` rose only at 2.2 us, later than the 2 us the channel has to follow. The mirror is
+now 8 um by 8 um (0.7 pF), and `ok` rises 1.09 to 1.62 us after the ramp starts (ff_cold to
+ss_hot). The spread of V_on, as sigma over 10 samples, now reads 4 to 19 mV over the corners and
+two draws. Shown by `uvlo_powerup` at the four corners.
+
+## The monitor falls 70 to 270 ns after a dip
+
+This one is not fixed yet. When the supply drops from its full level to 1.0 V in 10 ns, `ok`
+falls 74 ns after the dip starts at ss_cold, 215 to 228 ns at ff_cold, 223 to 242 ns at tt and
+247 to 269 ns at ss_hot, longer than the 100 ns in which `out` must then be low. The divider and
+the pair's gates take about 50 ns to turn `b - a` negative, and the first stage then pulls `o1`
+from near vdd down to `dg` with only the tail's differential current, about 0.3 uA at 15 mV and
+125 C. The levers are a clamp that keeps `o1` near `dg`, so that it needs a smaller swing, or
+more tail current for this edge. Shown by `uvlo_powerup` at the four corners, which also has
+`ok` back 105 to 431 ns after the supply returns.
