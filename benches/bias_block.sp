@@ -12,9 +12,9 @@ Bdata source 0 v=v(vdd_ls)*v(pattern)
 Rsource source in 50
 
 * devices under test
-Xls vdd_ls 0 nb_ls rdy_ls ls_bias
+Xls vdd_ls 0 nb_ls rdy_ls vdd_ls ls_bias
 Xhs vdd_hs 0 nb_hs vb_hs rdy_hs hs_bias
-Xkey in rdy_ls key vdd_ls 0 tx_key
+Xkey in vdd_ls rdy_ls key vdd_ls 0 tx_key
 
 * load nb_ls with the oscillator tail mirror (2 mA, W 400 L 1)
 XMtail vdd_ls nb_ls 0 0 sky130_fd_pr__nfet_01v8 W=400 L=1 nf=40 ad=58 as=59.45 pd=423.2 ps=433.78

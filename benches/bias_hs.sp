@@ -4,7 +4,7 @@
 Vdd vdd 0 {vdd_hs}
 
 * core with its loop broken for ac
-Xcore vdd 0 nb rdy diode gates cgm_core
+Xcore vdd 0 nb rdy diode gates vdd 0 cgm_core
 Lbreak diode gates 1e9
 Cinject gates drive 1
 Vac drive 0 dc 0 ac 1

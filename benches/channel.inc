@@ -8,8 +8,8 @@
 * drive the data pin through 50 ohm
 Rsource drive in 50
 
-* place the channel
-Xdut in out lp ln sp sn nb_ls nb_hs vdd_ls 0 vdd_hs vss_hs giliso skew_pct={skew_pct}
+* place the channel awake, en tied to vdd_ls
+Xdut in vdd_ls out lp ln sp sn nb_ls nb_hs vdd_ls 0 vdd_hs vss_hs giliso skew_pct={skew_pct}
 + slew_v={slew_v} slew_t0={slew_t0} slew_ns={slew_ns}
 
 * load the output with the next stage

@@ -30,7 +30,7 @@ XRvb vbs 0 0 sky130_fd_pr__res_high_po w=1 l=40
 Vkey key 0 pulse(0 {vdd} 5n 100p 100p 50n 100n)
 
 * channel
-Xosc lp ln key nbls vdd 0 tx_osc
+Xosc lp ln key nbls vdd vdd 0 tx_osc
 Xpair lp ln vdd sp sn 0 resonator_pair
 Xpre sp sn ap an vb nbhs vddhs 0 rx_pre
 

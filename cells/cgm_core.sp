@@ -1,5 +1,5 @@
 * constant-gm bias core
-.subckt cgm_core vdd vss nb rdy diode gates
+.subckt cgm_core vdd vss nb rdy diode gates sense_vdd start_vss
 
 * loop nmos, 4:1
 * L 2 and 8 um units to keep the loop current within 4 % (1 sigma) under mismatch
@@ -32,7 +32,8 @@ XCramp vdd start sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * start can only fall once vdd clears a pmos and an nmos threshold (1.15 V at tt, 1.47 V at
 * ss -40 C, 0.92 V at ss 125 C), since below that the nb sense alone would pass a starved loop.
 * The resistor sink keeps the threshold from depending on the loop current.
-XMxd supply supply vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* sense_vdd is vdd in hs_bias. ls_bias grounds it in standby, where the sense would draw 12 uA.
+XMxd supply supply sense_vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRxs supply vss vss sky130_fd_pr__res_high_po w=0.35 l=107
 
 * nb sense path
@@ -43,7 +44,9 @@ XMsen sense nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4
 * start-up injector
 * Pulls the pmos diode to vss while start is high; into vss rather than n1, so it conducts from
 * about 1 V at ss, -40 C instead of needing a pmos and an nmos threshold in series.
-XMst diode start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start_vss is vss in hs_bias. ls_bias lifts it to vdd in standby, so the injector cannot restart
+* the loop it holds off.
+XMst diode start start_vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ready buffer, three inverters
 * Skewed towards rdy low. Below about 0.7 V every device here is off and rdy floats, at most

@@ -2,7 +2,7 @@
 .subckt hs_bias vdd vss nb vb rdy
 
 * close the loop
-Xcore vdd vss nb rdy loop loop cgm_core
+Xcore vdd vss nb rdy loop loop vdd vss cgm_core
 
 * vb branch, a replica of the preamplifier's first stage
 * The lvt diode runs at the input pair's current density (0.64 um for 20 uA against 16 um for

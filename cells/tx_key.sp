@@ -1,23 +1,34 @@
 * data input buffer and key gate
-.subckt tx_key in rdy key vdd vss
+.subckt tx_key in en rdy key vdd vss
 
 * input inverter with keeper
 * The keeper gives 0.07 V of hysteresis at tt (0.3 V at ss, -40 C) and costs less delay than a
 * six-transistor Schmitt stack. The wide pmos centres both trips near mid-supply.
-XMin1 inb in vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMin1 inb in foot vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMin2 inb in vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMkeep1 inb data vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMkeep2 inb data vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* standby gate of the input inverter
+* en low opens the foot and pulls inb high, so data stays low and an input at mid-supply or
+* left open draws nothing. The foot is 8 times the input nfet, and the input nfet is 1.6 um
+* rather than 1.5 to put the trip back, so both key delays stay within 3 ps of the stage without it.
+XMfoot foot en vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMsleep inb en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * data inverter
 XMdata1 data inb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdata2 data inb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ready buffer
-* Two minimum inverters, so rdy sees one minimum gate.
-XMrdy1 rdyb rdy vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ready gate, rdy and en
+* rdy still sees one minimum gate. en has its own wide pfet onto rdyb and the enable inverter's
+* nfet is 3 um, so en falling turns key off as fast as a data fall does (0.25 ns at tt), while
+* rdy stays high for 100 ns as the bias winds down.
+XMrdy1 rdyb rdy ready_foot vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMrdy2 rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMrdy3 enable rdyb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrdyen1 ready_foot en vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMrdyen2 rdyb en vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrdy3 enable rdyb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMrdy4 enable rdyb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * key nand

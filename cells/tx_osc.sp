@@ -1,5 +1,5 @@
 * keyed LC oscillator
-.subckt tx_osc lp ln key nb vdd vss
+.subckt tx_osc lp ln key nb en vdd vss
 
 * cross-coupled pair
 * W 80 um gives gm/ID 12.6 at 1 mA a side (13.4 at 0.9 V in tables/gmid_nfet_01v8_tt.csv),
@@ -17,6 +17,15 @@ XMin pgate nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.
 XMpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMpmirror tailbias pgate vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMndiode tailbias tailbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* standby inverter
+XMsleep1 sleep en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsleep2 sleep en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* re-mirror off in standby
+* pgate to vdd and tailbias to vss, so the tail does not scale the leakage left on nb by 100.
+XMpoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnoff tailbias sleep vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail mirror, 2 mA
 XMtail sink tailbias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
