@@ -123,6 +123,7 @@ SEED_TIMES = {
     "carrier_mode": [20e-9],
     "powerup": [50e-9, 1.05e-6, 2.05e-6],
     "duty": [50e-9, 1.05e-6],
+    "standby": [1.05e-6],
 }
 
 
