@@ -170,6 +170,49 @@ def ready_time(time, data_in, data_out, level_in, level_out, max_delay_s):
     raise MeasureError("the output never follows the input to the end of the run")
 
 
+def followed_from(t_in, d_in, t_out, d_out, start_s, max_delay_s):
+    """True if after start_s every input edge has its own output edge of the same sense within
+    max_delay_s, in order, and no other output edge occurs."""
+    later_in, later_out = t_in > start_s, t_out > start_s
+    edges, senses = t_in[later_in], d_in[later_in]
+    answers, answer_senses = t_out[later_out], d_out[later_out]
+    if len(edges) != len(answers) or np.any(senses != answer_senses):
+        return False
+    lags = answers - edges
+    return bool(np.all((lags > 0) & (lags < max_delay_s)))
+
+
+def exit_time(time, data_in, data_out, level_in, level_out, max_delay_s, wake_s):
+    """First output edge after wake_s from which the output follows the input to the end of the run.
+
+    This is ready_time's instant, unless the output starts earlier by going to the level that the
+    input already holds with no input edge before it, as it does when the low side wakes under data
+    held high. An output that merely stays low under low data has not shown that it follows.
+    Raises if the output never follows.
+    """
+    window = time >= wake_s
+    time, data_in, data_out = time[window], data_in[window], data_out[window]
+    t_in, d_in = crossings(time, data_in, level_in)
+    t_out, d_out = crossings(time, data_out, level_out)
+
+    # try every output edge as the start of following a held level
+    found = []
+    for start, sense in zip(t_out, d_out):
+        holds = (np.interp(start, time, data_in) > level_in) == (sense > 0)
+        if holds and followed_from(t_in, d_in, t_out, d_out, start, max_delay_s):
+            found.append(float(start))
+            break
+
+    # try the first output edge that answers an input edge
+    try:
+        found.append(ready_time(time, data_in, data_out, level_in, level_out, max_delay_s))
+    except MeasureError:
+        pass
+    if not found:
+        raise MeasureError("the output never follows the input after the wake")
+    return min(found)
+
+
 def first_edge(time, signal, level, sense, after_s=-np.inf, name="signal"):
     """First crossing of level in one sense (+1 rising, -1 falling) after after_s."""
     t_edge, d_edge = crossings(time, signal, level)
@@ -356,6 +399,41 @@ def powerup_held_figures(path, vdd_ls, vdd_hs):
     yield "early_highs", early_highs(time, waves["out"], level_out, np.inf)
 
 
+STANDBY_READ_FROM_S = 0.1e-6
+STANDBY_READ_GAP_S = 10e-9
+
+
+def standby_figures(path, vdd_ls, vdd_hs):
+    """Low-side current asleep, the time from en rising until the output follows, the output
+    rises before that, and the time from en falling with the data high to the output low."""
+    waves = load(path, ["in", "en", "out", "i_ls"])
+    time, level_in, level_out = waves["time"], vdd_ls / 2, vdd_hs / 2
+    if waves["en"][0] > level_in:
+        raise MeasureError("en is high at the start, so the low side never slept")
+    wake = first_edge(time, waves["en"], level_in, 1, name="en")
+    if wake < STANDBY_READ_FROM_S + 2 * STANDBY_READ_GAP_S:
+        raise MeasureError(f"en rises at {wake * 1e6:.3f} us, before the current is settled")
+    asleep = (time >= STANDBY_READ_FROM_S) & (time <= wake - STANDBY_READ_GAP_S)
+    current = np.trapezoid(waves["i_ls"][asleep], time[asleep]) / np.ptp(time[asleep])
+    yield "standby_ua", float(current) * 1e6
+
+    sleep = first_edge(time, waves["en"], level_in, -1, wake, "en")
+    awake = time < sleep
+    follow = exit_time(time[awake], waves["in"][awake], waves["out"][awake], level_in, level_out,
+                       25e-9, wake)
+    yield "exit_us", (follow - wake) * 1e6
+    yield "early_highs", early_highs(time, waves["out"], level_out, follow)
+
+    if np.interp(sleep, time, waves["in"]) < level_in:
+        raise MeasureError("the data is low when en falls, so the output has nothing to drop")
+    if np.interp(sleep, time, waves["out"]) < level_out:
+        raise MeasureError("the output is already low when en falls")
+    low = first_edge(time, waves["out"], level_out, -1, sleep, "output")
+    if toggles(time, waves["out"], level_out, low + 1e-12, time[-1]):
+        raise MeasureError("the output rises again after en falls")
+    yield "entry_ns", (low - sleep) * 1e9
+
+
 SENS_IDLE_S = 10e-9
 SENS_ON_S = 30e-9
 SENS_LAG_S = 5e-9
@@ -453,6 +531,7 @@ BENCHES = {
     "cmti_pulse": cmti_pulse_figures,
     "powerup": powerup_figures,
     "powerup_held": powerup_held_figures,
+    "standby": standby_figures,
     "sens": sens_figures,
     "core": core_figures,
     "power": power_figures,

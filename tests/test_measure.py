@@ -345,3 +345,48 @@ def test_duty_with_a_lost_pulse_or_garbled_file_fails():
     with pytest.raises(measure.MeasureError):
         dict(measure.duty_figures(CASES / "garbled.txt", 1.8, 1.8))
 
+
+
+def standby(name):
+    return dict(measure.standby_figures(CASES / name, 1.8, 1.8))
+
+
+def test_standby_with_the_data_held_high():
+    figures = standby("standby_high.txt")
+    assert figures["standby_ua"] == pytest.approx(0.5, abs=0.01)
+    assert figures["exit_us"] == pytest.approx(0.116, abs=0.001)
+    assert figures["early_highs"] == 0
+    assert figures["entry_ns"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_standby_false_pulse_before_the_exit():
+    figures = standby("standby_glitch.txt")
+    assert figures["exit_us"] == pytest.approx(0.116, abs=0.001)
+    assert figures["early_highs"] == 1
+
+
+def test_standby_toggling_follows_from_the_first_answered_rise():
+    figures = standby("standby_toggle.txt")
+    assert figures["standby_ua"] == pytest.approx(0.5, abs=0.01)
+    assert figures["exit_us"] == pytest.approx(0.46, abs=0.001)
+    assert figures["early_highs"] == 0
+    assert figures["entry_ns"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_exit_from_an_answered_edge_as_ready_time():
+    w = measure.load(CASES / "standby_toggle.txt", ["in", "en", "out", "i_ls"])
+    awake = w["time"] < 1.2e-6
+    follow = measure.exit_time(w["time"][awake], w["in"][awake], w["out"][awake], 0.9, 0.9,
+                               25e-9, 0.6e-6)
+    assert follow == pytest.approx(1.06e-6, abs=1e-9)
+
+
+def test_standby_inverted_output_never_follows():
+    with pytest.raises(measure.MeasureError, match="never follows"):
+        standby("standby_inverted.txt")
+
+
+def test_standby_refuses_a_run_awake_from_the_start_or_garbled():
+    for name in ("standby_awake.txt", "garbled.txt", "absent.txt"):
+        with pytest.raises(measure.MeasureError):
+            standby(name)

@@ -159,6 +159,7 @@ def main():
     sheet_cases()
     crossing_cases()
     duty_cases()
+    standby_cases()
 
 
 NOISE_LOG = """\
@@ -435,6 +436,36 @@ def duty_cases():
     # the second output pulse lost
     write("duty_lost.txt", time, np.interp(time, *steps(data, 1.8, time)),
           np.interp(time, *steps(out[:2], 1.8, time)))
+
+
+def standby_cases():
+    """Standby runs: 0.5 uA asleep, 1 mA awake; en rises at 200 ns and falls with the data high."""
+    time = np.arange(0, 1.3e-6, 0.5e-9)
+    current = np.where((time > 200e-9) & (time < 650e-9), 1e-3, 0.5e-6)
+
+    # data held high: out rises 116 ns after en and falls 7 ns after en falls
+    held = np.full_like(time, 1.8)
+    en = square(time, [200e-9, 650e-9], 1.8)
+    write("standby_high.txt", time, held, en, square(time, [316e-9, 657e-9], 1.8), current)
+
+    # the same with a false pulse at 250 ns, before the output's rise at 316 ns
+    glitch = square(time, [250e-9, 260e-9, 316e-9, 657e-9], 1.8)
+    write("standby_glitch.txt", time, held, en, glitch, current)
+
+    # 1 MHz PWM from 50 ns, en from 600 to 1250 ns: the output follows from the rise at 1050 ns
+    # with 10 ns rises and 8 ns falls, then falls 7 ns after en
+    pwm = square(time, [50e-9, 550e-9, 1050e-9], 1.8)
+    en = square(time, [600e-9, 1250e-9], 1.8)
+    current = np.where((time > 600e-9) & (time < 1250e-9), 1e-3, 0.5e-6)
+    write("standby_toggle.txt", time, pwm, en, square(time, [1060e-9, 1257e-9], 1.8), current)
+
+    # the output high while the data is low: it never follows
+    inverted = square(time, [600e-9, 1058e-9], 1.8)
+    write("standby_inverted.txt", time, pwm, en, inverted, current)
+
+    # en high from the start
+    write("standby_awake.txt", time, pwm, np.full_like(time, 1.8),
+          square(time, [1060e-9, 1257e-9], 1.8), current)
 
 
 if __name__ == "__main__":
