@@ -4,15 +4,15 @@
 * input inverter with keeper
 * The keeper gives 0.07 V of hysteresis at tt (0.3 V at ss, -40 C) and costs less delay than a
 * six-transistor Schmitt stack. The wide pmos centres both trips near mid-supply.
-XMin1 inb in foot vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMin2 inb in vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMin1 inb in foot vss sky130_fd_pr__nfet_01v8 W=1.7 L=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XMin2 inb in vdd vdd sky130_fd_pr__pfet_01v8 W=9.6 L=0.15 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
 XMkeep1 inb data vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMkeep2 inb data vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * standby gate of the input inverter
 * en low opens the foot and pulls inb high, so data stays low and an input at mid-supply or
-* left open draws nothing. The foot is 8 times the input nfet, and the input nfet is 1.6 um
-* rather than 1.5 to put the trip back, so both key delays stay within 3 ps of the stage without it.
+* left open draws nothing. The foot and the pull-up load the input pair, so the pair is 1.7 and
+* 9.6 um rather than 1.5 and 9, which keeps both key delays within 2 ps of the stage without them.
 XMfoot foot en vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMsleep inb en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
