@@ -402,6 +402,11 @@ def powerup_held_figures(path, vdd_ls, vdd_hs):
 STANDBY_READ_FROM_S = 0.1e-6
 STANDBY_READ_GAP_S = 10e-9
 
+# Count early highs from 20 ns on. The run starts from an operating point, and at ss_hot that
+# leaves the receiver's comparator latch undecided, so the output starts high and falls within
+# 4 ns with no carrier at all.
+STANDBY_SETTLE_S = 20e-9
+
 
 def standby_figures(path, vdd_ls, vdd_hs):
     """Low-side current asleep, the time from en rising until the output follows, the output
@@ -422,7 +427,8 @@ def standby_figures(path, vdd_ls, vdd_hs):
     follow = exit_time(time[awake], waves["in"][awake], waves["out"][awake], level_in, level_out,
                        25e-9, wake)
     yield "exit_us", (follow - wake) * 1e6
-    yield "early_highs", early_highs(time, waves["out"], level_out, follow)
+    settled = time >= STANDBY_SETTLE_S
+    yield "early_highs", early_highs(time[settled], waves["out"][settled], level_out, follow)
 
     if np.interp(sleep, time, waves["in"]) < level_in:
         raise MeasureError("the data is low when en falls, so the output has nothing to drop")

@@ -390,3 +390,13 @@ def test_standby_refuses_a_run_awake_from_the_start_or_garbled():
     for name in ("standby_awake.txt", "garbled.txt", "absent.txt"):
         with pytest.raises(measure.MeasureError):
             standby(name)
+
+
+def test_standby_counts_highs_from_the_settled_start(tmp_path):
+    rows = np.loadtxt(CASES / "standby_high.txt")
+    for high_until, expected in ((4e-9, 0), (100e-9, 1)):
+        changed = rows.copy()
+        changed[rows[:, 0] < high_until, 5] = 1.8
+        path = tmp_path / "standby.txt"
+        np.savetxt(path, changed, fmt="%.6e")
+        assert standby(path)["early_highs"] == expected
