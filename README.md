@@ -19,9 +19,9 @@ from the data pin to the output is transistors.
 
 | block | what it is | current at tt, 1.8 V |
 |---|---|---|
-| `ls_bias`, `hs_bias` | constant-gm loop (`cgm_core`) with a start-up that conducts at DC, `rdy` once the loop runs; `hs_bias` adds `vb`, a replica of the preamplifier's first stage | 71 and 88 uA |
-| `tx_key` | input inverter with a keeper for hysteresis, `key` = in AND rdy | a few uA at 10 Mb/s |
-| `tx_osc` | cross-coupled nfet pair, 2 mA tail switched by `key`, pfet quench across the tank while `key` is low, a fixed differential kick into the tank at the rising `key` edge | 2.0 mA keyed, 0.12 mA always |
+| `ls_bias`, `hs_bias` | constant-gm loop (`cgm_core`) with a start-up that conducts at DC, `rdy` once the loop runs; `hs_bias` adds `vb`, a replica of the preamplifier's first stage; `ls_bias` holds its loop off, its start-up and its supply sense open while `en` is low | 71 and 88 uA |
+| `tx_key` | input inverter with a keeper for hysteresis, `key` = in AND rdy AND en; the input inverter is cut off while `en` is low | a few uA at 10 Mb/s |
+| `tx_osc` | cross-coupled nfet pair, 2 mA tail switched by `key`, pfet quench across the tank while `key` is low, a fixed differential kick into the tank at the rising `key` edge; the tail's re-mirror is off while `en` is low | 2.0 mA keyed, 0.12 mA while awake |
 | `rx_pre` | tuning MIM as two anti-parallel halves, AC coupling, three lvt differential stages with one tail a side and a capacitor between the sources, so no gain at DC | 3.1 mA |
 | `rx_det` | AC-coupled source-follower max detector (`env`) and its replica fed from the gates' midpoint (`ref`) | 1.01 mA with `rx_cmp` |
 | `rx_cmp` | Schmitt comparator at a 480 uA tail with designed trip currents, a pulse filter of two complementary RC nodes (2.3 to 4.3 ns rising, 1.3 to 2.7 ns falling, `cmp_block` first sample at each corner, schematic), output held low until `rdy` has settled | |

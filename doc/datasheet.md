@@ -16,6 +16,7 @@ a lumped model, since the kit has no inductor.
 | Port | Side | Direction | Description |
 |---|---|---|---|
 | `in` | low | input | data, CMOS levels on `vdd_ls`, driven through 50 ohm with 1 ns edges |
+| `en` | low | input | low puts the low side in standby (bias, key and oscillator off), CMOS levels on `vdd_ls` |
 | `out` | high | output | data to the high-side driver, CMOS levels on `vdd_hs`, loaded by one inverter (2/4 um) and 20 fF |
 | `lp`, `ln` | low | analog | primary coil, 3 nH, centre tap to `vdd_ls` |
 | `sp`, `sn` | high | analog | secondary coil, 3 nH, centre tap to `vss_hs` |
@@ -25,6 +26,10 @@ a lumped model, since the kit has no inductor.
 
 Each side has its own bias, which starts by itself when its supply comes up. The output is held
 low until the high side's bias is ready, and the oscillator is held off until the low side's is.
+While `en` is low, the low side draws only leakage and the output is low, since no carrier is
+sent. When `en` rises, the low side's bias restarts from its own start-up, as it does at
+power-up, and the output follows the input once `rdy` is up. Tie `en` to `vdd_ls` if you do not
+use standby.
 
 ## Operating conditions
 
