@@ -11,9 +11,9 @@ Vpwm pwm 0 pulse(0 1 50n 1n 1n 499n 1u)
 Bdata drive 0 v = v(vdd_ls) * ({toggle} * v(pwm) + 1 - {toggle})
 
 * wake the low side at 0.2 us and put it back to sleep while the data is high
-* The data-high run sleeps at 0.65 us, since its carrier runs from the wake on and sets the run time.
-Ven_source en_drive 0 pwl(0 0 0.2u 0 0.201u {vdd} {1.25u - 0.6u * (1 - toggle)} {vdd}
-+ {1.251u - 0.6u * (1 - toggle)} 0)
+* The data-high run sleeps at 0.6 us, since its carrier runs from the wake on and sets the run time.
+Ven_source en_drive 0 pwl(0 0 0.2u 0 0.201u {vdd} {1.15u - 0.55u * (1 - toggle)} {vdd}
++ {1.151u - 0.55u * (1 - toggle)} 0)
 Ren_source en_drive en 50
 
 * seed the bursts that follow a data rise
@@ -52,7 +52,7 @@ destroy all
 
 * run the wake and the sleep, 100 ps steps outside the bursts
 save v(in) v(en) v(out) i(Vls) i(Vmonls)
-tran 0.1n 1.3u 0 100p
+tran 0.1n 1.2u 0 100p
 linearize
 let i_ls = -i(Vls) - i(Vmonls)
 wrdata standby.txt v(in) v(en) v(out) i_ls

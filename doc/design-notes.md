@@ -427,3 +427,30 @@ The mirror is now four units (`XMbn` 16/1 um, `XMbp` 32/1 um, the same current d
 `pbias` settles in about 20 ns and the comparator is working before `rdy` rises. `powerup` is
 ready at 1.062 us at ss_cold and 1.070 us at ss_hot with no early high (extracted core,
 d764272), and 1.055 and 1.054 us at tt and ff_cold on the schematic. The mirror adds 60 uA.
+
+## Standby through the input inverter alone left the carrier on too long
+
+The first standby gate pulled `inb` high through a 1 um pfet while the input nfet's foot opened,
+so `data` and then `key` fell. From `en` falling to `key` falling took 0.67 ns at tt against
+0.25 ns from a data fall (a block deck of `ls_bias` and `tx_key` into 100 fF), and `out` fell
+6.94 ns after `en`, later than the link's own falling delay of 6.56 ns. The cause was a small
+pull-up fighting the keeper's nfet on a node loaded by the input pair. `en` now also enters the
+ready gate, a nand of `rdy` and `en` with its own 4 um pfet onto `rdyb`, and the enable
+inverter's nfet is 3 um. `key` then falls 0.249 ns after `en` at tt and 0.519 ns at ss_cold,
+against 0.250 and 0.517 ns after a data fall, and `out` falls 6.54 ns after `en` at tt, inside
+the falling delay (`standby` and `link` at tt, ss_cold and ff_cold).
+
+## The standby pull-up lost to the keeper at ss_cold
+
+With the pull-up on `inb` cut to 0.42 um, `standby` at ss_cold with the data held high drew
+35 uA asleep. The operating point had `inb` at 0.48 V, held there by the keeper's nfet against
+the pull-up, with the data inverter conducting. The pull-up is now 2 um, which holds `inb` at
+`vdd` at every corner (0.06 nA at ss_cold). The input pair was then widened to 1.7 and 9.6 um,
+so the key delays of `bias_block` stay within 2 ps of the cell without standby.
+
+## The standby bench saw the receiver's latch start high
+
+At ss_hot, `standby` counted one early high in both runs. The output was high at the operating
+point and fell 3.9 ns later, with no carrier and the low side asleep. The operating point leaves
+the comparator's hysteresis undecided there, as it would in any bench that starts settled, and
+the receiver settles by itself. The bench now counts early highs from 20 ns on.
