@@ -2,6 +2,7 @@
 .subckt hs_bias vdd vss nb vb rdy
 
 * close the loop
+* sense_vdd and start_vss go straight to vdd and vss, so the core is the signed-off one.
 Xcore vdd vss nb rdy loop loop vdd vss cgm_core
 
 * vb branch, a replica of the preamplifier's first stage

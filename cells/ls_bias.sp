@@ -2,6 +2,8 @@
 .subckt ls_bias vdd vss nb rdy en
 
 * close the loop
+* The standby switches stay outside the shared core and reach it through sense_vdd and
+* start_vss, so hs_bias keeps the core device for device and only ls_bias carries them.
 Xcore vdd vss nb rdy loop loop sense_vdd sleep cgm_core
 
 * standby inverter

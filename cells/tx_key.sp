@@ -21,13 +21,13 @@ XMdata1 data inb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58
 XMdata2 data inb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ready gate, rdy and en
-* rdy still sees one minimum gate. en has its own wide pfet onto rdyb and the enable inverter's
-* nfet is 3 um, so en falling turns key off as fast as a data fall does (0.25 ns at tt), while
-* rdy stays high for 100 ns as the bias winds down.
+* rdy still sees one minimum gate. en has its own 6 um pfet onto rdyb and the enable inverter's
+* nfet is 3 um, so en falling turns key off a little faster than a data fall does (0.22 against
+* 0.25 ns at tt), while rdy stays high for 40 to 80 ns as the bias winds down.
 XMrdy1 rdyb rdy ready_foot vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMrdy2 rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMrdyen1 ready_foot en vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMrdyen2 rdyb en vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrdyen2 rdyb en vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMrdy3 enable rdyb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMrdy4 enable rdyb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

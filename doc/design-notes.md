@@ -435,10 +435,14 @@ so `data` and then `key` fell. From `en` falling to `key` falling took 0.67 ns a
 0.25 ns from a data fall (a block deck of `ls_bias` and `tx_key` into 100 fF), and `out` fell
 6.94 ns after `en`, later than the link's own falling delay of 6.56 ns. The cause was a small
 pull-up fighting the keeper's nfet on a node loaded by the input pair. `en` now also enters the
-ready gate, a nand of `rdy` and `en` with its own 4 um pfet onto `rdyb`, and the enable
-inverter's nfet is 3 um. `key` then falls 0.249 ns after `en` at tt and 0.519 ns at ss_cold,
-against 0.250 and 0.517 ns after a data fall, and `out` falls 6.54 ns after `en` at tt, inside
-the falling delay (`standby` and `link` at tt, ss_cold and ff_cold).
+ready gate, a nand of `rdy` and `en` with its own 6 um pfet onto `rdyb`, and the enable
+inverter's nfet is 3 um. `key` then falls 0.22 ns after `en` at tt and 0.50 ns at ss_cold,
+against 0.25 and 0.52 ns after a data fall. A 4 um pfet was tried first and matched the data
+fall to within 3 ps, which left `out` after `en` level with the link's falling delay at ss_cold
+(9.577 against 9.576 ns).
+With the 6 um pfet, `out` falls 6.47 to 6.51 ns after `en` at tt, 9.53 to 9.55 ns at ss_cold
+and 5.28 to 5.29 ns at ff_cold, against the link's falling delays of 6.55, 9.58 and 5.33 ns
+(`standby` and `link`, extracted core).
 
 ## The standby pull-up lost to the keeper at ss_cold
 
@@ -451,6 +455,7 @@ so the key delays of `bias_block` stay within 2 ps of the cell without standby.
 ## The standby bench saw the receiver's latch start high
 
 At ss_hot, `standby` counted one early high in both runs. The output was high at the operating
-point and fell 3.9 ns later, with no carrier and the low side asleep. The operating point leaves
-the comparator's hysteresis undecided there, as it would in any bench that starts settled, and
-the receiver settles by itself. The bench now counts early highs from 20 ns on.
+point and fell 3.9 ns later, with no carrier and the low side asleep. The operating point left
+the comparator's hysteresis undecided there, and the receiver settled by itself. `cmti`, which
+also starts from an operating point, lands on the low state at ss_hot (data low, checked on
+133e203). The bench now counts early highs from 20 ns on.
