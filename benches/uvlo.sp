@@ -28,7 +28,7 @@ Vmeter_hs vdd_hs mon_hs 0
 Xmon_hs mon_hs 0 nb_hs ok_hs hs_uvlo
 
 * bias and monitor the low side, en on its supply but in standby
-Xbias_ls vdd_ls 0 nb_ls rdy_ls ls_bias
+Xbias_ls vdd_ls 0 nb_ls rdy_ls en_ls ls_bias
 Vmeter_ls vdd_ls mon_ls 0
 Ben en_ls 0 v = ({phase} > 3.5 ? 0 : v(vdd_ls))
 Xmon_ls mon_ls 0 nb_ls en_ls ok_ls ls_uvlo

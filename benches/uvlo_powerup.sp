@@ -7,7 +7,7 @@ Vhs vdd_hs 0 pwl(0 0 1u {vdd_hs} 4u {vdd_hs} 4.01u 1.0 4.31u 1.0 4.32u {vdd_hs} 
 * bias and monitor each side, en on the low side's supply
 Xbias_hs vdd_hs 0 nb_hs vb_hs rdy_hs hs_bias
 Xmon_hs vdd_hs 0 nb_hs ok_hs hs_uvlo
-Xbias_ls vdd_ls 0 nb_ls rdy_ls ls_bias
+Xbias_ls vdd_ls 0 nb_ls rdy_ls vdd_ls ls_bias
 Xmon_ls vdd_ls 0 nb_ls vdd_ls ok_ls ls_uvlo
 
 * load each ok with the gate it will drive

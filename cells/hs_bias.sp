@@ -2,7 +2,8 @@
 .subckt hs_bias vdd vss nb vb rdy
 
 * close the loop
-Xcore vdd vss nb rdy loop loop cgm_core
+* sense_vdd and start_vss go straight to vdd and vss, so the core is the signed-off one.
+Xcore vdd vss nb rdy loop loop vdd vss cgm_core
 
 * vb branch, a replica of the preamplifier's first stage
 * The lvt diode runs at the input pair's current density (0.64 um for 20 uA against 16 um for

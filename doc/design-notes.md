@@ -504,3 +504,35 @@ from near vdd down to `dg` with only the tail's differential current, about 0.3 
 125 C. The levers are a clamp that keeps `o1` near `dg`, so that it needs a smaller swing, or
 more tail current for this edge. Shown by `uvlo_powerup` at the four corners, which also has
 `ok` back 105 to 431 ns after the supply returns.
+
+## Standby through the input inverter alone left the carrier on too long
+
+The first standby gate pulled `inb` high through a 1 um pfet while the input nfet's foot opened,
+so `data` and then `key` fell. From `en` falling to `key` falling took 0.67 ns at tt against
+0.25 ns from a data fall (a block deck of `ls_bias` and `tx_key` into 100 fF), and `out` fell
+6.94 ns after `en`, later than the link's own falling delay of 6.56 ns. The cause was a small
+pull-up fighting the keeper's nfet on a node loaded by the input pair. `en` now also enters the
+ready gate, a nand of `rdy` and `en` with its own 6 um pfet onto `rdyb`, and the enable
+inverter's nfet is 3 um. `key` then falls 0.22 ns after `en` at tt and 0.50 ns at ss_cold,
+against 0.25 and 0.52 ns after a data fall. A 4 um pfet was tried first and matched the data
+fall to within 3 ps, which left `out` after `en` level with the link's falling delay at ss_cold
+(9.577 against 9.576 ns).
+With the 6 um pfet, `out` falls 6.47 to 6.51 ns after `en` at tt, 9.53 to 9.55 ns at ss_cold
+and 5.28 to 5.29 ns at ff_cold, against the link's falling delays of 6.55, 9.58 and 5.33 ns
+(`standby` and `link`, extracted core).
+
+## The standby pull-up lost to the keeper at ss_cold
+
+With the pull-up on `inb` cut to 0.42 um, `standby` at ss_cold with the data held high drew
+35 uA asleep. The operating point had `inb` at 0.48 V, held there by the keeper's nfet against
+the pull-up, with the data inverter conducting. The pull-up is now 2 um, which holds `inb` at
+`vdd` at every corner (0.06 nA at ss_cold). The input pair was then widened to 1.7 and 9.6 um,
+so the key delays of `bias_block` stay within 2 ps of the cell without standby.
+
+## The standby bench saw the receiver's latch start high
+
+At ss_hot, `standby` counted one early high in both runs. The output was high at the operating
+point and fell 3.9 ns later, with no carrier and the low side asleep. The operating point left
+the comparator's hysteresis undecided there, and the receiver settled by itself. `cmti`, which
+also starts from an operating point, lands on the low state at ss_hot (data low, checked on
+133e203). The bench now counts early highs from 20 ns on.
