@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed (R1 to R14), the first chain was reviewed
 when it landed (C1 to C11), and the signed-off channel was reviewed before the receiver was
-rebuilt (D1 to D7; D8 to D11 concern the supply monitors and the drawn transmitter). Each finding is listed once below with the run or test that shows it
+rebuilt (D1 to D11). Each finding is listed once below with the run or test that shows it
 today. "Full run" is the ``signoff run signoff/giliso.toml`` whose table is in the README, with
 the receiver core extracted. A bench named alone was run with ``signoff sim signoff/giliso.toml
 BENCH --corner CORNER``.
@@ -175,9 +175,8 @@ BENCH --corner CORNER``.
      - Medium
      - One transient a run (``powerup`` and ``powerup_held``), fewer extracted fingers, the KLU
        solver for transients, a shorter ``link``.
-     - ``.ci/run`` prints the wall time of every bench: 332 core-minutes for ``giliso`` and
-       2.6 for ``rx_core`` on a4c1a5e, longest run 916 s (``powerup``), all under eight
-       parallel runs on an 8-core machine; the 180 core-minute budget is not shown.
+     - ``.ci/run`` prints the wall time of every run, faults and ``rx_core`` included: the full
+       run on 2fa4272, held to two cores, sums 156.2 core-minutes, longest run 291 s (``link``).
    * - D1
      - The comparator took ten times its budget: 5.6 to 11.4 ns against 1.2 ns, setting the
        worst delay (17.4 ns at ss_cold) and leaving ``ber`` 1.2 decades inside its limit.
@@ -194,8 +193,11 @@ BENCH --corner CORNER``.
    * - D3
      - The channel has no supply monitor, so ``out`` stays high with ``vdd_hs`` at 1.0 V.
      - High
-     - Decision 9, the supply monitors and standby. Not built yet.
-     - Not shown yet.
+     - Decision 9: ``hs_uvlo`` and ``ls_uvlo`` are built and meet their window on their own
+       biases, and the low side has its standby pin. The monitors are not yet wired into the
+       channel (D8).
+     - Rows ``uvlo_*`` in the full run; ``brownout`` is not built and stands in
+       ``signoff/pending``.
    * - D4
      - The datasheet's provenance named a machine path.
      - Low
@@ -225,3 +227,43 @@ BENCH --corner CORNER``.
      - The comparator's falling delay is shown at each sample's own falling trip.
      - Row ``cmp_fall`` (``cmp_block`` releases env - ref from 150 mV to zero, 10 samples at
        each corner).
+   * - D8
+     - The monitor's ``ok`` would bypass the settle delay: a supply returning in 10 ns moves
+       env - ref for about 20 ns, and a V_on near 1.60 V is crossed after the first data edge.
+     - High
+     - V_on at most 1.55 V at mean + 3 sigma, shown on the monitors' own bench. The gating
+       (``ok`` AND ``rdy`` ahead of the settle delay, and on ``key``) is not built: on
+       ``uvlo_powerup`` the monitor's ``ok`` still rises up to 1.62 us after a 1 us ramp and
+       falls up to 269 ns after a dip, too late for ``powerup_ready`` and ``brownout_off``
+       (design notes).
+     - Rows ``uvlo_on``, ``uvlo_off``, ``uvlo_hyst`` and ``uvlo_chatter`` (``uvlo``, 10 samples
+       at each corner, both sides; full run: V_on at most 1.512 V, V_off at least 1.331 V,
+       hysteresis at least 96.2 mV). The gating and ``brownout`` stand in ``signoff/pending``.
+   * - D9
+     - Standby on ``tx_key`` alone would leave 0.2 mA, and the start-up would fight a loop held
+       off.
+     - Medium
+     - ``en`` into ``ls_bias`` (supply sense opened, start-up injector's source lifted to vdd,
+       loop gates to vdd, ``nb`` to vss), ``tx_key`` (input inverter cut off, ``key`` held low)
+       and ``tx_osc`` (re-mirror off); ``hs_bias`` keeps its core device for device.
+       ``ls_uvlo`` has ``en`` but is not in the channel yet.
+     - Rows ``standby_ua``, ``standby_ua_hot``, ``standby_exit`` and ``standby_exit_early``
+       (``standby`` on the whole channel, data high and toggling). Every node's standby level is
+       written by the bench's operating point (``standby_nodes.raw``), and the datasheet gives
+       the levels off the rails from the full run; no row judges them.
+   * - D10
+     - New rows would overrun CI.
+     - Medium
+     - A budget of 180 core-minutes for the whole of CI, read on two cores; the model's
+       transients at a 20 ps step; thresholds on the monitor alone; ``standby`` as one short run
+       a case from its operating point; ``brownout`` not built yet.
+     - The wall-time table that ``.ci/run`` prints, faults and ``rx_core`` included: 156.2
+       core-minutes in the full run on 2fa4272 on two cores (``uvlo`` 5.3, ``standby`` 10.3 and
+       the monitor's fault 10.4 of them), longest run 291 s; ``model`` runs took 136 s at most
+       instead of 186 s.
+   * - D11
+     - Sensitivity is shown at 2.8 GHz only, while the carrier runs at 2.6 to 2.9 GHz.
+     - Low
+     - The trip rows' margins of D5 cover the falling trip's loss at 2.6 GHz.
+       ``carrier_split_*`` is not run on a drawn transmitter, since ``tx`` is not drawn.
+     - ``trip_rise`` and ``trip_fall`` in the full run; the drawn channel is not built.

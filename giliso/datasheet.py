@@ -36,6 +36,8 @@ SOURCES = {
     "bias_ls": "schematic",
     "bias_hs": "schematic",
     "model": "model",
+    "uvlo": "schematic",
+    "standby": "extracted",
 }
 
 TYPICAL = "tt"

@@ -7,8 +7,8 @@ high-side output, so a high input turns the carrier on and the output follows wi
 
 ```
  in -50R-> tx_key -key-> tx_osc =lp/ln= resonator_pair =sp/sn=> rx_pre -ap/an-> rx_det -env/ref-> rx_cmp -> out
-             ^ rdy         ^ nb     lct to vdd_ls      sct to vss_hs  ^ vb,nb        ^ nb              ^ nb,rdy
-          ls_bias ---------+                                    hs_bias -------------+-----------------+
+           ^ rdy,en      ^ nb,en    lct to vdd_ls      sct to vss_hs  ^ vb,nb        ^ nb              ^ nb,rdy
+ en ---> ls_bias --------+                                      hs_bias -------------+-----------------+
 ```
 
 Every block is a hand-written SKY130 subcircuit in `cells/`, and the levels above it are in
@@ -25,6 +25,7 @@ from the data pin to the output is transistors.
 | `rx_pre` | tuning MIM as two anti-parallel halves, AC coupling, three lvt differential stages with one tail a side and a capacitor between the sources, so no gain at DC | 3.1 mA |
 | `rx_det` | AC-coupled source-follower max detector (`env`) and its replica fed from the gates' midpoint (`ref`) | 1.01 mA with `rx_cmp` |
 | `rx_cmp` | Schmitt comparator at a 480 uA tail with designed trip currents, a pulse filter of two complementary RC nodes (2.3 to 4.3 ns rising, 1.3 to 2.7 ns falling, `cmp_block` first sample at each corner, schematic), output held low until `rdy` has settled | |
+| `hs_uvlo`, `ls_uvlo` | supply monitors: a 1:24 pnp bandgap comparator on a poly divider of the side's supply, hysteresis from switching both ends of the divider, `ok` held low while the bias is not running; `ls_uvlo` has `en`. Run on their own biases in `uvlo`, not yet wired into the channel | 7.9 uA each with `ok` high |
 
 ## The drawn core
 
@@ -42,10 +43,12 @@ The picture is written by `make layout-plot`.
 
 ## Results
 
-The table comes from a whole `signoff run signoff/giliso.toml` on commit a4c1a5e (`bash .ci/run`
-on a fresh clone, empty HOME), with every chain row on the extracted receiver core. Every row of
-the configuration was met, and the three planted faults were caught. The datasheet,
-`doc/datasheet.md`, is filled from the same run (`make datasheet`).
+The table comes from a whole `signoff run signoff/giliso.toml` on commit 2fa4272 (`bash .ci/run`
+on a fresh clone, empty HOME, held to two cores with `taskset -c 2,3`), with every chain row on
+the extracted receiver core. Every row of the configuration was met, and the four planted faults
+were caught. The datasheet, `doc/datasheet.md`, is filled from the same run (`make datasheet`).
+The supply monitors are judged on their own biases only, since they are not yet wired into the
+channel.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -60,30 +63,34 @@ the configuration was met, and the three planted faults were caught. The datashe
 | `trip_fall`: falling trip, mean - 3 sigma | at least 3.3 mV | 4.44 mV | ss_cold | met, extracted |
 | `no_false_detect` | 0 | 0 | all 40 samples | met, extracted |
 | `power` at tt | 12 mW | 9.70 mW | tt | met, extracted |
-| `ber`, `ber_margin`: error rate at 10 Mb/s | at least 12, 20 decades | 232 decades | ss_cold | met, model |
-| `model_delay`, `duty` | 2 ns, 1 point | 0.36 ns, 0.054 points | ff_cold, ss_cold | met, model |
+| `ber`, `ber_margin`: error rate at 10 Mb/s | at least 12, 20 decades | 231 decades | ss_cold | met, model |
+| `model_delay`, `duty` | 2 ns, 1 point | 0.35 ns, 0.058 points | ff_cold, ss_cold | met, model |
 | `bias_ls_loop`, `bias_hs_loop` | 0.8 | 0.596 | tt | met, schematic |
 | `pre_gain`, `band`: inside the extracted core | at least 20 dB | 20.99 dB, 21.63 dB | ff_cold, ss_hot | met, extracted |
 | `carrier_split_low`, `_high` | 2.5 to 3.1 GHz | 2.57 to 2.96 GHz | ss_cold, ff_cold | met, extracted |
 | `cmp_rise`, `cmp_fall`: comparator to the filter's input, 10 samples | 1.2 ns | 0.91 ns, 0.84 ns | ss_cold | met, schematic |
+| `uvlo_on`: monitor's rising threshold, mean + 3 sigma of 10 samples, both sides | 1.55 V | 1.512 V (1.433 to 1.512) | ff_cold, high side | met, schematic |
+| `uvlo_off`: falling threshold, mean - 3 sigma | at least 1.30 V | 1.331 V (1.331 to 1.407) | ss_hot, low side | met, schematic |
+| `uvlo_hyst`, `uvlo_chatter`: hysteresis, extra `ok` edges with 50 mV of 2.8 GHz ripple | at least 40 mV, 0 | 96.2 mV, 0 | ss_cold, high side | met, schematic |
+| `standby_ua`, `standby_ua_hot`: low side with `en` low, data high or toggling | 1 uA at tt, 10 uA at ss_hot | 0.0075 uA, 0.084 uA | tt, ss_hot | met, extracted |
+| `standby_exit`, `standby_exit_early`: following after `en` rises | 2 us, 0 | 0.137 us, 0 | ss_cold | met, extracted |
 
 `signoff run signoff/rx_core.toml` on the same commit ended SIGNOFF PASS (DRC, LVS, extraction,
-`core_threshold`, both faults caught). The whole `bash .ci/run` took 55 minutes of wall time on
-this 8-core machine, 3241 s of it for the `giliso` rows and faults. Its wall-time table sums
-332 core-minutes for `giliso` (cmti 102, sens 76, powerup 46, link 41, model 32) and 2.6 for
-`rx_core`, and its longest run is 916 s (`powerup` at one corner). Those are times under eight
-parallel runs, while a second `sens` draw ran beside them, and a run alone is about three times
-faster (`link` at tt on the extracted core took 264 s alone and up to 1223 s in an earlier full
-run). The CI budget of 180 core-minutes and 5 minutes a run is therefore not shown on this
-machine's table.
+`core`, both faults caught). The whole `bash .ci/run` took 73 minutes of wall time on its two
+cores, 4313 s of it for the `giliso` rows and faults, while other jobs ran on the machine's other
+cores. Its wall-time table, one core a run, sums 156.2 core-minutes for the whole sign-off, within
+the 180 that CI may take: 121.2 for the `giliso` rows (cmti 32.5, sens 22.9, powerup 14.3, link
+14.0, standby 10.3), 33.5 for its four planted faults and 1.5 for `rx_core`. Its longest run is
+291 s (`link` at one corner), under the 5 minutes a run may take.
 
 The planted faults are patches in `tests/faults/`: a constant-gm loop drawn 1:1 instead of 4:1
 (caught by `bias_ls_loop`), the model's growth time with its log turned upside down
-(`model_delay`), the comparator's second tail left at its former 32 um (`cmp_fall`), and, in
+(`model_delay`), the comparator's second tail left at its former 32 um (`cmp_fall`), the high-side
+monitor's hysteresis switches tied off (`uvlo_hyst`), and, in
 `signoff/rx_core.toml`, the first stage's n-side source on the p-side node and a missing row of
 contacts in the device cells (both `lvs`).
 
-The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`), run before the receiver was rebuilt, except where a row says otherwise. They were not rerun on a4c1a5e:
+The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --corner tt`), run before the receiver was rebuilt, except where a row says otherwise. They were not rerun on 2fa4272:
 
 | figure | value | bench |
 |---|---|---|
@@ -92,7 +99,7 @@ The figures of single benches at tt (`signoff sim signoff/giliso.toml BENCH --co
 | preamplifier gain at 2.8 GHz and rejection at 300 MHz | 25.0 dB and 31.4 dB, schematic | `pre_ac` |
 | comparator trips at ap/an, rising and falling | 260 and 122 mV differential peak, schematic | `det_block` |
 | detector and comparator attack and release, pulse filter included | 5.4 and 5.6 ns, schematic | `det_block` |
-| rebuilt comparator, trip to the filter's input, rise at 20 mV overdrive and fall, 10 samples at every corner | 0.46 to 0.91 ns and 0.36 to 0.84 ns, schematic, full run on a4c1a5e | `cmp_block` |
+| rebuilt comparator, trip to the filter's input, rise at 20 mV overdrive and fall, 10 samples at every corner | 0.46 to 0.91 ns and 0.36 to 0.84 ns, schematic, full run on 2fa4272 | `cmp_block` |
 | key delay, rising and falling | 0.29 and 0.25 ns, schematic | `bias_block` |
 | bias loop gain and current | 0.596 at 19.9 uA, schematic | `bias_ls` |
 

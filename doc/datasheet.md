@@ -52,18 +52,18 @@ The four corners of the sign-off are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), s
 The table below is written by `make datasheet` from the whole sign-off run that it names. Min,
 typical and max are over the four corners, and for a mismatch row the side its statistic judges.
 The source column tells whether a figure comes from the extracted core, a schematic or the model.
-The run is `bash .ci/run` on a fresh clone of commit a4c1a5e with an empty HOME, which ended
-`SIGNOFF PASS` for both configurations. The plots below come from the same run.
+The run is `bash .ci/run` on a fresh clone of commit 2fa4272 with an empty HOME, held to two
+cores, which ended `SIGNOFF PASS` for both configurations. The plots below come from the same run.
 
 <!-- begin electrical: written by make datasheet -->
-Written by `make datasheet` from a run of `signoff run signoff/giliso.toml` at commit a4c1a5e (verdict PASS). The run records no commit, so the commit is the checkout's HEAD, and all 32 tracked inputs of the run match it.
+Written by `make datasheet` from a run of `signoff run signoff/giliso.toml` at commit 2fa4272 (verdict PASS). The run records no commit, so the commit is the checkout's HEAD, and all 38 tracked inputs of the run match it.
 
 | Row | Parameter | Limit | Min | Typ | Max | Source | State |
 |---|---|---|---|---|---|---|---|
 | `link_tt` | 15-bit pseudo-random pattern at 10 Mb/s, bits in error plus extra output edges, typical corner | ≤ 0 | – | 0 | – | extracted | met |
 | `link` | 15-bit pseudo-random pattern at 10 Mb/s through the whole transistor circuit: bits in error plus extra output edges | ≤ 0 | 0 | 0 | 0 | extracted | met |
-| `delay` | Largest tPLH or tPHL over the pattern, input pin 50% to output 50%, receiver core extracted | ≤ 25 ns | 5.33 | 6.54 | 9.58 | extracted | met |
-| `pwd` | Largest \|output pulse width - input pulse width\| over every high and low pulse of the pattern, extracted | ≤ 6 ns | 0.189 | 0.189 | 0.590 | extracted | met |
+| `delay` | Largest tPLH or tPHL over the pattern, input pin 50% to output 50%, receiver core extracted | ≤ 25 ns | 5.33 | 6.55 | 9.58 | extracted | met |
+| `pwd` | Largest \|output pulse width - input pulse width\| over every high and low pulse of the pattern, extracted | ≤ 6 ns | 0.198 | 0.198 | 0.594 | extracted | met |
 | `cmti` | Output edges from the start of a 1 kV ground slew in 20 ns (50 kV/us) until 100 ns after its end | ≤ 0 edges | 0 | 0 | 0 | extracted | met |
 | `powerup_low` | Both supplies ramp 0 to full in 1 us: output rising edges before the output follows the input | ≤ 0 edges | 0 | 0 | 0 | extracted | met |
 | `powerup_ready` | From the start of the supply ramps until the output follows the input, and keeps following it | ≤ 2 us | 1.06 | 1.06 | 1.07 | extracted | met |
@@ -74,10 +74,10 @@ Written by `make datasheet` from a run of `signoff run signoff/giliso.toml` at c
 | `sensitivity` | Smallest differential 2.8 GHz carrier (peak) at the receiver input that the output detects | ≤ 30 mV, mean + 3σ of 10 samples | 12.0 | 16.4 | 20.9 | extracted | met |
 | `no_false_detect` | Output rises with no carrier at the receiver input, plus an output still high 50 ns after the carrier stops, in every mismatch sample | ≤ 0 edges, every sample | 0 | 0 | 0 | extracted | met |
 | `power` | Both sides' supplies at 10 Mb/s with 50% data, 1.8 V, typical corner, on transistors | ≤ 12 mW | – | 9.70 | – | extracted | met |
-| `ber` | -log10 of the bit error rate at 10 Mb/s; noise is an estimate from .noise at detector and comparator | ≥ 12 decades | 232 | 320 | 422 | model | met |
-| `duty` | Worst \|output duty - input duty\| for 1 MHz PWM at 5, 30, 70 and 95% | ≤ 1 points | 0.0166 | 0.0166 | 0.0541 | model | met |
-| `model_delay` | Model against transistors: larger of \|tPLH difference\| and \|tPHL difference\| at the same corner | ≤ 2 ns | 0.0858 | 0.217 | 0.360 | model | met |
-| `delay_stretch` | Largest delay at the typical corner, extracted | ≤ 15 ns | – | 6.54 | – | extracted | met, stretch |
+| `ber` | -log10 of the bit error rate at 10 Mb/s; noise is an estimate from .noise at detector and comparator | ≥ 12 decades | 231 | 323 | 419 | model | met |
+| `duty` | Worst \|output duty - input duty\| for 1 MHz PWM at 5, 30, 70 and 95% | ≤ 1 points | 0.0211 | 0.0211 | 0.0579 | model | met |
+| `model_delay` | Model against transistors: larger of \|tPLH difference\| and \|tPHL difference\| at the same corner | ≤ 2 ns | 0.0783 | 0.211 | 0.354 | model | met |
+| `delay_stretch` | Largest delay at the typical corner, extracted | ≤ 15 ns | – | 6.55 | – | extracted | met, stretch |
 | `cmti_stretch` | No output edge while the grounds slew 1 kV in 10 ns (100 kV/us) | ≤ 0 edges | 0 | 0 | 0 | extracted | met, stretch |
 | `powerup_held_low` | Both supplies ramp 0 to full in 1 us with the data held low: every output rise, plus one for an output already high | ≤ 0 edges | 0 | 0 | 0 | extracted | met |
 | `trip_rise` | Rising trip at the receiver input, mean + 3 sigma | ≤ 24 mV, mean + 3σ of 10 samples | 12.0 | 16.4 | 20.9 | extracted | met |
@@ -86,13 +86,21 @@ Written by `make datasheet` from a run of `signoff run signoff/giliso.toml` at c
 | `band` | Preamplifier gain at 2.8 GHz less its gain at 300 MHz, inside the extracted core, so that neither a stage's offset nor a ground slew's differential step is amplified | ≥ 20 dB | 21.6 | 30.3 | 36.2 | extracted | met |
 | `carrier_split_low` | Carrier frequency with the low-side MIMs at -10 % and the high-side ones at +10 %, and the reverse | ≥ 2.5 GHz | 2.57 | 2.73 | 2.90 | extracted | met |
 | `carrier_split_high` | Carrier frequency with the dies at opposite capacitance corners, the higher of the two | ≤ 3.1 GHz | 2.64 | 2.79 | 2.96 | extracted | met |
-| `delay_fast` | Largest tPLH or tPHL over the pattern at every corner, the pattern's own seeds, extracted core | ≤ 11 ns | 5.33 | 6.54 | 9.58 | extracted | met |
-| `delay_typ` | Largest tPLH or tPHL over the pattern at the typical corner, extracted core | ≤ 7.5 ns | – | 6.54 | – | extracted | met |
-| `pwd_tight` | Largest \|output pulse width - input pulse width\| over the pattern at every corner, extracted core | ≤ 1.5 ns | 0.189 | 0.189 | 0.590 | extracted | met |
-| `ber_margin` | -log10 of the bit error rate at 10 Mb/s at every corner, eight decades inside the specification's limit | ≥ 20 decades | 232 | 320 | 422 | model | met |
+| `delay_fast` | Largest tPLH or tPHL over the pattern at every corner, the pattern's own seeds, extracted core | ≤ 11 ns | 5.33 | 6.55 | 9.58 | extracted | met |
+| `delay_typ` | Largest tPLH or tPHL over the pattern at the typical corner, extracted core | ≤ 7.5 ns | – | 6.55 | – | extracted | met |
+| `pwd_tight` | Largest \|output pulse width - input pulse width\| over the pattern at every corner, extracted core | ≤ 1.5 ns | 0.198 | 0.198 | 0.594 | extracted | met |
+| `ber_margin` | -log10 of the bit error rate at 10 Mb/s at every corner, eight decades inside the specification's limit | ≥ 20 decades | 231 | 323 | 419 | model | met |
 | `cmti_200` | No output edge while the grounds slew 1 kV in 5 ns (200 kV/us), either direction, data held low or high, barrier split 100/100 and 105/95 fF, until 100 ns after the slew | ≤ 0 edges | 0 | 0 | 0 | extracted | met |
 | `cmp_rise` | Comparator from env - ref crossing its rising trip to the filter's input at half the supply, env - ref stepped 20 mV past each sample's own trip | ≤ 1.2 ns, every sample | 0.500 | 0.628 | 0.909 | schematic | met |
 | `cmp_fall` | Comparator from env - ref crossing its falling trip to the filter's input at half the supply, env - ref released from 150 mV to zero, so the overdrive is each sample's own falling trip | ≤ 1.2 ns, every sample | 0.474 | 0.602 | 0.839 | schematic | met |
+| `uvlo_on` | Supply at which the monitor's ok rises on a slow ramp up, mean + 3 sigma, high side (side 0) and low side (side 1), each on its own bias | ≤ 1.55 V, mean + 3σ of 10 samples | 1.49 | 1.51 | 1.51 | schematic | met |
+| `uvlo_off` | Supply at which ok falls on a slow ramp down, mean - 3 sigma, both sides | ≥ 1.3 V, mean − 3σ of 10 samples | 1.33 | 1.35 | 1.35 | schematic | met |
+| `uvlo_hyst` | V_on - V_off of each sample, mean - 3 sigma, both sides | ≥ 40 mV, mean − 3σ of 10 samples | 96.2 | 102 | 102 | schematic | met |
+| `uvlo_chatter` | Ok edges beyond one rise on the slow ramp up and one fall on the way down, plus any edge but the one expected while the supply creeps 10 mV past each threshold with 50 mV of 2.8 GHz ripple | ≤ 0 edges, every sample | 0 | 0 | 0 | schematic | met |
+| `standby_ua` | Low side's supply current with en low, settled from its operating point, data held high or toggling at 1 MHz | ≤ 1 uA | – | 0.00752 | – | extracted | met |
+| `standby_ua_hot` | As standby_ua, at ss_hot, where leakage is highest | ≤ 10 uA | – | 0.0837 | – | extracted | met |
+| `standby_exit` | From en rising until the output follows the input and keeps following it, data held high or toggling | ≤ 2 us | 0.0689 | – | 0.137 | extracted | met |
+| `standby_exit_early` | Output rises the data does not ask for, from 20 ns (the comparator's undecided operating point) until the output follows after en rises | ≤ 0 edges | 0 | – | 0 | extracted | met |
 
 Min and Max are taken over the corners (tt, ss_hot, ss_cold, ff_cold) and Typ is tt. Each corner's value is its worst over the cases and samples of the row, or the statistic that the limit names.
 <!-- end electrical -->
@@ -115,23 +123,23 @@ Delay a block, tPLH / tPHL in ns (model):
 
 | Block | Budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `tx_key` | 0.5 / 0.5 | 0.28 / 0.24 | 0.41 / 0.30 | 0.42 / 0.46 | 0.19 / 0.19 |
-| `tx_osc` | 4.5 / 1.5 | 0.56 / 1.22 | 1.08 / 1.19 | 0.73 / 1.25 | 0.37 / 1.48 |
-| `rx_pre` | 0.4 / 0.4 | 0.12 / 0.13 | 0.12 / 0.14 | 0.13 / 0.14 | 0.10 / 0.12 |
-| `rx_det` | 1.0 / 1.5 | 0.12 / 1.34 | 0.17 / 1.60 | 0.16 / 1.87 | 0.14 / 0.87 |
-| `rx_cmp` | 1.2 / 1.2 | 5.27 / 3.57 | 6.80 / 4.93 | 7.49 / 5.73 | 4.13 / 2.72 |
-| total | 7.6 / 5.1 | 6.35 / 6.51 | 8.58 / 8.16 | 8.93 / 9.44 | 4.93 / 5.37 |
+| `tx_key` | 0.5 / 0.5 | 0.28 / 0.25 | 0.41 / 0.30 | 0.42 / 0.46 | 0.19 / 0.19 |
+| `tx_osc` | 4.5 / 1.5 | 0.56 / 1.24 | 1.10 / 1.19 | 0.73 / 1.30 | 0.37 / 1.51 |
+| `rx_pre` | 0.4 / 0.4 | 0.13 / 0.14 | 0.13 / 0.14 | 0.13 / 0.13 | 0.11 / 0.14 |
+| `rx_det` | 1.0 / 1.5 | 0.13 / 1.33 | 0.20 / 1.57 | 0.23 / 1.79 | 0.14 / 0.86 |
+| `rx_cmp` | 1.2 / 1.2 | 5.25 / 3.60 | 6.77 / 4.95 | 7.42 / 5.79 | 4.13 / 2.71 |
+| total | 7.6 / 5.1 | 6.36 / 6.56 | 8.62 / 8.15 | 8.93 / 9.48 | 4.93 / 5.41 |
 
 Pulse-width distortion a block, tPLH - tPHL in ns (model):
 
 | Block | Budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | `tx_key` | +0.0 | +0.04 | +0.11 | -0.04 | +0.00 |
-| `tx_osc` | +3.0 | -0.66 | -0.11 | -0.51 | -1.11 |
-| `rx_pre` | +0.0 | -0.02 | -0.02 | -0.01 | -0.02 |
-| `rx_det` | -0.5 | -1.22 | -1.43 | -1.71 | -0.73 |
-| `rx_cmp` | +0.0 | +1.70 | +1.87 | +1.76 | +1.41 |
-| total | +2.5 | -0.16 | +0.42 | -0.51 | -0.44 |
+| `tx_osc` | +3.0 | -0.68 | -0.09 | -0.57 | -1.14 |
+| `rx_pre` | +0.0 | -0.01 | -0.01 | -0.01 | -0.03 |
+| `rx_det` | -0.5 | -1.20 | -1.36 | -1.56 | -0.72 |
+| `rx_cmp` | +0.0 | +1.66 | +1.82 | +1.62 | +1.41 |
+| total | +2.5 | -0.20 | +0.47 | -0.55 | -0.48 |
 <!-- end budget -->
 
 The comparator still takes more than its 1.2 ns share. Most of its time is the pulse filter,
@@ -159,24 +167,24 @@ the whole chain and compares each edge with the model's, for the same seeds.
 <!-- begin model: written by make datasheet -->
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| chain tPLH (ns) | 6.57 | 9.14 | 9.42 | 4.86 |
-| model tPLH (ns) | 6.79 | 9.23 | 9.50 | 5.21 |
-| chain tPHL (ns) | 6.52 | 8.19 | 9.51 | 5.32 |
-| model tPHL (ns) | 6.51 | 8.16 | 9.44 | 5.37 |
-| worst difference (ns) | 0.217 | 0.0881 | 0.0858 | 0.360 |
-| growth constant (ns) | 0.263 | 0.431 | 0.375 | 0.171 |
-| quenched decay (ns) | 0.269 | 0.276 | 0.300 | 0.344 |
-| carrier at sp-sn (mV) | 413 | 360 | 223 | 502 |
-| rising trip at sp-sn (mV) | 14.0 | 17.8 | 10.0 | 14.5 |
-| falling trip at sp-sn (mV) | 11.9 | 14.5 | 7.18 | 12.8 |
+| chain tPLH (ns) | 6.59 | 9.20 | 9.47 | 4.86 |
+| model tPLH (ns) | 6.80 | 9.28 | 9.52 | 5.20 |
+| chain tPHL (ns) | 6.54 | 8.19 | 9.57 | 5.33 |
+| model tPHL (ns) | 6.56 | 8.15 | 9.48 | 5.41 |
+| worst difference (ns) | 0.211 | 0.0783 | 0.0943 | 0.354 |
+| growth constant (ns) | 0.266 | 0.440 | 0.381 | 0.166 |
+| quenched decay (ns) | 0.257 | 0.295 | 0.318 | 0.344 |
+| carrier at sp-sn (mV) | 413 | 359 | 222 | 505 |
+| rising trip at sp-sn (mV) | 14.0 | 17.7 | 9.99 | 14.5 |
+| falling trip at sp-sn (mV) | 12.0 | 14.5 | 7.17 | 12.8 |
 | noise at ap-an (mV rms) | 4.89 | 6.01 | 4.76 | 3.76 |
 | poly resistors' share at ap-an (%) | 10.4 | 10.1 | 10.9 | 10.9 |
 | noise at env-ref (uV rms) | 380 | 451 | 311 | 339 |
 | poly resistors' share at env-ref (%) | 23.3 | 21.3 | 22.7 | 24.4 |
-| -log10 bit error rate (estimate) | 320 | 318 | 232 | 422 |
-| log10 of start-up misses a bit | -2.42e+03 | -330 | -502 | -48223 |
-| log10 of false rises a bit | -320 | -318 | -232 | -421 |
-| worst duty error (points) | 0.0166 | 0.0472 | 0.0541 | 0.0443 |
+| -log10 bit error rate (estimate) | 323 | 320 | 231 | 419 |
+| log10 of start-up misses a bit | -2.42e+03 | -323 | -508 | -4.73e+04 |
+| log10 of false rises a bit | -323 | -319 | -230 | -418 |
+| worst duty error (points) | 0.0211 | 0.0521 | 0.0579 | 0.0477 |
 <!-- end model -->
 
 The bit error rate is an estimate. Its noise comes from `.noise` at the receiver's idle operating
@@ -187,6 +195,42 @@ falls with the carrier on, and bursts whose seed is so small that the output wou
 than the 25 ns delay limit. With the kick, the start-up term lies hundreds of decades down, and
 the noise envelope crossing the rising trip sets the rate at every corner. The poly resistors make 10 to 11 % of the noise power at `ap`/`an`
 and 21 to 24 % at `env`/`ref`.
+
+## Supply monitors and standby
+
+Each side has a supply monitor, `hs_uvlo` and `ls_uvlo`, whose `ok` rises once the supply passes
+V_on and falls again below V_off. The reference is a 1:24 pair of the kit's vertical pnps, and
+the trip sits where a poly divider of the supply puts the pair at 1.21 times a bandgap voltage.
+The mean V_on of 10 samples lies between 1.461 and 1.490 V over the corners and sides, and the
+mean V_off between 1.358 and 1.386 V (full run). The monitors are built and judged on
+their own biases (`uvlo`), but they are not yet wired into the channel, so the output does not
+yet follow them.
+
+| Figure | Min | Max | Source |
+|---|---|---|---|
+| V_on, mean + 3 sigma of 10 samples, each corner and side | 1.433 V | 1.512 V | schematic |
+| V_off, mean - 3 sigma | 1.331 V | 1.407 V | schematic |
+| hysteresis, mean - 3 sigma | 96.2 mV | 111.0 mV | schematic |
+| `ok` edges beyond the expected ones, with 50 mV of 2.8 GHz ripple | 0 | 0 | schematic |
+| `ls_uvlo` supply current with `en` low, tt, 20 runs | 1.04 nA | 1.59 nA | schematic |
+
+With `en` low the low side's bias, key and oscillator are off. The table comes from `standby`,
+the whole channel with the extracted core, asleep from its operating point and woken at 0.2 us.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| low side's supply current asleep, data high / toggling (uA) | 0.0049 / 0.0075 | 0.080 / 0.084 | 0.00006 / 0.0023 | 0.0015 / 0.0035 |
+| `out` low after `en` falls with the data high (ns) | 6.47 | 8.20 | 9.53 | 5.28 |
+| following the input after `en` rises (us) | 0.116 | 0.205 | 0.137 | 0.069 |
+| output rises the data does not ask for | 0 | 0 | 0 | 0 |
+
+`out` falls after `en` within the falling delay of the same corner (6.54 ns at tt, 9.57 ns at
+ss_cold in `link`). At the standby operating point, 30 of the 33 low-side nodes sit within
+0.1 V of a rail. The other three are each held by a conducting device: the bias loop's diode
+node `n1` at 0.14 to 0.22 V, the input stage's cut-off foot at 1.13 to 1.56 V with the data high,
+and the oscillator's tail at 1.24 to 1.66 V, the pair's common source under gates at vdd.
+These levels come from the operating points that `standby` writes (`standby_nodes.raw`); no row
+judges them.
 
 ## Curves
 
@@ -243,3 +287,8 @@ folders are in [crossings.md](crossings.md).
   a third of the supply at that instant. It stays under the next inverter's threshold and is not
   counted as an output rise.
 - The DC-state refresh for long idle periods is not built.
+- The supply monitors are not wired into the channel, and the brown-out bench is not built. On
+  their own block bench (`uvlo_powerup`, schematic, run by hand) `ok` rises up to 1.62 us after
+  a 1 us supply ramp starts and falls up to 269 ns after a 10 ns dip to 1.0 V starts, too late
+  for the power-up and brown-out figures the channel is to meet; both stand in
+  `signoff/pending`.
