@@ -385,10 +385,12 @@ def standby(name):
     return dict(measure.standby_figures(CASES / name, 1.8, 1.8))
 
 
-def test_standby_with_the_data_held_high():
-    figures = standby("standby_high.txt")
+@pytest.mark.parametrize("name, exit_us", [("standby_high.txt", 0.116),
+                                            ("standby_toggle.txt", 0.46)])
+def test_standby_held_high_and_toggling(name, exit_us):
+    figures = standby(name)
     assert figures["standby_ua"] == pytest.approx(0.5, abs=0.01)
-    assert figures["exit_us"] == pytest.approx(0.116, abs=0.001)
+    assert figures["exit_us"] == pytest.approx(exit_us, abs=0.001)
     assert figures["early_highs"] == 0
     assert figures["entry_ns"] == pytest.approx(7.0, abs=0.05)
 
@@ -397,14 +399,6 @@ def test_standby_false_pulse_before_the_exit():
     figures = standby("standby_glitch.txt")
     assert figures["exit_us"] == pytest.approx(0.116, abs=0.001)
     assert figures["early_highs"] == 1
-
-
-def test_standby_toggling_follows_from_the_first_answered_rise():
-    figures = standby("standby_toggle.txt")
-    assert figures["standby_ua"] == pytest.approx(0.5, abs=0.01)
-    assert figures["exit_us"] == pytest.approx(0.46, abs=0.001)
-    assert figures["early_highs"] == 0
-    assert figures["entry_ns"] == pytest.approx(7.0, abs=0.05)
 
 
 def test_exit_from_an_answered_edge_as_ready_time():
