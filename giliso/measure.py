@@ -403,7 +403,7 @@ STANDBY_READ_FROM_S = 0.1e-6
 STANDBY_READ_GAP_S = 10e-9
 
 # Count early highs from 20 ns on. The run starts from an operating point, and at ss_hot that
-# leaves the receiver's comparator latch undecided, so the output starts high and falls within
+# leaves the receiver's Schmitt comparator undecided, so the output starts high and falls within
 # 4 ns with no carrier at all.
 STANDBY_SETTLE_S = 20e-9
 

@@ -529,7 +529,7 @@ the pull-up, with the data inverter conducting. The pull-up is now 2 um, which h
 `vdd` at every corner (0.06 nA at ss_cold). The input pair was then widened to 1.7 and 9.6 um,
 so the key delays of `bias_block` stay within 2 ps of the cell without standby.
 
-## The standby bench saw the receiver's latch start high
+## The standby bench saw the receiver's comparator start high
 
 At ss_hot, `standby` counted one early high in both runs. The output was high at the operating
 point and fell 3.9 ns later, with no carrier and the low side asleep. The operating point left
