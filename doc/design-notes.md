@@ -496,14 +496,24 @@ two draws. Shown by `uvlo_powerup` at the four corners.
 
 ## The monitor falls 70 to 270 ns after a dip
 
-This one is not fixed yet. When the supply drops from its full level to 1.0 V in 10 ns, `ok`
-falls 74 ns after the dip starts at ss_cold, 215 to 228 ns at ff_cold, 223 to 242 ns at tt and
-247 to 269 ns at ss_hot, longer than the 100 ns in which `out` must then be low. The divider and
-the pair's gates take about 50 ns to turn `b - a` negative, and the first stage then pulls `o1`
-from near vdd down to `dg` with only the tail's differential current, about 0.3 uA at 15 mV and
-125 C. The levers are a clamp that keeps `o1` near `dg`, so that it needs a smaller swing, or
-more tail current for this edge. Shown by `uvlo_powerup` at the four corners, which also has
-`ok` back 105 to 431 ns after the supply returns.
+When the supply dropped from its full level to 1.0 V in 10 ns, `ok` fell 74 ns after the dip
+started at ss_cold and 215 to 269 ns at the other corners, against the 50 ns or so that the
+channel leaves it. Three parts were slow. The pair's 0.9 pF gates behind 48 kohm at b made
+`b - a` settle with about 45 ns, so a dip to 20 mV under V_off took some 200 ns just to turn
+`b - a` negative. The first stage then pulled `o1` from near vdd down to `dg` with the tail's
+differential current, about 0.3 uA at 15 mV and 125 C. The mirror's 0.7 pF gate added a pole near
+70 ns.
+
+This is fixed on 10311dc. The reference, the divider and the hysteresis scheme stay, at 0.6
+times the resistance. Speed-up capacitors from the divider's top give each gate its share of a
+supply step at once. A regular-Vt pair of 64 um2 behind lvt cascodes drives resistor loads
+(gain 12, 5 ns pole), followed by a second resistor-loaded stage, a mirror stage and a Schmitt
+inverter. On `uvlo_powerup` (schematic, nominal), `ok` falls 14 to 31 ns after the supply crosses
+V_off on a dip to 1.0 V and 20 to 33 ns on a dip to 20 mV under V_off, stays high through a dip to
+20 mV above V_off, and rises 0.78 to 1.02 us after a 1 us ramp starts, which is 34 to 108 ns after
+the supply crosses V_on (tt, ss_hot, ss_cold and ff_cold, both sides). The high side at ss_hot is
+the slowest rise, because `hs_bias` is still settling there. At tt each monitor draws 14.6 uA with
+`ok` high, and the rows of `uvlo` hold on three draws of 10 samples.
 
 ## Standby through the input inverter alone left the carrier on too long
 
@@ -536,3 +546,63 @@ point and fell 3.9 ns later, with no carrier and the low side asleep. The operat
 the comparator's hysteresis undecided there, and the receiver settled by itself. `cmti`, which
 also starts from an operating point, lands on the low state at ss_hot (data low, checked on
 133e203). The bench now counts early highs from 20 ns on.
+
+## Wider divider strings kept their slow tail
+
+The first faster divider halved every resistor by doubling its width. After a dip to 20 mV under
+V_off, `s` was still 5 mV above its final level 30 ns later. A string's distributed RC depends
+only on its length for a given sheet, and the lower string was 1400 um of 0.35 um poly, about
+67 ns end to end. The strings now stay at 0.35 um and are 0.6 times as long, and `s` is within
+1 mV after 20 ns (hs_uvlo on hs_bias at tt, before the speed-up capacitors).
+
+## Speed-up capacitors against the pair's gates missed at the corners
+
+Capacitors from the divider's top to each gate were first sized against the pair's own gate
+capacitance. Sized right at tt, they left `b - a` positive for 18 ns after the supply crossed
+V_off at ff_cold, and the next size up made `ok` fall on a dip that ended 20 mV above V_off at
+ss_hot and ff_cold. The mim corners (+-11 %) run opposite to the gate's, and the first stage's
+Miller charge made the gates' share follow its gain. Each gate now has 0.13 pF of mim to vss
+beside it, the pair has cascodes, and the capacitors sit 1 to 4 % short of the full share at
+every corner. Shown by `uvlo_powerup`, whose third dip ends 20 mV above V_off.
+
+## Large mim at the gates slowed the power-up at ss_cold
+
+With 0.84 pF of mim beside each gate, `ok` rose at 1.17 us at ss_cold. Before the pnps
+conduct, `s` follows the supply, and all the capacitance on the gates' side charges through
+Rt, which left the divider 80 mV behind the supply at 1.39 V. 0.13 pF is enough to set the
+capacitors' share, and brings the rise back to 0.99 us (hs_uvlo on hs_bias, 1 us ramp).
+
+## A regular-Vt mirror collapsed the third stage at ss, -40 C
+
+On a dip to 1.0 V at ss_cold, the third stage's regular-Vt pmos mirror ran out of headroom, its
+pair pulled `x` low, and `ok` stayed high through the whole 300 ns dip. The mirror is lvt now,
+and `ok` falls 31 ns after the supply crosses V_off there (`uvlo_powerup`).
+
+## A keeper of long pfets held x at half the supply at 125 C
+
+With the first monitor's keeper (three 20 um pfets) on `x` and no second stage to pull it up,
+`x` sat at half the supply at ss_hot before the bias started, and `ok` followed the supply up to
+1.05 V on the 1 us ramp. The keeper's channel is a large capacitance to vss, and the pull-ups
+there are nanoamps. The keeper is gone. The output mirror is 1.5 times its diode and `x` has
+its capacitance to vdd.
+
+## The later stages woke first and read their own offset
+
+On the slow ramp of `uvlo`, single mismatch samples read `ok` for 4 to 100 ns at 1.25 V, just as
+the bias started, because a later stage was running while the first was not and read its own
+offset. Four causes were found in turn. The second and third tails had been degenerated to
+start early (tt, high side). The low side passed nb to the first tail through a 0.42 um nfet on
+`en`, which at 1.25 V could not lift the tail's gate past 0.6 V (tt, low side). The first tail
+had to discharge 0.6 pF of the pair's capacitance by 0.2 V before any current reached the loads
+(ff_cold, high side). And `x` fell with `dx` while the third tail woke before its mirror (tt and
+ss_hot, high side). Every tail is now a plain mirror on nb itself, 0.75 Mohm keeps 0.25 uA in
+the first pair before nb starts, and `y` is a Schmitt inverter with 5 fF from `x` to vdd.
+Shown by `uvlo` at the four corners with seeds 1, 2 and 3, no extra edge.
+
+## The hysteresis switches' kick reversed the decision on a slow ramp
+
+With a plain inverter on `x`, one low-side sample at ff_cold made two extra edges at V_on on the
+slow ramp of `uvlo` (seed 3). As `ok` rose, the hysteresis switches lifted `s` by 13 mV, the
+cascodes on `s` pulled both first-stage outputs down by 15 mV, and the second stage's mismatch
+turned that into 4 mV against the decision while `x` still sat at the inverter's threshold. The
+Schmitt inverter on `x` now holds `y` through the kick. Shown by `uvlo` with seeds 1, 2 and 3.
