@@ -232,13 +232,14 @@ BENCH --corner CORNER``.
        env - ref for about 20 ns, and a V_on near 1.60 V is crossed after the first data edge.
      - High
      - V_on at most 1.55 V at mean + 3 sigma, shown on the monitors' own bench. The gating
-       (``ok`` AND ``rdy`` ahead of the settle delay, and on ``key``) is not built: on
-       ``uvlo_powerup`` the monitor's ``ok`` still rises up to 1.62 us after a 1 us ramp and
-       falls up to 269 ns after a dip, too late for ``powerup_ready`` and ``brownout_off``
-       (design notes).
+       (``ok`` AND ``rdy`` ahead of the settle delay, and on ``key``) is not built. The
+       monitors were rebuilt for speed first: on ``uvlo_powerup`` (nominal, schematic) ``ok``
+       now rises 0.78 to 1.02 us after a 1 us ramp starts and falls 14 to 31 ns after the
+       supply crosses V_off on a 10 ns dip (design notes).
      - Rows ``uvlo_on``, ``uvlo_off``, ``uvlo_hyst`` and ``uvlo_chatter`` (``uvlo``, 10 samples
-       at each corner, both sides; full run: V_on at most 1.512 V, V_off at least 1.331 V,
-       hysteresis at least 96.2 mV). The gating and ``brownout`` stand in ``signoff/pending``.
+       at each corner, both sides; on the rebuilt monitors, ``signoff sim ... uvlo`` on
+       f046c5a: V_on at most 1.526 V, V_off at least 1.325 V, hysteresis at least 80.6 mV).
+       The gating and ``brownout`` stand in ``signoff/pending``.
    * - D9
      - Standby on ``tx_key`` alone would leave 0.2 mA, and the start-up would fight a loop held
        off.

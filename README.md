@@ -25,7 +25,7 @@ from the data pin to the output is transistors.
 | `rx_pre` | tuning MIM as two anti-parallel halves, AC coupling, three lvt differential stages with one tail a side and a capacitor between the sources, so no gain at DC | 3.1 mA |
 | `rx_det` | AC-coupled source-follower max detector (`env`) and its replica fed from the gates' midpoint (`ref`) | 1.01 mA with `rx_cmp` |
 | `rx_cmp` | Schmitt comparator at a 480 uA tail with designed trip currents, a pulse filter of two complementary RC nodes (2.3 to 4.3 ns rising, 1.3 to 2.7 ns falling, `cmp_block` first sample at each corner, schematic), output held low until `rdy` has settled | |
-| `hs_uvlo`, `ls_uvlo` | supply monitors: a 1:24 pnp bandgap comparator on a poly divider of the side's supply, hysteresis from switching both ends of the divider, `ok` held low while the bias is not running; `ls_uvlo` has `en`. Run on their own biases in `uvlo`, not yet wired into the channel | 7.9 uA each with `ok` high |
+| `hs_uvlo`, `ls_uvlo` | supply monitors: a 1:24 pnp bandgap reference on a poly divider of the side's supply with MIM speed-up caps, a cascoded pair into resistor loads, two more stages and a Schmitt inverter; hysteresis from switching both ends of the divider, `ok` held low while the bias is not running; `ls_uvlo` has `en`. Run on their own biases in `uvlo`, not yet wired into the channel | 14.2 to 15.0 uA each with `ok` high (`uvlo`, 10 samples) |
 
 ## The drawn core
 
@@ -48,7 +48,9 @@ on a fresh clone, empty HOME, held to two cores with `taskset -c 2,3`), with eve
 the extracted receiver core. Every row of the configuration was met, and the four planted faults
 were caught. The datasheet, `doc/datasheet.md`, is filled from the same run (`make datasheet`).
 The supply monitors are judged on their own biases only, since they are not yet wired into the
-channel.
+channel. Their comparator was rebuilt for speed after that run, so the four `uvlo` rows come from
+`signoff sim signoff/giliso.toml uvlo --corner tt,ss_hot,ss_cold,ff_cold` on commit f046c5a,
+with the configuration's mismatch draw.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -69,9 +71,9 @@ channel.
 | `pre_gain`, `band`: inside the extracted core | at least 20 dB | 20.99 dB, 21.63 dB | ff_cold, ss_hot | met, extracted |
 | `carrier_split_low`, `_high` | 2.5 to 3.1 GHz | 2.57 to 2.96 GHz | ss_cold, ff_cold | met, extracted |
 | `cmp_rise`, `cmp_fall`: comparator to the filter's input, 10 samples | 1.2 ns | 0.91 ns, 0.84 ns | ss_cold | met, schematic |
-| `uvlo_on`: monitor's rising threshold, mean + 3 sigma of 10 samples, both sides | 1.55 V | 1.512 V (1.433 to 1.512) | ff_cold, high side | met, schematic |
-| `uvlo_off`: falling threshold, mean - 3 sigma | at least 1.30 V | 1.331 V (1.331 to 1.407) | ss_hot, low side | met, schematic |
-| `uvlo_hyst`, `uvlo_chatter`: hysteresis, extra `ok` edges with 50 mV of 2.8 GHz ripple | at least 40 mV, 0 | 96.2 mV, 0 | ss_cold, high side | met, schematic |
+| `uvlo_on`: monitor's rising threshold, mean + 3 sigma of 10 samples, both sides | 1.55 V | 1.526 V (1.428 to 1.526) | ss_hot, low side | met, schematic, f046c5a |
+| `uvlo_off`: falling threshold, mean - 3 sigma | at least 1.30 V | 1.325 V (1.325 to 1.419) | ss_hot, low side | met, schematic, f046c5a |
+| `uvlo_hyst`, `uvlo_chatter`: hysteresis, extra `ok` edges with 50 mV of 2.8 GHz ripple | at least 40 mV, 0 | 80.6 mV, 0 | ss_cold, high side | met, schematic, f046c5a |
 | `standby_ua`, `standby_ua_hot`: low side with `en` low, data high or toggling | 1 uA at tt, 10 uA at ss_hot | 0.0075 uA, 0.084 uA | tt, ss_hot | met, extracted |
 | `standby_exit`, `standby_exit_early`: following after `en` rises | 2 us, 0 | 0.137 us, 0 | ss_cold | met, extracted |
 

@@ -201,18 +201,26 @@ and 21 to 24 % at `env`/`ref`.
 Each side has a supply monitor, `hs_uvlo` and `ls_uvlo`, whose `ok` rises once the supply passes
 V_on and falls again below V_off. The reference is a 1:24 pair of the kit's vertical pnps, and
 the trip sits where a poly divider of the supply puts the pair at 1.21 times a bandgap voltage.
-The mean V_on of 10 samples lies between 1.461 and 1.490 V over the corners and sides, and the
-mean V_off between 1.358 and 1.386 V (full run). The monitors are built and judged on
-their own biases (`uvlo`), but they are not yet wired into the channel, so the output does not
-yet follow them.
+MIM caps from the divider's top hand the pair's gates their share of a supply step at once, so
+`ok` falls 14 to 31 ns after the supply crosses V_off on a 10 ns dip to 1.0 V, and rises 0.78 to
+1.02 us after a 1 us supply ramp starts (`uvlo_powerup`, no mismatch, schematic, f046c5a). The
+monitors are built and judged on their own biases (`uvlo`), but they are not yet wired into the
+channel, so the output does not yet follow them.
+
+The `uvlo` rows of the table above come from the full run on 2fa4272, before the monitors'
+comparator was rebuilt for speed. The table below is of the rebuilt monitors, from
+`signoff sim signoff/giliso.toml uvlo --corner tt,ss_hot,ss_cold,ff_cold` on f046c5a with the
+configuration's mismatch draw. The mean V_on of 10 samples lies between 1.466 and 1.486 V over
+the corners and sides, and the mean V_off between 1.361 and 1.383 V.
 
 | Figure | Min | Max | Source |
 |---|---|---|---|
-| V_on, mean + 3 sigma of 10 samples, each corner and side | 1.433 V | 1.512 V | schematic |
-| V_off, mean - 3 sigma | 1.331 V | 1.407 V | schematic |
-| hysteresis, mean - 3 sigma | 96.2 mV | 111.0 mV | schematic |
+| V_on, mean + 3 sigma of 10 samples, each corner and side | 1.428 V | 1.526 V | schematic |
+| V_off, mean - 3 sigma | 1.325 V | 1.419 V | schematic |
+| hysteresis, mean - 3 sigma | 80.6 mV | 132.9 mV | schematic |
 | `ok` edges beyond the expected ones, with 50 mV of 2.8 GHz ripple | 0 | 0 | schematic |
-| `ls_uvlo` supply current with `en` low, tt, 20 runs | 1.04 nA | 1.59 nA | schematic |
+| supply current with `ok` high, tt, 20 runs | 14.2 uA | 15.0 uA | schematic |
+| `ls_uvlo` supply current with `en` low, tt, 20 runs | 0.87 nA | 1.38 nA | schematic |
 
 With `en` low the low side's bias, key and oscillator are off. The table comes from `standby`,
 the whole channel with the extracted core, asleep from its operating point and woken at 0.2 us.
@@ -287,8 +295,5 @@ folders are in [crossings.md](crossings.md).
   a third of the supply at that instant. It stays under the next inverter's threshold and is not
   counted as an output rise.
 - The DC-state refresh for long idle periods is not built.
-- The supply monitors are not wired into the channel, and the brown-out bench is not built. On
-  their own block bench (`uvlo_powerup`, schematic, run by hand) `ok` rises up to 1.62 us after
-  a 1 us supply ramp starts and falls up to 269 ns after a 10 ns dip to 1.0 V starts, too late
-  for the power-up and brown-out figures the channel is to meet; both stand in
-  `signoff/pending`.
+- The supply monitors are not wired into the channel, and the brown-out bench is not built; both
+  stand in `signoff/pending`. The monitors' timing above is from the nominal circuit only.
