@@ -558,17 +558,15 @@ def uvlo_ramp(waves):
     edges = ok_edges(time, supply, ok, full / 2)
     if ok[0] > full / 2:
         raise MeasureError("ok is high before the supply has risen")
-    rises = [edge for edge in edges if edge[2] > 0]
-    falls = [edge for edge in edges if edge[2] < 0]
-    if not rises or not falls:
-        raise MeasureError(f"ok makes {len(rises)} rises and {len(falls)} falls on the ramp")
-    von, voff = rises[0][1], falls[-1][1]
+    extra = extra_edges(edges, 1, 1)
+    von = next(edge[1] for edge in edges if edge[2] > 0)
+    voff = next(edge[1] for edge in reversed(edges) if edge[2] < 0)
     hold = supply > full - 1e-3
     if np.count_nonzero(hold) < 2 or time[hold][-1] - time[hold][0] < UVLO_HOLD_S / 2:
         raise MeasureError("the ramp does not hold the full supply")
     if np.any(ok[hold] < full / 2):
         raise MeasureError("ok is not high throughout the hold at the full supply")
-    return von, voff, extra_edges(edges, 1, 1), float(np.mean(waves["drawn"][hold]))
+    return von, voff, extra, float(np.mean(waves["drawn"][hold]))
 
 
 def uvlo_creep(waves, sense):
