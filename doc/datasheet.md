@@ -223,7 +223,8 @@ the corners and sides, and the mean V_off between 1.361 and 1.383 V.
 | `ls_uvlo` supply current with `en` low, tt, 20 runs | 0.87 nA | 1.38 nA | schematic |
 
 With `en` low the low side's bias, key and oscillator are off. The table comes from `standby`,
-the whole channel with the extracted core, asleep from its operating point and woken at 0.2 us.
+the whole channel with the extracted core, asleep from its operating point and woken at 0.2 us,
+in the full run on 2fa4272.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
