@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed (R1 to R14), the first chain was reviewed
 when it landed (C1 to C11), and the signed-off channel was reviewed before the receiver was
-rebuilt (D1 to D11). Each finding is listed once below with the run or test that shows it
-today. "Full run" is the ``signoff run signoff/giliso.toml`` whose table is in the README, with
-the receiver core extracted. A bench named alone was run with ``signoff sim signoff/giliso.toml
-BENCH --corner CORNER``.
+rebuilt (D1 to D11, with D12 found on the monitors since). Each finding is listed once below
+with the run or test that shows it today. "Full run" is the ``signoff run signoff/giliso.toml``
+whose table is in the README, with the receiver core extracted. A bench named alone was run
+with ``signoff sim signoff/giliso.toml BENCH --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +268,9 @@ BENCH --corner CORNER``.
      - The trip rows' margins of D5 cover the falling trip's loss at 2.6 GHz.
        ``carrier_split_*`` is not run on a drawn transmitter, since ``tx`` is not drawn.
      - ``trip_rise`` and ``trip_fall`` in the full run; the drawn channel is not built.
+   * - D12
+     - On a slow supply ramp from zero, ``ok`` can pulse high well below V_on while ``rdy``
+       is low.
+     - Medium
+     - Documented: ``ok`` is valid only with ``rdy``; D8's gating (not built) takes both.
+     - None: ``uvlo`` passes 1.25 V in 1 us.

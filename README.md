@@ -25,7 +25,7 @@ from the data pin to the output is transistors.
 | `rx_pre` | tuning MIM as two anti-parallel halves, AC coupling, three lvt differential stages with one tail a side and a capacitor between the sources, so no gain at DC | 3.1 mA |
 | `rx_det` | AC-coupled source-follower max detector (`env`) and its replica fed from the gates' midpoint (`ref`) | 1.01 mA with `rx_cmp` |
 | `rx_cmp` | Schmitt comparator at a 480 uA tail with designed trip currents, a pulse filter of two complementary RC nodes (2.3 to 4.3 ns rising, 1.3 to 2.7 ns falling, `cmp_block` first sample at each corner, schematic), output held low until `rdy` has settled | |
-| `hs_uvlo`, `ls_uvlo` | supply monitors: a 1:24 pnp bandgap reference on a poly divider of the side's supply with MIM speed-up caps, a cascoded pair into resistor loads, two more stages and a Schmitt inverter; hysteresis from switching both ends of the divider, `ok` held low while the bias is not running; `ls_uvlo` has `en`. Run on their own biases in `uvlo`, not yet wired into the channel | 14.2 to 15.0 uA each with `ok` high (`uvlo`, 10 samples, schematic, f046c5a) |
+| `hs_uvlo`, `ls_uvlo` | supply monitors: a 1:24 pnp bandgap reference on a poly divider of the side's supply with MIM speed-up caps, a cascoded pair into resistor loads, two more stages and a Schmitt inverter; hysteresis from switching both ends of the divider, `ok` valid only while the bias's `rdy` is high, since on a slow ramp from zero it can pulse high well below V_on; `ls_uvlo` has `en`. Run on their own biases in `uvlo`, not yet wired into the channel | 14.2 to 15.0 uA each with `ok` high (`uvlo`, 10 samples, schematic, f046c5a) |
 
 ## The drawn core
 

@@ -96,7 +96,7 @@ Written by `make datasheet` from a run of `signoff run signoff/giliso.toml` at c
 | `uvlo_on` | Supply at which the monitor's ok rises on a slow ramp up, mean + 3 sigma, high side (side 0) and low side (side 1), each on its own bias | ≤ 1.55 V, mean + 3σ of 10 samples | 1.49 | 1.51 | 1.51 | schematic | met |
 | `uvlo_off` | Supply at which ok falls on a slow ramp down, mean - 3 sigma, both sides | ≥ 1.3 V, mean − 3σ of 10 samples | 1.33 | 1.35 | 1.35 | schematic | met |
 | `uvlo_hyst` | V_on - V_off of each sample, mean - 3 sigma, both sides | ≥ 40 mV, mean − 3σ of 10 samples | 96.2 | 102 | 102 | schematic | met |
-| `uvlo_chatter` | Ok edges beyond one rise on the slow ramp up and one fall on the way down, plus any edge but the one expected while the supply creeps 10 mV past each threshold with 50 mV of 2.8 GHz ripple | ≤ 0 edges, every sample | 0 | 0 | 0 | schematic | met |
+| `uvlo_chatter` | Ok edges beyond one rise on the ramp up (to 1.25 V in 1 us, then slowly to 1.6 V) and one fall on the way down, plus any edge but the one expected while the supply creeps 10 mV past each threshold with 50 mV of 2.8 GHz ripple | ≤ 0 edges, every sample | 0 | 0 | 0 | schematic | met |
 | `standby_ua` | Low side's supply current with en low, settled from its operating point, data held high or toggling at 1 MHz | ≤ 1 uA | – | 0.00752 | – | extracted | met |
 | `standby_ua_hot` | As standby_ua, at ss_hot, where leakage is highest | ≤ 10 uA | – | 0.0837 | – | extracted | met |
 | `standby_exit` | From en rising until the output follows the input and keeps following it, data held high or toggling | ≤ 2 us | 0.0689 | – | 0.137 | extracted | met |
@@ -199,19 +199,22 @@ and 21 to 24 % at `env`/`ref`.
 ## Supply monitors and standby
 
 Each side has a supply monitor, `hs_uvlo` and `ls_uvlo`, whose `ok` rises once the supply passes
-V_on and falls again below V_off. The reference is a 1:24 pair of the kit's vertical pnps, and
-the trip sits where a poly divider of the supply puts the pair at 1.21 times a bandgap voltage.
-MIM caps from the divider's top hand the pair's gates their share of a supply step at once, so
-`ok` falls 14 to 31 ns after the supply crosses V_off on a 10 ns dip to 1.0 V, and rises 0.78 to
-1.02 us after a 1 us supply ramp starts (`uvlo_powerup`, no mismatch, schematic, f046c5a). The
-monitors are built and judged on their own biases (`uvlo`), but they are not yet wired into the
-channel, so the output does not yet follow them.
+V_on and falls again below V_off while the bias's `rdy` is high. On a slow supply ramp from zero,
+`ok` can pulse high well below V_on while `rdy` is still low, so use `ok` only together with `rdy`.
+The reference is a 1:24 pair of the kit's vertical pnps, and the trip sits where a poly divider of
+the supply puts the pair at 1.21 times a bandgap voltage. MIM caps from the divider's top hand the
+pair's gates their share of a supply step at once, so `ok` falls 14 to 31 ns after the supply
+crosses V_off on a 10 ns dip to 1.0 V, and rises 0.78 to 1.02 us after a 1 us supply ramp starts
+(`uvlo_powerup`, no mismatch, schematic, f046c5a). The monitors are built and judged on their own
+biases (`uvlo`), but they are not yet wired into the channel, so the output does not yet follow
+them.
 
 The `uvlo` rows of the table above come from the full run on 2fa4272, before the monitors'
-comparator was rebuilt for speed. The table below is of the rebuilt monitors, from
-`signoff sim signoff/giliso.toml uvlo --corner tt,ss_hot,ss_cold,ff_cold` on f046c5a with the
-configuration's mismatch draw. The mean V_on of 10 samples lies between 1.466 and 1.486 V over
-the corners and sides, and the mean V_off between 1.361 and 1.383 V.
+comparator was rebuilt for speed. The `uvlo_chatter` row's parameter text was set to the
+configuration's present wording after that run; its figures are that run's. The table below is of
+the rebuilt monitors, from `signoff sim signoff/giliso.toml uvlo --corner tt,ss_hot,ss_cold,ff_cold`
+on f046c5a with the configuration's mismatch draw. The mean V_on of 10 samples lies between 1.466
+and 1.486 V over the corners and sides, and the mean V_off between 1.361 and 1.383 V.
 
 | Figure | Min | Max | Source |
 |---|---|---|---|
